@@ -1,0 +1,176 @@
+# =============================================================================
+# benches.py: figures of each testbench from its data files
+# =============================================================================
+"""Called after a testbench deck has run, in the deck's run folder:
+
+    python3 -m glemira.benches BENCH FOLDER
+
+Each function reads the tables that its deck wrote with wrdata and returns
+its figures. Timing constants here must equal the .param lines of the deck
+(tests/test_decks.py compares them).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, noise, response, spectrum, transient
+from .data import MeasurementError, column, figure, read_table
+
+RANGES = {"a": 2e6, "b": 4e6}   # f_IF of range A and range B
+NOISE_BAND = (1.5e6, 2.5e6)
+IM3_TONES = (1.95e6, 2.05e6)
+IM3_WINDOW = (10e-6, 20e-6)     # start, length
+OFFSET_WINDOWS = {"a": (11e-6, 14e-6), "b": (26e-6, 29e-6)}
+STARTUP_WINDOW = (40e-6, 50e-6)
+STEP_EVENTS = {"ab": 20e-6, "ba": 40e-6}
+STEP_END = 60e-6
+STEP_TAIL = 2e-6                # averaged for the final value
+STEP_TOLERANCE = 0.01           # of the input tone's amplitude
+STEP_AMPLITUDE = 0.05           # input tone, peak differential
+STEP_CM_TOLERANCE = 2e-3        # output common mode, volts
+NODES = ("n1_1", "n2_1", "n1_2", "n2_2")
+
+
+def _ac(folder, name):
+    path = folder / name
+    table = read_table(path, complex_data=True)
+    return table["frequency"], column(table, "hi", path), column(table, "hq", path)
+
+
+def ac(folder):
+    figures, centres = {}, {}
+    for key, f_if in RANGES.items():
+        freq, wanted_i, wanted_q = _ac(folder, f"ac_{key}_pos.txt")
+        freq_image, image_i, image_q = _ac(folder, f"ac_{key}_neg.txt")
+        if not np.array_equal(freq, freq_image):
+            raise MeasurementError("the two quadrature sweeps differ in frequency")
+        band = response.passband(freq, wanted_i)
+        irr_i = response.image_rejection(freq, wanted_i, image_i, f_if)
+        irr_q = response.image_rejection(freq, wanted_q, image_q, f_if)
+        centres[key] = band["fc"]
+        figures[f"fc_{key}_mhz"] = band["fc"] / 1e6
+        figures[f"bw_{key}_mhz"] = band["bw"] / 1e6
+        figures[f"gain_{key}_db"] = band["gain_db"]
+        figures[f"peak_{key}_db"] = band["peak_over_centre_db"]
+        figures[f"irr_i_{key}_db"] = irr_i
+        figures[f"irr_q_{key}_db"] = irr_q
+        figures[f"irr_{key}_db"] = min(irr_i, irr_q)
+    figures["fc_ratio"] = centres["b"] / centres["a"]
+    return figures
+
+
+def noise_bench(folder):
+    freq, wanted_i, _ = _ac(folder, "noise_gain.txt")
+    band = response.passband(freq, wanted_i)
+    gain = 10 ** (band["gain_db"] / 20)
+    path = folder / "noise_a.txt"
+    table = read_table(path)
+    density = column(table, "onoise_spectrum", path)
+    total = noise.input_referred(table["frequency"], density, *NOISE_BAND, gain)
+    return {"vn_a_uvrms": total * 1e6, "gain_q_db": band["gain_db"],
+            "vout_a_uvrms": noise.band_rms(table["frequency"], density, *NOISE_BAND) * 1e6}
+
+
+def im3(folder):
+    path = folder / "im3.txt"
+    table = read_table(path)
+    time = table["time"]
+    level, carriers, _ = spectrum.im3(time, column(table, "vi", path), column(table, "vq", path),
+                                      *IM3_TONES, *IM3_WINDOW)
+    figures = {"im3_a_dbc": level, "tone_a_mv": min(carriers) * 1e3}
+    currents = {name: values for name, values in table.items() if name.startswith("m5_")}
+    if not currents:
+        raise MeasurementError(f"{path}: no M5 currents")
+    least = {name: float(np.min(values[time >= IM3_WINDOW[0]])) for name, values in currents.items()}
+    figures["m5_min_ua"] = min(least.values()) * 1e6
+    return figures
+
+
+def offset(folder):
+    path = folder / "offset.txt"
+    table = read_table(path)
+    figures = {}
+    for key, window in OFFSET_WINDOWS.items():
+        for side in ("i", "q"):
+            value = transient.average(table["time"], column(table, f"v{side}", path), *window)
+            figures[f"vos_{side}_{key}_mv"] = value * 1e3
+    return figures
+
+
+def startup(folder):
+    figures = {}
+    for key in RANGES:
+        path = folder / f"startup_{key}.txt"
+        table = read_table(path)
+        time = table["time"]
+        supply = transient.average(time, column(table, "idd", path), *STARTUP_WINDOW)
+        reference = transient.average(time, column(table, "vcm", path), *STARTUP_WINDOW)
+        errors = [abs(transient.average(time, values, *STARTUP_WINDOW) - reference)
+                  for name, values in table.items() if name.startswith("cm_")]
+        if len(errors) != 8:
+            raise MeasurementError(f"{path}: {len(errors)} node common modes, not 8")
+        figures[f"idd_{key}_ma"] = supply * 1e3
+        figures[f"cm_err_{key}_mv"] = max(errors) * 1e3
+    return figures
+
+
+def cmloop(folder):
+    figures = {}
+    for key in RANGES:
+        path = folder / f"cmloop_{key}.txt"
+        table = read_table(path, complex_data=True)
+        freq, reference = table["frequency"], column(table, "vcm", path)
+        margins = []
+        for node in NODES:
+            closed = column(table, f"cm_{node}", path) / reference
+            margin, crossing = loop.phase_margin(freq, loop.loop_gain(closed))
+            figures[f"pm_{key}_{node}_deg"] = margin
+            figures[f"ugf_{key}_{node}_mhz"] = crossing / 1e6
+            margins.append(margin)
+        figures[f"pm_{key}_deg"] = min(margins)
+    return figures
+
+
+def range_step(folder):
+    path = folder / "range_step.txt"
+    table = read_table(path)
+    time = table["time"]
+    envelope = np.hypot(column(table, "vi", path), column(table, "vq", path))
+    common = [column(table, name, path) - column(table, "vcm", path) for name in ("cmi", "cmq")]
+    ends = {"ab": STEP_EVENTS["ba"], "ba": STEP_END}
+    figures = {}
+    for key, event in STEP_EVENTS.items():
+        end = ends[key]
+        inside = time <= end
+        final = transient.average(time, envelope, end - STEP_TAIL, end)
+        times = [transient.settle_time(time[inside], envelope[inside], event, final, STEP_TOLERANCE * STEP_AMPLITUDE)]
+        for values in common:
+            level = transient.average(time, values, end - STEP_TAIL, end)
+            times.append(transient.settle_time(time[inside], values[inside], event, level, STEP_CM_TOLERANCE))
+        figures[f"settle_{key}_us"] = max(times) * 1e6
+    figures["settle_us"] = max(figures["settle_ab_us"], figures["settle_ba_us"])
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
+           "cmloop": cmloop, "range_step": range_step}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m glemira.benches {{{','.join(BENCHES)}}} FOLDER", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](Path(argv[2]))
+        lines = [figure(name, value) for name, value in figures.items()]
+    except MeasurementError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,65 @@
+# =============================================================================
+# response.py: passband, centre frequency and image rejection
+# =============================================================================
+"""Figures of the complex filter's frequency response.
+
+The centre frequency is the mean of the two -3 dB edges of the response to a
+positive-frequency input, taken from the peak. The passband gain is that
+response at the centre frequency.
+"""
+
+import numpy as np
+
+from .data import MeasurementError
+
+
+def decibels(values):
+    return 20 * np.log10(np.maximum(np.abs(values), 1e-30))
+
+
+def _crossing(freq, level_db, below, start, step):
+    """The interpolated frequency where level_db first drops under `below`, walking from start."""
+    index = start
+    while 0 <= index + step < len(freq):
+        here, there = level_db[index], level_db[index + step]
+        if here >= below > there:
+            share = (here - below) / (here - there)
+            return freq[index] + share * (freq[index + step] - freq[index])
+        index += step
+    side = "lower" if step < 0 else "upper"
+    raise MeasurementError(f"the {side} -3 dB edge lies outside the sweep")
+
+
+def at(freq, values, target):
+    """Complex response at one frequency, interpolated linearly in magnitude (dB) and phase."""
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasurementError(f"{target:g} Hz lies outside the sweep")
+    level = np.interp(target, freq, decibels(values))
+    phase = np.interp(target, freq, np.unwrap(np.angle(values)))
+    return 10 ** (level / 20) * np.exp(1j * phase)
+
+
+def passband(freq, response):
+    """Centre, width, gain and peak of a band-pass response (frequency in Hz)."""
+    freq = np.asarray(freq, dtype=float)
+    level = decibels(response)
+    peak = int(np.argmax(level))
+    if peak in (0, len(freq) - 1):
+        raise MeasurementError("the response peaks at the edge of the sweep")
+    lower = _crossing(freq, level, level[peak] - 3.0, peak, -1)
+    upper = _crossing(freq, level, level[peak] - 3.0, peak, +1)
+    centre = (lower + upper) / 2
+    gain = float(np.interp(centre, freq, level))
+    return {
+        "fc": centre,
+        "bw": upper - lower,
+        "gain_db": gain,
+        "peak_over_centre_db": float(level[peak]) - gain,
+        "lower": lower,
+        "upper": upper,
+    }
+
+
+def image_rejection(freq, wanted, image, f_if):
+    """|H(+f_IF)| over |H(-f_IF)| in dB, from the responses to the two quadrature inputs."""
+    return float(decibels(at(freq, wanted, f_if)) - decibels(at(freq, image, f_if)))

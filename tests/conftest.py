@@ -1,0 +1,37 @@
+# =============================================================================
+# conftest.py: shared helpers for the measurement tests
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+
+def write_table(path, scale_name, scale, columns, complex_data=False):
+    """Write a table the way ngspice's wrdata does with wr_vecnames and wr_singlescale."""
+    names, data = [scale_name], [np.asarray(scale, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if complex_data:
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values.real)
+    rows = [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(data)]
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def butterworth_band(freq, centre, half_width, order=4, gain=1.0):
+    """Magnitude of a low-pass Butterworth shifted to `centre` (edges at centre +- half_width)."""
+    offset = (np.asarray(freq) - centre) / half_width
+    return gain / np.sqrt(1 + offset ** (2 * order))
+
+
+@pytest.fixture
+def table_writer():
+    return write_table

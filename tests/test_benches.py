@@ -1,0 +1,226 @@
+# =============================================================================
+# test_benches.py: figures of each bench from synthetic data files
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import butterworth_band, write_table
+from glemira import benches
+from glemira.data import MeasurementError, read_table
+
+FREQ = np.linspace(5e3, 8e6, 1600)
+
+
+def positive_response(freq, centre, half_width, leak_i, leak_q):
+    """I and Q outputs for positive- and negative-frequency quadrature inputs."""
+    wanted = butterworth_band(freq, centre, half_width) * np.exp(-1j * (freq - centre) / half_width)
+    return {
+        "pos": {"hi": wanted, "hq": -1j * wanted},
+        "neg": {"hi": wanted * leak_i, "hq": 1j * wanted * leak_q},
+    }
+
+
+def write_ac(folder, leaks):
+    for key, centre in (("a", 1.935e6), ("b", 3.87e6)):
+        leak_i, leak_q = leaks[key]
+        parts = positive_response(FREQ, centre, centre / 4, leak_i, leak_q)
+        for sign, columns in parts.items():
+            write_table(folder / f"ac_{key}_{sign}.txt", "frequency", FREQ, columns, complex_data=True)
+
+
+def test_ac_figures(tmp_path):
+    write_ac(tmp_path, {"a": (10 ** (-36 / 20), 10 ** (-33 / 20)), "b": (10 ** (-31 / 20), 10 ** (-38 / 20))})
+    figures = benches.ac(tmp_path)
+    assert figures["fc_a_mhz"] == pytest.approx(1.935, rel=1e-3)
+    assert figures["fc_ratio"] == pytest.approx(2.0, rel=2e-3)
+    assert figures["bw_a_mhz"] == pytest.approx(1.935 / 2, rel=3e-3)
+    assert figures["gain_a_db"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("worse", ["i", "q"])
+def test_ac_takes_the_worse_output(tmp_path, worse):
+    low, high = 10 ** (-31 / 20), 10 ** (-37 / 20)
+    leaks = (low, high) if worse == "i" else (high, low)
+    write_ac(tmp_path, {"a": leaks, "b": leaks})
+    figures = benches.ac(tmp_path)
+    assert figures["irr_a_db"] == pytest.approx(31.0, abs=0.05)
+    assert figures["irr_b_db"] == pytest.approx(31.0, abs=0.05)
+
+
+def test_ac_missing_file_fails(tmp_path):
+    write_ac(tmp_path, {"a": (0.01, 0.01), "b": (0.01, 0.01)})
+    (tmp_path / "ac_b_neg.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.ac(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("frequency hi hi\n1e6 1.0 0.0\n2e6 1.0 zero\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, complex_data=True)
+    path.write_text("frequency hi hi\n1e6 1.0 0.0\n2e6 nan 0.0\n3e6 1 0\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, complex_data=True)
+    path.write_text("frequency hi hi\n1e6 1.0\n2e6 1.0\n3e6 1.0\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, complex_data=True)
+    path.write_text("frequency hi\n1e6 1.0\n2e6 1.0\n3e6 1.0\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, complex_data=True)
+
+
+def test_noise_uses_the_quadrature_gain(tmp_path):
+    parts = positive_response(FREQ, 2.0e6, 0.5e6, 1e-3, 1e-3)
+    write_table(tmp_path / "noise_gain.txt", "frequency", FREQ, {"hi": 0.5 * parts["pos"]["hi"], "hq": parts["pos"]["hq"]},
+                complex_data=True)
+    band = np.linspace(1e6, 3e6, 401)
+    write_table(tmp_path / "noise_a.txt", "frequency", band, {"onoise_spectrum": np.full(band.shape, 100e-9)})
+    figures = benches.noise_bench(tmp_path)
+    assert figures["gain_q_db"] == pytest.approx(20 * np.log10(0.5), abs=0.05)
+    assert figures["vout_a_uvrms"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["vn_a_uvrms"] == pytest.approx(200.0, rel=1e-2)
+
+
+def test_noise_with_the_q_phase_swapped_reads_far_higher(tmp_path):
+    parts = positive_response(FREQ, 2.0e6, 0.5e6, 1e-3, 1e-3)
+    band = np.linspace(1e6, 3e6, 401)
+    write_table(tmp_path / "noise_a.txt", "frequency", band, {"onoise_spectrum": np.full(band.shape, 100e-9)})
+    write_table(tmp_path / "noise_gain.txt", "frequency", FREQ, parts["neg"], complex_data=True)
+    try:
+        figures = benches.noise_bench(tmp_path)
+    except MeasurementError:
+        return
+    assert figures["vn_a_uvrms"] > 10 * 100.0
+
+
+def transient_two_tone(time, q_sign=1):
+    tones = {1.95e6: 0.05, 2.05e6: 0.05, 1.85e6: 0.05 * 10 ** (-42 / 20), 2.15e6: 0.05 * 10 ** (-40 / 20),
+             -1.85e6: 0.05 * 10 ** (-20 / 20)}
+    signal = sum(amplitude * np.exp(2j * np.pi * frequency * time) for frequency, amplitude in tones.items())
+    return signal.real, q_sign * signal.imag
+
+
+def write_im3(folder, q_sign=1):
+    time = np.sort(np.concatenate((np.linspace(0, 30e-6, 9000), np.random.default_rng(1).uniform(0, 30e-6, 3000))))
+    in_phase, quadrature = transient_two_tone(time, q_sign)
+    columns = {"vi": in_phase, "vq": quadrature, "m5_a": 12e-6 + 4e-6 * np.sin(2e6 * time), "m5_b": 11e-6 + 0 * time}
+    write_table(folder / "im3.txt", "time", time, columns)
+
+
+def test_im3_of_known_tones(tmp_path):
+    write_im3(tmp_path)
+    figures = benches.im3(tmp_path)
+    assert figures["im3_a_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["tone_a_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["m5_min_ua"] == pytest.approx(8.0, rel=1e-2)
+
+
+def test_im3_with_the_q_sign_swapped_fails_or_moves(tmp_path):
+    write_im3(tmp_path, q_sign=-1)
+    try:
+        figures = benches.im3(tmp_path)
+    except MeasurementError:
+        return
+    assert abs(figures["im3_a_dbc"] + 40.0) > 3
+
+
+def test_offset_windows(tmp_path):
+    time = np.linspace(0, 30e-6, 3001)
+    values_i = np.where(time < 15e-6, 2e-3, -3e-3) + 1e-3 * np.exp(-time / 1e-6)
+    values_q = np.where(time < 15e-6, -1e-3, 4e-3)
+    write_table(tmp_path / "offset.txt", "time", time, {"vi": values_i, "vq": values_q})
+    figures = benches.offset(tmp_path)
+    assert figures["vos_i_a_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vos_q_a_mv"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["vos_i_b_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["vos_q_b_mv"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_offset_short_transient_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    write_table(tmp_path / "offset.txt", "time", time, {"vi": 0 * time, "vq": 0 * time})
+    with pytest.raises(MeasurementError):
+        benches.offset(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_takes_the_worst_node(tmp_path, order):
+    time = np.linspace(0, 50e-6, 501)
+    errors = order * np.array([1, 2, 3, 4, -20, 5, 6, 7]) * 1e-3
+    for key, current in (("a", 0.9e-3), ("b", 1.7e-3)):
+        columns = {"idd": np.full(time.shape, current), "vcm": np.full(time.shape, 0.52)}
+        columns |= {f"cm_{index}": 0.52 + errors[index] + 0 * time for index in range(8)}
+        write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
+    figures = benches.startup(tmp_path)
+    assert figures["idd_a_ma"] == pytest.approx(0.9)
+    assert figures["idd_b_ma"] == pytest.approx(1.7)
+    assert figures["cm_err_a_mv"] == pytest.approx(20.0)
+
+
+def test_startup_missing_node_fails(tmp_path):
+    time = np.linspace(0, 50e-6, 501)
+    for key in ("a", "b"):
+        columns = {"idd": 0 * time + 1e-3, "vcm": 0 * time + 0.5} | {f"cm_{index}": 0 * time + 0.5 for index in range(7)}
+        write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
+    with pytest.raises(MeasurementError):
+        benches.startup(tmp_path)
+
+
+def two_pole_closed(freq, gain, first, second):
+    s = 2j * np.pi * freq
+    loop_gain = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    return loop_gain / (1 + loop_gain)
+
+
+def expected_margin(gain, first, second):
+    freq = np.logspace(2, 10, 200001)
+    s = 2j * np.pi * freq
+    loop_gain = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    index = np.argmin(np.abs(np.abs(loop_gain) - 1))
+    return 180 + np.degrees(np.angle(loop_gain[index]))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cmloop_takes_the_least_margin(tmp_path, order):
+    freq = np.logspace(3, 9, 601)
+    seconds = [20e6, 8e6, 40e6, 30e6]
+    if order:
+        seconds.reverse()
+    for key in ("a", "b"):
+        reference = np.full(freq.shape, 0.3 + 0.1j)
+        columns = {"vcm": reference}
+        for node, second in zip(benches.NODES, seconds):
+            columns[f"cm_{node}"] = reference * two_pole_closed(freq, 1000, 10e3, second)
+        write_table(tmp_path / f"cmloop_{key}.txt", "frequency", freq, columns, complex_data=True)
+    figures = benches.cmloop(tmp_path)
+    assert figures["pm_a_deg"] == pytest.approx(expected_margin(1000, 10e3, 8e6), abs=0.5)
+    assert figures["pm_b_deg"] == pytest.approx(figures["pm_a_deg"])
+
+
+def test_range_step_settling(tmp_path):
+    time = np.linspace(0, 60e-6, 60001)
+    tau_ab, tau_ba = 0.4e-6, 0.8e-6
+    level_a, level_b = 0.05, 0.02
+    envelope = np.where(time < 20e-6, level_a,
+                        np.where(time < 40e-6, level_b + (level_a - level_b) * np.exp(-(time - 20e-6) / tau_ab),
+                                 level_a + (level_b - level_a) * np.exp(-(time - 40e-6) / tau_ba)))
+    phase = 2 * np.pi * 2.5e6 * time
+    columns = {"vi": envelope * np.cos(phase), "vq": envelope * np.sin(phase), "cmi": 0 * time + 0.52,
+               "cmq": 0 * time + 0.52, "vcm": 0 * time + 0.52}
+    write_table(tmp_path / "range_step.txt", "time", time, columns)
+    figures = benches.range_step(tmp_path)
+    tolerance = benches.STEP_TOLERANCE * benches.STEP_AMPLITUDE
+    assert figures["settle_ab_us"] == pytest.approx(tau_ab * np.log(0.03 / tolerance) * 1e6, rel=0.01)
+    assert figures["settle_ba_us"] == pytest.approx(tau_ba * np.log(0.03 / tolerance) * 1e6, rel=0.01)
+    assert figures["settle_us"] == figures["settle_ba_us"]
+
+
+def test_range_step_unsettled_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    ramp = 0.05 * time / 60e-6
+    columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vcm": 0 * time}
+    write_table(tmp_path / "range_step.txt", "time", time, columns)
+    with pytest.raises(MeasurementError):
+        benches.range_step(tmp_path)

@@ -1,0 +1,58 @@
+# =============================================================================
+# test_response.py: passband and image rejection
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import butterworth_band
+from glemira import response
+from glemira.data import MeasurementError
+
+FREQ = np.linspace(5e3, 8e6, 1600)
+
+
+def test_passband_of_a_known_band():
+    band = response.passband(FREQ, butterworth_band(FREQ, 1.935e6, 0.48e6))
+    assert band["fc"] == pytest.approx(1.935e6, rel=1e-3)
+    assert band["bw"] == pytest.approx(0.96e6, rel=2e-3)
+    assert band["gain_db"] == pytest.approx(0.0, abs=0.02)
+    assert band["peak_over_centre_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_passband_gain_and_peaking():
+    shaped = butterworth_band(FREQ, 4e6, 1e6, gain=0.5) * (1 + 0.2 * np.exp(-((FREQ - 4.6e6) / 0.2e6) ** 2))
+    band = response.passband(FREQ, shaped)
+    assert band["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=0.05)
+    assert band["peak_over_centre_db"] > 1.0
+    assert 3.8e6 < band["fc"] < 4.3e6
+
+
+def test_passband_edges_outside_the_sweep_fail():
+    narrow = FREQ[(FREQ > 1.8e6) & (FREQ < 2.2e6)]
+    with pytest.raises(MeasurementError):
+        response.passband(narrow, butterworth_band(narrow, 2e6, 0.5e6))
+
+
+def test_passband_peak_at_the_edge_fails():
+    with pytest.raises(MeasurementError):
+        response.passband(FREQ, 1 / (1 + FREQ / 1e6))
+
+
+def test_image_rejection_sign_and_size():
+    wanted = np.full(FREQ.shape, 1.0 + 0j)
+    image = np.full(FREQ.shape, 10 ** (-35 / 20) + 0j)
+    assert response.image_rejection(FREQ, wanted, image, 2e6) == pytest.approx(35.0, abs=1e-6)
+    assert response.image_rejection(FREQ, image, wanted, 2e6) == pytest.approx(-35.0, abs=1e-6)
+
+
+def test_image_rejection_is_read_at_f_if():
+    wanted = butterworth_band(FREQ, 2e6, 0.5e6) + 0j
+    image = butterworth_band(FREQ, 2e6, 0.5e6) * 10 ** (-40 / 20) * (FREQ / 2e6) + 0j
+    assert response.image_rejection(FREQ, wanted, image, 2e6) == pytest.approx(40.0, abs=0.01)
+    assert response.image_rejection(FREQ, wanted, image, 4e6) == pytest.approx(40 - 20 * np.log10(2), abs=0.01)
+
+
+def test_image_rejection_outside_the_sweep_fails():
+    with pytest.raises(MeasurementError):
+        response.image_rejection(FREQ, FREQ + 0j, FREQ + 0j, 9e6)
