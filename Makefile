@@ -1,12 +1,18 @@
-# Makefile: Glemira build, simulation and test targets
+# =============================================================================
+# Makefile: Glemira netlists, daily simulations and tests
+# =============================================================================
 
-LEAVES  := glemira_ota glemira_cascode glemira_cmfb glemira_bias
+LEAVES  := glemira_ota glemira_ota_gc glemira_cascode glemira_cmfb glemira_bias
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
+CONFIG  := signoff/glemira.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 RANGE   ?= A
+REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
+SHELL   := bash
+.SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim mc test unit signoff core model datasheet clean
+.PHONY: all netlist schematics sim mc test unit signoff core model datasheet clean
 
 all: netlist
 
@@ -15,6 +21,41 @@ netlist: $(NETLIST)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	scripts/netlist_leaf.sh $* $@
+
+# The bias schematic is typed out from its device list.
+schematics: xschem/glemira_bias.sch
+
+xschem/glemira_bias.sch xschem/glemira_bias.sym: xschem/glemira_bias.cell scripts/typeset_schematic.py
+	$(PYTHON) scripts/typeset_schematic.py $<
+
+# ---------------------------------------------------------------- daily runs
+# make sim CORNER=tt RANGE=A: the whole filter's I+jQ response, -8 to +8 MHz
+sim: netlist
+	mkdir -p build
+	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0 | tee build/sim.log
+	$(PYTHON) scripts/response_plot.py $$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/sim.log)/ac/$(CORNER) \
+	  $(RANGE) build/plots/response_$(CORNER)_$(RANGE)_$(REVISION).png \
+	  "Glemira range $(RANGE), $(CORNER), schematic, make sim at $(REVISION)"
+
+# make mc RANGE=B: image rejection of each fixed-seed mismatch sample
+mc: netlist
+	mkdir -p build
+	signoff sim $(CONFIG) ac --corner tt --samples 30 | tee build/mc.log
+	$(PYTHON) scripts/mismatch_table.py $$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/mc.log)/ac $(RANGE)
+
+# ---------------------------------------------------------------- tests
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- not built yet
+core model datasheet:
+	@echo "make $@: not built yet (the drawn core, the real-number model and the datasheet come later)" >&2
+	@exit 1
 
 clean:
 	rm -rf build

@@ -106,7 +106,7 @@ def startup(folder):
         table = read_table(path)
         time = table["time"]
         supply = transient.average(time, column(table, "idd", path), *STARTUP_WINDOW)
-        reference = transient.average(time, column(table, "vcm", path), *STARTUP_WINDOW)
+        reference = transient.average(time, column(table, "vref", path), *STARTUP_WINDOW)
         errors = [abs(transient.average(time, values, *STARTUP_WINDOW) - reference)
                   for name, values in table.items() if name.startswith("cm_")]
         if len(errors) != 8:
@@ -121,7 +121,7 @@ def cmloop(folder):
     for key in RANGES:
         path = folder / f"cmloop_{key}.txt"
         table = read_table(path, complex_data=True)
-        freq, reference = table["frequency"], column(table, "vcm", path)
+        freq, reference = table["frequency"], column(table, "vref", path)
         margins = []
         for node in NODES:
             closed = column(table, f"cm_{node}", path) / reference
@@ -138,7 +138,7 @@ def range_step(folder):
     table = read_table(path)
     time = table["time"]
     envelope = np.hypot(column(table, "vi", path), column(table, "vq", path))
-    common = [column(table, name, path) - column(table, "vcm", path) for name in ("cmi", "cmq")]
+    common = [column(table, name, path) - column(table, "vref", path) for name in ("cmi", "cmq")]
     ends = {"ab": STEP_EVENTS["ba"], "ba": STEP_END}
     figures = {}
     for key, event in STEP_EVENTS.items():

@@ -150,7 +150,7 @@ def test_startup_takes_the_worst_node(tmp_path, order):
     time = np.linspace(0, 50e-6, 501)
     errors = order * np.array([1, 2, 3, 4, -20, 5, 6, 7]) * 1e-3
     for key, current in (("a", 0.9e-3), ("b", 1.7e-3)):
-        columns = {"idd": np.full(time.shape, current), "vcm": np.full(time.shape, 0.52)}
+        columns = {"idd": np.full(time.shape, current), "vref": np.full(time.shape, 0.52)}
         columns |= {f"cm_{index}": 0.52 + errors[index] + 0 * time for index in range(8)}
         write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
     figures = benches.startup(tmp_path)
@@ -162,7 +162,7 @@ def test_startup_takes_the_worst_node(tmp_path, order):
 def test_startup_missing_node_fails(tmp_path):
     time = np.linspace(0, 50e-6, 501)
     for key in ("a", "b"):
-        columns = {"idd": 0 * time + 1e-3, "vcm": 0 * time + 0.5} | {f"cm_{index}": 0 * time + 0.5 for index in range(7)}
+        columns = {"idd": 0 * time + 1e-3, "vref": 0 * time + 0.5} | {f"cm_{index}": 0 * time + 0.5 for index in range(7)}
         write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.startup(tmp_path)
@@ -190,7 +190,7 @@ def test_cmloop_takes_the_least_margin(tmp_path, order):
         seconds.reverse()
     for key in ("a", "b"):
         reference = np.full(freq.shape, 0.3 + 0.1j)
-        columns = {"vcm": reference}
+        columns = {"vref": reference}
         for node, second in zip(benches.NODES, seconds):
             columns[f"cm_{node}"] = reference * two_pole_closed(freq, 1000, 10e3, second)
         write_table(tmp_path / f"cmloop_{key}.txt", "frequency", freq, columns, complex_data=True)
@@ -208,7 +208,7 @@ def test_range_step_settling(tmp_path):
                                  level_a + (level_b - level_a) * np.exp(-(time - 40e-6) / tau_ba)))
     phase = 2 * np.pi * 2.5e6 * time
     columns = {"vi": envelope * np.cos(phase), "vq": envelope * np.sin(phase), "cmi": 0 * time + 0.52,
-               "cmq": 0 * time + 0.52, "vcm": 0 * time + 0.52}
+               "cmq": 0 * time + 0.52, "vref": 0 * time + 0.52}
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     figures = benches.range_step(tmp_path)
     tolerance = benches.STEP_TOLERANCE * benches.STEP_AMPLITUDE
@@ -220,7 +220,7 @@ def test_range_step_settling(tmp_path):
 def test_range_step_unsettled_fails(tmp_path):
     time = np.linspace(0, 60e-6, 6001)
     ramp = 0.05 * time / 60e-6
-    columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vcm": 0 * time}
+    columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vref": 0 * time}
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.range_step(tmp_path)

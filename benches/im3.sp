@@ -1,0 +1,37 @@
+* im3.sp: range A in-band IM3 with a complex two-tone, and the least M5 current
+.include ../spice/glemira.spice
+.include fixture.spice
+.param vdd=1.8
+
+vsup vdd 0 {vdd}
+vsupref vddref 0 {vdd}
+
+* ------------------------------------------------------------------ stimulus
+* Positive-frequency tones at 1.95 and 2.05 MHz, 50 mV peak differential each:
+* I = cos, Q = sin. The 10 us to 30 us window holds whole periods of every tone
+* and product (50 kHz grid).
+.param t_start=10u
+.param t_stop=30u
+vsi_p1 si_p xi_p dc 0 sin(0 25m 1.95meg 0 0 90)
+vsi_p2 xi_p vcm dc 0 sin(0 25m 2.05meg 0 0 90)
+vsi_n1 si_n xi_n dc 0 sin(0 -25m 1.95meg 0 0 90)
+vsi_n2 xi_n vcm dc 0 sin(0 -25m 2.05meg 0 0 90)
+vsq_p1 sq_p xq_p dc 0 sin(0 25m 1.95meg 0 0 0)
+vsq_p2 xq_p vcm dc 0 sin(0 25m 2.05meg 0 0 0)
+vsq_n1 sq_n xq_n dc 0 sin(0 -25m 1.95meg 0 0 0)
+vsq_n2 xq_n vcm dc 0 sin(0 -25m 2.05meg 0 0 0)
+vrange range_b 0 dc 0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save out_i_p out_i_n out_q_p out_q_n
+* M5_SAVES
+tran 5n 30u 0 5n
+let vi = v(out_i_p) - v(out_i_n)
+let vq = v(out_q_p) - v(out_q_n)
+* M5_LETS
+wrdata im3.txt vi vq M5_VECTORS
+.endc
+.end

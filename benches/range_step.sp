@@ -1,0 +1,35 @@
+* range_step.sp: output settling after range_b changes, in both directions
+.include ../spice/glemira.spice
+.include fixture.spice
+.param vdd=1.8
+
+vsup vdd 0 {vdd}
+vsupref vddref 0 {vdd}
+
+* ------------------------------------------------------------------ stimulus
+* A positive-frequency tone at 2.5 MHz, 50 mV peak differential, sits inside
+* both passbands' skirts; range_b rises at 20 us and falls at 40 us.
+.param t_up=20u
+.param t_down=40u
+.param t_stop=60u
+vsi_p si_p vcm dc 0 sin(0 25m 2.5meg 0 0 90)
+vsi_n si_n vcm dc 0 sin(0 -25m 2.5meg 0 0 90)
+vsq_p sq_p vcm dc 0 sin(0 25m 2.5meg 0 0 0)
+vsq_n sq_n vcm dc 0 sin(0 -25m 2.5meg 0 0 0)
+vrange rangesrc 0 pwl(0 0 {t_up} 0 {t_up+5n} {vdd} {t_down} {vdd} {t_down+5n} 0)
+rrange rangesrc range_b 1k
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save out_i_p out_i_n out_q_p out_q_n vcm
+tran 10n 60u 0 10n
+let vi = v(out_i_p) - v(out_i_n)
+let vq = v(out_q_p) - v(out_q_n)
+let cmi = (v(out_i_p) + v(out_i_n)) / 2
+let cmq = (v(out_q_p) + v(out_q_n)) / 2
+let vref = v(vcm)
+wrdata range_step.txt vi vq cmi cmq vref
+.endc
+.end

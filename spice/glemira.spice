@@ -1,0 +1,27 @@
+* =============================================================================
+* glemira.spice: complex Gm-C channel filter, two biquads and bias
+* =============================================================================
+
+.include glemira_integrator.spice
+.include glemira_biquad.spice
+
+.subckt glemira vdd vss in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
++ iref range_b vcm
+
+xbias vdd vss iref range_b vcm vbp_a vbp_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn glemira_bias
+
+* ------------------------------------------------------------------ sections
+* Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
+xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbn_a vbn_b
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848
+xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbn_a vbn_b
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765
+
+* ------------------------------------------------------------------ wire load estimates
+cwmid_i_p mid_i_p vss 20f
+cwmid_i_n mid_i_n vss 20f
+cwmid_q_p mid_q_p vss 20f
+cwmid_q_n mid_q_n vss 20f
+cwbias_p vbp_a vss 50f
+cwbias_n vbn_a vss 50f
+.ends glemira

@@ -1,0 +1,40 @@
+* =============================================================================
+* glemira_integrator.spice: one complex integrator pair, I and Q nodes
+* =============================================================================
+* i_*, q_*      integrator nodes (high impedance, V_CM)
+* si_*, sq_*    summing nodes, where the other transconductors land
+
+.subckt glemira_integrator i_p i_n q_p q_n si_p si_n sq_p sq_n vcm vbp_a vbp_b vbn_a vbn_b
++ vpc vnc_a vnc_b rb rbn vdd vss
+
+* ------------------------------------------------------------------ I node
+xcasc_i si_p si_n i_p i_n cmfb_i vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
+xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
+* -Gc v(Q) into the I node
+xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota_gc
+
+* ------------------------------------------------------------------ Q node
+xcasc_q sq_p sq_n q_p q_n cmfb_q vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
+xcmfb_q q_p q_n vcm cmfb_q vbp_a vdd vss glemira_cmfb
+* +Gc v(I) into the Q node
+xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota_gc
+
+* ------------------------------------------------------------------ capacitors
+* Two antiparallel floating MIMs a node, so that both plates load both sides alike.
+xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* ------------------------------------------------------------------ wire load estimates
+cwi_p i_p vss 10f
+cwi_n i_n vss 10f
+cwq_p q_p vss 10f
+cwq_n q_n vss 10f
+cwsi_p si_p vss 5f
+cwsi_n si_n vss 5f
+cwsq_p sq_p vss 5f
+cwsq_n sq_n vss 5f
+cwcmfb_i cmfb_i vss 5f
+cwcmfb_q cmfb_q vss 5f
+.ends glemira_integrator
