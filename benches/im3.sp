@@ -27,11 +27,42 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save out_i_p out_i_n out_q_p out_q_n
-* M5_SAVES
+* M5 drain currents of every node, slice A
+save @m.xdut.xsec1.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec1.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsec2.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
 tran 5n 30u 0 5n
 let vi = v(out_i_p) - v(out_i_n)
 let vq = v(out_q_p) - v(out_q_n)
-* M5_LETS
-wrdata im3.txt vi vq M5_VECTORS
+let m5_11ip = @m.xdut.xsec1.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_11in = @m.xdut.xsec1.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_11qp = @m.xdut.xsec1.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_11qn = @m.xdut.xsec1.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_12ip = @m.xdut.xsec1.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_12in = @m.xdut.xsec1.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_12qp = @m.xdut.xsec1.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_12qn = @m.xdut.xsec1.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_21ip = @m.xdut.xsec2.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_21in = @m.xdut.xsec2.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_21qp = @m.xdut.xsec2.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_21qn = @m.xdut.xsec2.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_22ip = @m.xdut.xsec2.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_22in = @m.xdut.xsec2.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
+let m5_22qp = @m.xdut.xsec2.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
+let m5_22qn = @m.xdut.xsec2.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+wrdata im3.txt vi vq m5_11ip m5_11in m5_11qp m5_11qn m5_12ip m5_12in m5_12qp m5_12qn m5_21ip m5_21in m5_21qp m5_21qn m5_22ip m5_22in m5_22qp m5_22qn
 .endc
 .end

@@ -179,7 +179,7 @@ N 2220 -200 2200 -200 {lab=vs}
 C {devices/lab_pin.sym} 2200 -200 0 0 {name=l60 lab=vs}
 N 2260 -200 2280 -200 {lab=tp}
 C {devices/lab_pin.sym} 2280 -200 0 1 {name=l61 lab=tp}
-T {80 nA: integral zero low} 2330 -210 0 0 0.25 0.25 {}
+T {70 nA each: low integral zero} 2330 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -20 0 0 {name=MBI W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2260 -50 2260 -70 {lab=tp}
 C {devices/lab_pin.sym} 2260 -70 0 0 {name=l62 lab=tp}
