@@ -2,7 +2,7 @@
 # Makefile: Glemira netlists, daily simulations and tests
 # =============================================================================
 
-LEAVES  := glemira_ota glemira_ota_gc glemira_cascode glemira_cmfb glemira_bias
+LEAVES  := glemira_ota glemira_cascode glemira_cmfb glemira_bias
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 CONFIG  := signoff/glemira.toml
 PYTHON  ?= python3
@@ -22,11 +22,12 @@ netlist: $(NETLIST)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	scripts/netlist_leaf.sh $* $@
 
-# The bias schematic is typed out from its device list.
-schematics: xschem/glemira_bias.sch
+# The leaf schematics are typed out by scripts/schematics; tests/test_schematics.py
+# checks that the committed ones match.
+SCHEMATIC_CELLS := glemira_ota glemira_cascode glemira_cmfb glemira_bias
 
-xschem/glemira_bias.sch xschem/glemira_bias.sym: xschem/glemira_bias.cell scripts/typeset_schematic.py
-	$(PYTHON) scripts/typeset_schematic.py $<
+schematics:
+	for cell in $(SCHEMATIC_CELLS); do $(PYTHON) scripts/schematics/$$cell.py xschem; done
 
 # ---------------------------------------------------------------- daily runs
 # make sim CORNER=tt RANGE=A: the whole filter's I+jQ response, -8 to +8 MHz

@@ -21,25 +21,38 @@ rrange rangesrc range_b 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-foreach key a b
-  if $key eq b
-    alterparam range=1
-    reset
-  end
+* range A
 
-  alter @vsq_p[acphase] = -90
-  alter @vsq_n[acphase] = 90
-  ac lin 1600 5k 8meg
-  let hi = v(out_i_p) - v(out_i_n)
-  let hq = v(out_q_p) - v(out_q_n)
-  wrdata ac_{$key}_pos.txt hi hq
+alter @vsq_p[acphase] = -90
+alter @vsq_n[acphase] = 90
+ac lin 1600 5k 8meg
+let hi = v(out_i_p) - v(out_i_n)
+let hq = v(out_q_p) - v(out_q_n)
+wrdata ac_a_pos.txt hi hq
 
-  alter @vsq_p[acphase] = 90
-  alter @vsq_n[acphase] = -90
-  ac lin 1600 5k 8meg
-  let hi = v(out_i_p) - v(out_i_n)
-  let hq = v(out_q_p) - v(out_q_n)
-  wrdata ac_{$key}_neg.txt hi hq
-end
+alter @vsq_p[acphase] = 90
+alter @vsq_n[acphase] = -90
+ac lin 1600 5k 8meg
+let hi = v(out_i_p) - v(out_i_n)
+let hq = v(out_q_p) - v(out_q_n)
+wrdata ac_a_neg.txt hi hq
+
+* range B
+alterparam range=1
+reset
+
+alter @vsq_p[acphase] = -90
+alter @vsq_n[acphase] = 90
+ac lin 1600 5k 8meg
+let hi = v(out_i_p) - v(out_i_n)
+let hq = v(out_q_p) - v(out_q_n)
+wrdata ac_b_pos.txt hi hq
+
+alter @vsq_p[acphase] = 90
+alter @vsq_n[acphase] = -90
+ac lin 1600 5k 8meg
+let hi = v(out_i_p) - v(out_i_n)
+let hq = v(out_q_p) - v(out_q_n)
+wrdata ac_b_neg.txt hi hq
 .endc
 .end

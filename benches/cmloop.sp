@@ -23,18 +23,24 @@ rrange rangesrc range_b 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-foreach key a b
-  if $key eq 'b'
-    alterparam range=1
-    reset
-  end
-  ac dec 40 1k 2g
-  let vref = v(vcm)
-  let cm_n1_1 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
-  let cm_n2_1 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
-  let cm_n1_2 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
-  let cm_n2_2 = (v(out_i_p) + v(out_i_n)) / 2
-  wrdata cmloop_{$key}.txt vref cm_n1_1 cm_n2_1 cm_n1_2 cm_n2_2
-end
+* range A
+ac dec 40 1k 2g
+let vref = v(vcm)
+let cm_n1_1 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_n2_1 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_n1_2 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_n2_2 = (v(out_i_p) + v(out_i_n)) / 2
+wrdata cmloop_a.txt vref cm_n1_1 cm_n2_1 cm_n1_2 cm_n2_2
+
+* range B
+alterparam range=1
+reset
+ac dec 40 1k 2g
+let vref = v(vcm)
+let cm_n1_1 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_n2_1 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_n1_2 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_n2_2 = (v(out_i_p) + v(out_i_n)) / 2
+wrdata cmloop_b.txt vref cm_n1_1 cm_n2_1 cm_n1_2 cm_n2_2
 .endc
 .end

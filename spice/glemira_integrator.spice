@@ -11,13 +11,13 @@
 xcasc_i si_p si_n i_p i_n cmfb_i vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
 * -Gc v(Q) into the I node
-xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota_gc
+xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4 tail=0.8
 
 * ------------------------------------------------------------------ Q node
 xcasc_q sq_p sq_n q_p q_n cmfb_q vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_q q_p q_n vcm cmfb_q vbp_a vdd vss glemira_cmfb
 * +Gc v(I) into the Q node
-xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota_gc
+xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4 tail=0.8
 
 * ------------------------------------------------------------------ capacitors
 * Two antiparallel floating MIMs a node, so that both plates load both sides alike.

@@ -1,54 +1,54 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname "
+format="@name @pinlist @symname"
 template="name=x1"
 }
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 300 -60 300 -60 -20 {}
-T {@symname} -50 -40 0 0 0.3 0.3 {}
-T {@name} 65 -40 0 0 0.2 0.2 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
-L 4 -80 0 -60 0 {}
-T {vdd} -55 -6 0 0 0.2 0.2 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=vss dir=inout}
-L 4 -80 20 -60 20 {}
-T {vss} -55 14 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=iref dir=inout}
-L 4 -80 40 -60 40 {}
-T {iref} -55 34 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=range_b dir=inout}
-L 4 -80 60 -60 60 {}
-T {range_b} -55 54 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=vcm dir=inout}
-L 4 -80 80 -60 80 {}
-T {vcm} -55 74 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=vbp_a dir=inout}
-L 4 -80 100 -60 100 {}
-T {vbp_a} -55 94 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=vbp_b dir=inout}
-L 4 -80 120 -60 120 {}
-T {vbp_b} -55 114 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vbn_a dir=inout}
-L 4 -80 140 -60 140 {}
-T {vbn_a} -55 134 0 0 0.2 0.2 {}
-B 5 -62.5 157.5 -57.5 162.5 {name=vbn_b dir=inout}
-L 4 -80 160 -60 160 {}
-T {vbn_b} -55 154 0 0 0.2 0.2 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=vpc dir=inout}
-L 4 -80 180 -60 180 {}
-T {vpc} -55 174 0 0 0.2 0.2 {}
-B 5 -62.5 197.5 -57.5 202.5 {name=vnc_a dir=inout}
-L 4 -80 200 -60 200 {}
-T {vnc_a} -55 194 0 0 0.2 0.2 {}
-B 5 -62.5 217.5 -57.5 222.5 {name=vnc_b dir=inout}
-L 4 -80 220 -60 220 {}
-T {vnc_b} -55 214 0 0 0.2 0.2 {}
-B 5 -62.5 237.5 -57.5 242.5 {name=rb dir=inout}
-L 4 -80 240 -60 240 {}
-T {rb} -55 234 0 0 0.2 0.2 {}
-B 5 -62.5 257.5 -57.5 262.5 {name=rbn dir=inout}
-L 4 -80 260 -60 260 {}
-T {rbn} -55 254 0 0 0.2 0.2 {}
+P 4 5 -80 -60 80 -60 80 240 -80 240 -80 -60 {}
+T {@symname} -70 -90 0 0 0.3 0.3 {}
+T {@name} 85 -80 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} -10 -56 0 0 0.2 0.2 {}
+B 5 -2.5 257.5 2.5 262.5 {name=vss dir=inout}
+L 4 0 260 0 240 {}
+T {vss} -10 220 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=iref dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {iref} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=range_b dir=inout}
+L 4 -100 0 -80 0 {}
+T {range_b} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vcm dir=inout}
+L 4 -100 40 -80 40 {}
+T {vcm} -75 34 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbp_a dir=inout}
+L 4 100 -40 80 -40 {}
+T {vbp_a} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vbp_b dir=inout}
+L 4 100 0 80 0 {}
+T {vbp_b} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vbn_a dir=inout}
+L 4 100 40 80 40 {}
+T {vbn_a} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=vbn_b dir=inout}
+L 4 100 80 80 80 {}
+T {vbn_b} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=vpc dir=inout}
+L 4 100 120 80 120 {}
+T {vpc} 75 114 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=vnc_a dir=inout}
+L 4 100 160 80 160 {}
+T {vnc_a} 75 154 0 1 0.2 0.2 {}
+B 5 97.5 197.5 102.5 202.5 {name=vnc_b dir=inout}
+L 4 100 200 80 200 {}
+T {vnc_b} 75 194 0 1 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=rb dir=inout}
+L 4 -100 80 -80 80 {}
+T {rb} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=rbn dir=inout}
+L 4 -100 120 -80 120 {}
+T {rbn} -75 114 0 0 0.2 0.2 {}

@@ -6,25 +6,26 @@ S {}
 E {}
 T {------------------------------------------------------------
 glemira_cascode.sch: folded cascode of one integrator node
-------------------------------------------------------------} -400 -420 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p0 lab=sump}
-C {devices/iopin.sym} -400 -160 0 0 {name=p1 lab=sumn}
-C {devices/iopin.sym} -400 -120 0 0 {name=p2 lab=outp}
-C {devices/iopin.sym} -400 -80 0 0 {name=p3 lab=outn}
-C {devices/iopin.sym} -400 -40 0 0 {name=p4 lab=vcmfb}
-C {devices/iopin.sym} -400 0 0 0 {name=p5 lab=vbp_a}
-C {devices/iopin.sym} -400 40 0 0 {name=p6 lab=vbp_b}
-C {devices/iopin.sym} -400 80 0 0 {name=p7 lab=vpc}
-C {devices/iopin.sym} -400 120 0 0 {name=p8 lab=vnc_a}
-C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vnc_b}
-C {devices/iopin.sym} -400 200 0 0 {name=p10 lab=rb}
-C {devices/iopin.sym} -400 240 0 0 {name=p11 lab=rbn}
-C {devices/iopin.sym} -400 280 0 0 {name=p12 lab=vdd}
-C {devices/iopin.sym} -400 320 0 0 {name=p13 lab=vss}
+------------------------------------------------------------} -700 -900 0 0 0.5 0.5 {}
+T {typed out by scripts/schematics/glemira_cascode.py} -700 -780 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -700 -700 0 0 {name=p0 lab=sump}
+C {devices/iopin.sym} -700 -660 0 0 {name=p1 lab=sumn}
+C {devices/iopin.sym} -700 -620 0 0 {name=p2 lab=outp}
+C {devices/iopin.sym} -700 -580 0 0 {name=p3 lab=outn}
+C {devices/iopin.sym} -700 -540 0 0 {name=p4 lab=vcmfb}
+C {devices/iopin.sym} -700 -500 0 0 {name=p5 lab=vbp_a}
+C {devices/iopin.sym} -700 -460 0 0 {name=p6 lab=vbp_b}
+C {devices/iopin.sym} -700 -420 0 0 {name=p7 lab=vpc}
+C {devices/iopin.sym} -700 -380 0 0 {name=p8 lab=vnc_a}
+C {devices/iopin.sym} -700 -340 0 0 {name=p9 lab=vnc_b}
+C {devices/iopin.sym} -700 -300 0 0 {name=p10 lab=rb}
+C {devices/iopin.sym} -700 -260 0 0 {name=p11 lab=rbn}
+C {devices/iopin.sym} -700 -220 0 0 {name=p12 lab=vdd}
+C {devices/iopin.sym} -700 -180 0 0 {name=p13 lab=vss}
 T {--------------------------------------------
 outp side
 --------------------------------------------} -40 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M7AP W=24 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M7AP W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=vdd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l1 lab=vdd}
 N 20 30 20 50 {lab=xp}
@@ -33,8 +34,9 @@ N -20 0 -40 0 {lab=vbp_a}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l3 lab=vbp_a}
 N 20 0 40 0 {lab=vdd}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l4 lab=vdd}
-T {2 x 1 um fingers, 1 uA each} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7BP W=24 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 x 4 um fingers at 2 uA, as the
+transconductor tails} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7BP W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -30 420 -50 {lab=vdd}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l5 lab=vdd}
 N 420 30 420 50 {lab=xp}
@@ -100,7 +102,7 @@ N 20 910 20 930 {lab=vss}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l30 lab=vss}
 N 0 880 -20 880 {lab=vss}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l31 lab=vss}
-T {4.9 kOhm: sink noise down 3x} 90 860 0 0 0.25 0.25 {}
+T {4.9 kOhm: sink noise down 3x} 80 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=R4BP W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 N 420 850 420 830 {lab=s4bp}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l32 lab=s4bp}
@@ -122,7 +124,7 @@ the same when M5B and M4B switch off} 90 1080 0 0 0.25 0.25 {}
 T {--------------------------------------------
 outn side
 --------------------------------------------} 860 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M7AN W=24 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M7AN W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 920 -30 920 -50 {lab=vdd}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l39 lab=vdd}
 N 920 30 920 50 {lab=xn}
@@ -131,7 +133,7 @@ N 880 0 860 0 {lab=vbp_a}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l41 lab=vbp_a}
 N 920 0 940 0 {lab=vdd}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l42 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7BN W=24 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7BN W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1320 -30 1320 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1320 -50 0 1 {name=l43 lab=vdd}
 N 1320 30 1320 50 {lab=xn}
@@ -248,54 +250,64 @@ N 1800 850 1800 830 {lab=sump}
 C {devices/lab_pin.sym} 1800 830 0 1 {name=l89 lab=sump}
 N 1800 910 1800 930 {lab=vss}
 C {devices/lab_pin.sym} 1800 930 0 1 {name=l90 lab=vss}
+T {wire load estimate} 1830 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1940 880 0 0 {name=CW1 m=1 value=3f}
 N 1940 850 1940 830 {lab=sumn}
 C {devices/lab_pin.sym} 1940 830 0 1 {name=l91 lab=sumn}
 N 1940 910 1940 930 {lab=vss}
 C {devices/lab_pin.sym} 1940 930 0 1 {name=l92 lab=vss}
+T {wire load estimate} 1970 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2080 880 0 0 {name=CW2 m=1 value=4f}
 N 2080 850 2080 830 {lab=outp}
 C {devices/lab_pin.sym} 2080 830 0 1 {name=l93 lab=outp}
 N 2080 910 2080 930 {lab=vss}
 C {devices/lab_pin.sym} 2080 930 0 1 {name=l94 lab=vss}
+T {wire load estimate} 2110 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2220 880 0 0 {name=CW3 m=1 value=4f}
 N 2220 850 2220 830 {lab=outn}
 C {devices/lab_pin.sym} 2220 830 0 1 {name=l95 lab=outn}
 N 2220 910 2220 930 {lab=vss}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l96 lab=vss}
+T {wire load estimate} 2250 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2360 880 0 0 {name=CW4 m=1 value=2f}
 N 2360 850 2360 830 {lab=xp}
 C {devices/lab_pin.sym} 2360 830 0 1 {name=l97 lab=xp}
 N 2360 910 2360 930 {lab=vss}
 C {devices/lab_pin.sym} 2360 930 0 1 {name=l98 lab=vss}
+T {wire load estimate} 2390 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2500 880 0 0 {name=CW5 m=1 value=2f}
 N 2500 850 2500 830 {lab=xn}
 C {devices/lab_pin.sym} 2500 830 0 1 {name=l99 lab=xn}
 N 2500 910 2500 930 {lab=vss}
 C {devices/lab_pin.sym} 2500 930 0 1 {name=l100 lab=vss}
+T {wire load estimate} 2530 870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 1100 0 0 {name=CW6 m=1 value=3f}
 N 1800 1070 1800 1050 {lab=g4b}
 C {devices/lab_pin.sym} 1800 1050 0 1 {name=l101 lab=g4b}
 N 1800 1130 1800 1150 {lab=vss}
 C {devices/lab_pin.sym} 1800 1150 0 1 {name=l102 lab=vss}
+T {wire load estimate} 1830 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1940 1100 0 0 {name=CW7 m=1 value=2f}
 N 1940 1070 1940 1050 {lab=s4ap}
 C {devices/lab_pin.sym} 1940 1050 0 1 {name=l103 lab=s4ap}
 N 1940 1130 1940 1150 {lab=vss}
 C {devices/lab_pin.sym} 1940 1150 0 1 {name=l104 lab=vss}
+T {wire load estimate} 1970 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2080 1100 0 0 {name=CW8 m=1 value=2f}
 N 2080 1070 2080 1050 {lab=s4bp}
 C {devices/lab_pin.sym} 2080 1050 0 1 {name=l105 lab=s4bp}
 N 2080 1130 2080 1150 {lab=vss}
 C {devices/lab_pin.sym} 2080 1150 0 1 {name=l106 lab=vss}
+T {wire load estimate} 2110 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2220 1100 0 0 {name=CW9 m=1 value=2f}
 N 2220 1070 2220 1050 {lab=s4an}
 C {devices/lab_pin.sym} 2220 1050 0 1 {name=l107 lab=s4an}
 N 2220 1130 2220 1150 {lab=vss}
 C {devices/lab_pin.sym} 2220 1150 0 1 {name=l108 lab=vss}
+T {wire load estimate} 2250 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2360 1100 0 0 {name=CW10 m=1 value=2f}
 N 2360 1070 2360 1050 {lab=s4bn}
 C {devices/lab_pin.sym} 2360 1050 0 1 {name=l109 lab=s4bn}
 N 2360 1130 2360 1150 {lab=vss}
 C {devices/lab_pin.sym} 2360 1150 0 1 {name=l110 lab=vss}
-T {wire load estimate} 1800 1300 0 0 0.25 0.25 {}
+T {wire load estimate} 2390 1090 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -60 80 -60 80 100 -80 100 -80 -60 {}
+P 4 5 -80 -60 80 -60 80 80 -80 80 -80 -60 {}
 T {@symname} -70 -90 0 0 0.3 0.3 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=outp dir=inout}
@@ -20,14 +20,14 @@ B 5 -102.5 37.5 -97.5 42.5 {name=vcm dir=inout}
 L 4 -100 40 -80 40 {}
 T {vcm} -75 34 0 0 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=vcmfb dir=inout}
-L 4 80 -40 100 -40 {}
+L 4 100 -40 80 -40 {}
 T {vcmfb} 75 -46 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vbp_a dir=inout}
-L 4 80 0 100 0 {}
+L 4 100 0 80 0 {}
 T {vbp_a} 75 -6 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 4 0 -80 0 -60 {}
 T {vdd} -10 -56 0 0 0.2 0.2 {}
-B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
-L 4 0 120 0 100 {}
-T {vss} -10 80 0 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 4 0 100 0 80 {}
+T {vss} -10 60 0 0 0.2 0.2 {}

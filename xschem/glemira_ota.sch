@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-glemira_ota: degenerated PMOS-input transconductor, two slices
+glemira_ota.sch: degenerated PMOS-input transconductor, two slices
 ------------------------------------------------------------} -700 -900 0 0 0.5 0.5 {}
+T {typed out by scripts/schematics/glemira_ota.py} -700 -780 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -700 -700 0 0 {name=p0 lab=inp}
 C {devices/iopin.sym} -700 -660 0 0 {name=p1 lab=inn}
 C {devices/iopin.sym} -700 -620 0 0 {name=p2 lab=outp}
@@ -28,9 +29,9 @@ C {devices/code_shown.sym} -700 -250 0 0 {name=sizes only_toplevel=false value="
 .param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'"}
 T {units: Gm in Gu (17.6 uS per side)
 tail: tail current per Gm, volts} -700 -330 0 0 0.3 0.3 {}
-T {------------------------------
+T {--------------------------------------------
 slice A
-------------------------------} -160 -820 0 0 0.4 0.4 {}
+--------------------------------------------} -160 -820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -650 0 0 {name=MTA W="'n*8'" L=4 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 -680 220 -700 {lab=vdd}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l1 lab=vdd}
@@ -41,8 +42,8 @@ C {devices/lab_pin.sym} 160 -650 0 0 {name=l3 lab=vbp_a}
 N 220 -650 240 -650 {lab=vdd}
 C {devices/lab_pin.sym} 240 -650 0 1 {name=l4 lab=vdd}
 T {n fingers of 8/4 um, 2 uA each
-L 4: CLM against the replica, sigma(Gm)} 330 -670 0 0 0.25 0.25 {}
-C {devices/capa.sym} 620 -650 0 0 {name=CTA m=1 value="'max(2e-15, (20 + 3*n)*1e-16)'" footprint=1206 device="wire load"}
+L 4: CLM against the replica, sigma(Gm)} 290 -670 0 0 0.25 0.25 {}
+C {devices/capa.sym} 620 -650 0 0 {name=CTA m=1 value="'max(2e-15, (20 + 3*n)*1e-16)'"}
 N 620 -680 620 -700 {lab=tail_a}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l5 lab=tail_a}
 N 620 -620 620 -600 {lab=vss}
@@ -63,13 +64,13 @@ C {devices/lab_pin.sym} 380 -400 0 1 {name=l11 lab=sn_a}
 N 360 -450 340 -450 {lab=vss}
 C {devices/lab_pin.sym} 340 -450 0 0 {name=l12 lab=vss}
 T {R/2 from each source, sets Gm} 440 -470 0 0 0.25 0.25 {}
-C {devices/capa.sym} 620 -450 0 0 {name=CSPA m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 620 -450 0 0 {name=CSPA m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'"}
 N 620 -480 620 -500 {lab=sp_a}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l13 lab=sp_a}
 N 620 -420 620 -400 {lab=vss}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l14 lab=vss}
 T {wire load estimate} 650 -460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -450 0 0 {name=CSNA m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 800 -450 0 0 {name=CSNA m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'"}
 N 800 -480 800 -500 {lab=sn_a}
 C {devices/lab_pin.sym} 800 -500 0 1 {name=l15 lab=sn_a}
 N 800 -420 800 -400 {lab=vss}
@@ -96,7 +97,7 @@ C {devices/lab_pin.sym} 400 -220 0 1 {name=l24 lab=tail_a}
 T {n fingers of 2.22/1 um, 1 uA each
 gm/ID 12 at tt
 L 1: offset and gds
-bodies on the tail node} 490 -240 0 0 0.25 0.25 {}
+bodies on the tail node} 450 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MSPA W="'n*1'" L=1 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 20 20 0 {lab=outp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l25 lab=outp}
@@ -116,7 +117,7 @@ C {devices/lab_pin.sym} 320 50 0 0 {name=l31 lab=vbn_a}
 N 380 50 400 50 {lab=vss}
 C {devices/lab_pin.sym} 400 50 0 1 {name=l32 lab=vss}
 T {n fingers of 1/1 um, 1 uA each
-return the tail current} 490 30 0 0 0.25 0.25 {}
+return the tail current} 450 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 20 260 0 0 {name=RSPA W=2.85 L="'lrsink'" model=res_high_po spiceprefix=X mult=1}
 N 20 230 20 210 {lab=ssp_a}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l33 lab=ssp_a}
@@ -133,21 +134,21 @@ N 360 260 340 260 {lab=vss}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l38 lab=vss}
 T {0.07 V degeneration: sink noise
 and mismatch} 440 240 0 0 0.25 0.25 {}
-C {devices/capa.sym} 620 260 0 0 {name=CSSPA m=1 value="'max(2e-15, (10 + n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 620 260 0 0 {name=CSSPA m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 620 230 620 210 {lab=ssp_a}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l39 lab=ssp_a}
 N 620 290 620 310 {lab=vss}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l40 lab=vss}
 T {wire load estimate} 650 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 260 0 0 {name=CSSNA m=1 value="'max(2e-15, (10 + n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 800 260 0 0 {name=CSSNA m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 800 230 800 210 {lab=ssn_a}
 C {devices/lab_pin.sym} 800 210 0 1 {name=l41 lab=ssn_a}
 N 800 290 800 310 {lab=vss}
 C {devices/lab_pin.sym} 800 310 0 1 {name=l42 lab=vss}
 T {wire load estimate} 830 250 0 0 0.2 0.2 {}
-T {------------------------------
+T {--------------------------------------------
 slice B, off in range A
-------------------------------} 1340 -820 0 0 0.4 0.4 {}
+--------------------------------------------} 1340 -820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -650 0 0 {name=MTB W="'n*8'" L=4 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1720 -680 1720 -700 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -700 0 1 {name=l43 lab=vdd}
@@ -158,8 +159,8 @@ C {devices/lab_pin.sym} 1660 -650 0 0 {name=l45 lab=vbp_b}
 N 1720 -650 1740 -650 {lab=vdd}
 C {devices/lab_pin.sym} 1740 -650 0 1 {name=l46 lab=vdd}
 T {n fingers of 8/4 um, 2 uA each
-L 4: CLM against the replica, sigma(Gm)} 1830 -670 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2120 -650 0 0 {name=CTB m=1 value="'max(2e-15, (20 + 3*n)*1e-16)'" footprint=1206 device="wire load"}
+L 4: CLM against the replica, sigma(Gm)} 1790 -670 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2120 -650 0 0 {name=CTB m=1 value="'max(2e-15, (20 + 3*n)*1e-16)'"}
 N 2120 -680 2120 -700 {lab=tail_b}
 C {devices/lab_pin.sym} 2120 -700 0 1 {name=l47 lab=tail_b}
 N 2120 -620 2120 -600 {lab=vss}
@@ -180,13 +181,13 @@ C {devices/lab_pin.sym} 1880 -400 0 1 {name=l53 lab=sn_b}
 N 1860 -450 1840 -450 {lab=vss}
 C {devices/lab_pin.sym} 1840 -450 0 0 {name=l54 lab=vss}
 T {R/2 from each source, sets Gm} 1940 -470 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2120 -450 0 0 {name=CSPB m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 2120 -450 0 0 {name=CSPB m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'"}
 N 2120 -480 2120 -500 {lab=sp_b}
 C {devices/lab_pin.sym} 2120 -500 0 1 {name=l55 lab=sp_b}
 N 2120 -420 2120 -400 {lab=vss}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l56 lab=vss}
 T {wire load estimate} 2150 -460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -450 0 0 {name=CSNB m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 2300 -450 0 0 {name=CSNB m=1 value="'max(2e-15, (10 + 2*n)*1e-16)'"}
 N 2300 -480 2300 -500 {lab=sn_b}
 C {devices/lab_pin.sym} 2300 -500 0 1 {name=l57 lab=sn_b}
 N 2300 -420 2300 -400 {lab=vss}
@@ -213,7 +214,7 @@ C {devices/lab_pin.sym} 1900 -220 0 1 {name=l66 lab=tail_b}
 T {n fingers of 2.22/1 um, 1 uA each
 gm/ID 12 at tt
 L 1: offset and gds
-bodies on the tail node} 1990 -240 0 0 0.25 0.25 {}
+bodies on the tail node} 1950 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MSPB W="'n*1'" L=1 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 20 1520 0 {lab=outp}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l67 lab=outp}
@@ -233,7 +234,7 @@ C {devices/lab_pin.sym} 1820 50 0 0 {name=l73 lab=vbn_b}
 N 1880 50 1900 50 {lab=vss}
 C {devices/lab_pin.sym} 1900 50 0 1 {name=l74 lab=vss}
 T {n fingers of 1/1 um, 1 uA each
-return the tail current} 1990 30 0 0 0.25 0.25 {}
+return the tail current} 1950 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 260 0 0 {name=RSPB W=2.85 L="'lrsink'" model=res_high_po spiceprefix=X mult=1}
 N 1520 230 1520 210 {lab=ssp_b}
 C {devices/lab_pin.sym} 1520 210 0 1 {name=l75 lab=ssp_b}
@@ -250,13 +251,13 @@ N 1860 260 1840 260 {lab=vss}
 C {devices/lab_pin.sym} 1840 260 0 0 {name=l80 lab=vss}
 T {0.07 V degeneration: sink noise
 and mismatch} 1940 240 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2120 260 0 0 {name=CSSPB m=1 value="'max(2e-15, (10 + n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 2120 260 0 0 {name=CSSPB m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 2120 230 2120 210 {lab=ssp_b}
 C {devices/lab_pin.sym} 2120 210 0 1 {name=l81 lab=ssp_b}
 N 2120 290 2120 310 {lab=vss}
 C {devices/lab_pin.sym} 2120 310 0 1 {name=l82 lab=vss}
 T {wire load estimate} 2150 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 260 0 0 {name=CSSNB m=1 value="'max(2e-15, (10 + n)*1e-16)'" footprint=1206 device="wire load"}
+C {devices/capa.sym} 2300 260 0 0 {name=CSSNB m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 2300 230 2300 210 {lab=ssn_b}
 C {devices/lab_pin.sym} 2300 210 0 1 {name=l83 lab=ssn_b}
 N 2300 290 2300 310 {lab=vss}

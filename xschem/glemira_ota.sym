@@ -7,37 +7,37 @@ template="name=x1 units=1 tail=0.45"
 V {}
 S {}
 E {}
-P 4 5 -80 -100 80 -100 80 140 -80 140 -80 -100 {}
-T {@symname} -70 -130 0 0 0.3 0.3 {}
-T {@name} 85 -120 0 0 0.2 0.2 {}
-T {units=@units tail=@tail} -70 145 0 0 0.2 0.2 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=inp dir=inout}
-L 4 -100 -80 -80 -80 {}
-T {inp} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=inn dir=inout}
+P 4 5 -80 -60 80 -60 80 120 -80 120 -80 -60 {}
+T {@symname} -70 -90 0 0 0.3 0.3 {}
+T {@name} 85 -80 0 0 0.2 0.2 {}
+T {units=@units tail=@tail} -70 125 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=inout}
 L 4 -100 -40 -80 -40 {}
-T {inn} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=outp dir=inout}
+T {inp} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=inn dir=inout}
 L 4 -100 0 -80 0 {}
-T {outp} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=outn dir=inout}
+T {inn} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=outp dir=inout}
 L 4 -100 40 -80 40 {}
-T {outn} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=vbp_a dir=inout}
-L 4 80 -80 100 -80 {}
-T {vbp_a} 75 -86 0 1 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=vbp_b dir=inout}
-L 4 80 -40 100 -40 {}
-T {vbp_b} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vbn_a dir=inout}
-L 4 80 0 100 0 {}
-T {vbn_a} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=vbn_b dir=inout}
-L 4 80 40 100 40 {}
-T {vbn_b} 75 34 0 1 0.2 0.2 {}
-B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
-L 4 0 -120 0 -100 {}
-T {vdd} -10 -96 0 0 0.2 0.2 {}
-B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
-L 4 0 160 0 140 {}
-T {vss} -10 120 0 0 0.2 0.2 {}
+T {outp} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=outn dir=inout}
+L 4 -100 80 -80 80 {}
+T {outn} -75 74 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbp_a dir=inout}
+L 4 100 -40 80 -40 {}
+T {vbp_a} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vbp_b dir=inout}
+L 4 100 0 80 0 {}
+T {vbp_b} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vbn_a dir=inout}
+L 4 100 40 80 40 {}
+T {vbn_a} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=vbn_b dir=inout}
+L 4 100 80 80 80 {}
+T {vbn_b} 75 74 0 1 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} -10 -56 0 0 0.2 0.2 {}
+B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
+L 4 0 140 0 120 {}
+T {vss} -10 100 0 0 0.2 0.2 {}
