@@ -124,12 +124,20 @@ def cmloop(folder):
         freq, reference = table["frequency"], column(table, "vref", path)
         margins = []
         for node in NODES:
-            closed = column(table, f"cm_{node}", path) / reference
+            closed = column(table, f"vs_{node}", path) / reference
             margin, crossing = loop.phase_margin(freq, loop.loop_gain(closed))
             figures[f"pm_{key}_{node}_deg"] = margin
             figures[f"ugf_{key}_{node}_mhz"] = crossing / 1e6
             margins.append(margin)
         figures[f"pm_{key}_deg"] = min(margins)
+        couplings = []
+        for node in NODES:
+            path = folder / f"cross_{key}_{node}.txt"
+            table = read_table(path, complex_data=True)
+            ratio = float(np.max(np.abs(column(table, "cm_q", path) / column(table, "cm_i", path))))
+            figures[f"cross_{key}_{node}"] = ratio
+            couplings.append(ratio)
+        figures[f"cm_cross_{key}"] = max(couplings)
     return figures
 
 

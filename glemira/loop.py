@@ -3,10 +3,9 @@
 # =============================================================================
 """Phase margin of a feedback loop.
 
-Where the reference of a loop enters where its feedback does (a common-mode
-loop whose error amplifier compares the sensed common mode with vcm), the
-closed-loop response H from the reference to the controlled node is T/(1 + T),
-so the loop gain is T = H/(1 - H).
+Where an error amplifier compares a sensed node with a reference, the
+response H from the reference to the sensed node is T/(1 + T), whatever the
+sense network does, so the loop gain is T = H/(1 - H).
 """
 
 import numpy as np
@@ -27,8 +26,10 @@ def phase_margin(freq, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasurementError("the loop gain is under 1 at the first frequency")
+    # A loop starts between 0 (no integrator) and -180 degrees (two), so the
+    # first phase is put in (-270, 90].
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round(phase[0] / 360)
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     for index in range(len(freq) - 1):
         if magnitude[index] > 1 >= magnitude[index + 1]:
             left, right = np.log(magnitude[index]), np.log(magnitude[index + 1])

@@ -21,10 +21,18 @@ xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4 tail
 
 * ------------------------------------------------------------------ capacitors
 * Two antiparallel floating MIMs a node, so that both plates load both sides alike.
-xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
+xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
+xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
+xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
+
+* Grounded MIM, 0.5 pF a side. Without it the Gc tail capacitance couples the
+* I and Q common modes into a loop of gain above 1 in range B, and the pair
+* latches; see the design notes.
+xgi_p i_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xgi_n i_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xgq_p q_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xgq_n q_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ------------------------------------------------------------------ wire load estimates
 cwi_p i_p vss 10f

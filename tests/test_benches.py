@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import butterworth_band, write_table
-from glemira import benches
+from glemira import benches, loop
 from glemira.data import MeasurementError, read_table
 
 FREQ = np.linspace(5e3, 8e6, 1600)
@@ -192,11 +192,20 @@ def test_cmloop_takes_the_least_margin(tmp_path, order):
         reference = np.full(freq.shape, 0.3 + 0.1j)
         columns = {"vref": reference}
         for node, second in zip(benches.NODES, seconds):
-            columns[f"cm_{node}"] = reference * two_pole_closed(freq, 1000, 10e3, second)
+            columns[f"vs_{node}"] = reference * two_pole_closed(freq, 1000, 10e3, second)
         write_table(tmp_path / f"cmloop_{key}.txt", "frequency", freq, columns, complex_data=True)
+        write_cross(tmp_path, key, freq, [0.1, 0.3, 0.2, 0.05][::1 - 2 * order])
     figures = benches.cmloop(tmp_path)
     assert figures["pm_a_deg"] == pytest.approx(expected_margin(1000, 10e3, 8e6), abs=0.5)
     assert figures["pm_b_deg"] == pytest.approx(figures["pm_a_deg"])
+    assert figures["cm_cross_a"] == pytest.approx(0.3, rel=1e-3)
+
+
+def write_cross(folder, key, freq, peaks):
+    for node, peak in zip(benches.NODES, peaks):
+        shape = peak / (1 + ((np.log10(freq) - 7) / 0.5) ** 2)
+        columns = {"cm_i": np.full(freq.shape, 2e3 + 0j), "cm_q": 2e3 * shape * np.exp(1j * np.log(freq))}
+        write_table(folder / f"cross_{key}_{node}.txt", "frequency", freq, columns, complex_data=True)
 
 
 def test_range_step_settling(tmp_path):
@@ -224,3 +233,15 @@ def test_range_step_unsettled_fails(tmp_path):
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.range_step(tmp_path)
+
+
+def test_phase_margin_of_a_type_two_loop():
+    freq = np.logspace(2, 9, 701)
+    s = 2j * np.pi * freq
+    # two integrators, a zero at 100 kHz, a pole at 20 MHz
+    gain = (2 * np.pi * 1e6) ** 2 / s ** 2 * (1 + s / (2 * np.pi * 1e5)) / (1 + s / (2 * np.pi * 20e6))
+    margin, crossing = loop.phase_margin(freq, loop.loop_gain(gain / (1 + gain)))
+    index = np.argmin(np.abs(np.abs(gain) - 1))
+    assert crossing == pytest.approx(freq[index], rel=0.02)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
+    assert 60 < margin < 90
