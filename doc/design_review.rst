@@ -1,0 +1,158 @@
+=====================
+Glemira design review
+=====================
+
+1. Scope
+========
+
+The plan of the filter was reviewed before design work, and a second set of
+cases was read against it later. Each finding was worked as a concrete case.
+The table below gives the project's answer to each: the failing case in short,
+its severity, what was done, and the testbench or run that now covers it.
+Figures quoted here come from ``signoff sim`` runs of the schematic netlists
+at the typical corner unless a row says otherwise, and are repeated with their
+runs in ``doc/design_notes.rst``.
+
+2. Findings of the plan review
+==============================
+
+The twelve findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A 10 uA cascode branch lets M5 cut off at the two-tone level in range B,
+       and M5 also carries the residual of every tail and sink.
+     - serious
+     - M7 is built in two range slices of 12 uA a side, M5 and M4 follow the
+       range, and M4 alone takes the residual because the CMFB drives it.
+     - ``benches/im3.sp`` (im3, ``m5_min_ua``)
+   * - R2
+     - The cascode input pole acts as a negative conductance near f_IF and
+       raises Q, most in range B.
+     - serious
+     - The stage is sized to epsilon, equal in both ranges because the whole
+       branch switches with the range; the summing node carries a MOS
+       capacitor in range A only, so its capacitance does not change.
+     - ``benches/ac.sp`` (ac, ``fc_ratio``, ``peak_b_db``)
+   * - R3
+     - With every tail at 0.5 V x Gm the filter reaches only about -30 dBc.
+     - serious
+     - Gc tails at 0.80 V x Gm and the rest at 0.45 V x Gm were built. The
+       first whole-filter run still gives -29.8 dBc, set by the unit
+       transconductors that see the full signal. Open, listed in
+       ``signoff/pending``.
+     - ``benches/im3.sp`` (im3, ``im3_a_dbc``)
+   * - R4
+     - A degeneration factor of 2.5 at a 10 uA tail forces deep weak
+       inversion, which loads the summing node and fills the headroom.
+     - serious
+     - The pairs run at gm/ID of 10 to 14 with L = 1 um (offset and output
+       conductance set the choice) and the degeneration follows the tail
+       ratio. The single-tail stack needs 1.52 V at ss_cold.
+     - ``benches/startup.sp`` (startup at ss_cold)
+   * - R5
+     - ``.noise`` drives one source, so an I-only gain reads 6 dB low and the
+       input-referred noise 6 dB high.
+     - serious
+     - The noise deck measures the quadrature gain itself and prints it; the
+       measurement divides the integrated output noise by it.
+     - ``benches/noise.sp`` (noise, ``gain_q_db``);
+       ``tests/test_benches.py`` (known spectrum, factor of 2, swapped Q phase)
+   * - R6
+     - A 3 mV offset sigma puts a 30-sample 3 sigma over 10 mV one time in
+       three.
+     - serious
+     - The offset budget is a sigma of 2.6 mV; the sinks are degenerated to
+       cut their mismatch.
+     - ``benches/offset.sp`` (offset, 30 samples)
+   * - R7
+     - The image-rejection table came from one draw and read 2 to 3 dB high.
+     - minor
+     - Judged by the 30-sample run itself, worst sample.
+     - ``benches/ac.sp`` (ac, 30 samples)
+   * - R8
+     - The output load sits on the last node only, so node capacitances
+       differ.
+     - minor
+     - Padding MIM in ``glemira_biquad`` evens the nodes out.
+     - ``benches/ac.sp`` (ac, ``bw_a_mhz``, ``peak_a_db``)
+   * - R9
+     - At ss_cold the V_CM window is nearly empty.
+     - minor
+     - V_CM is 2/7 of vdd and the design swing at ss_cold is 0.05 V a side.
+     - ``benches/startup.sp`` (startup at ss_cold)
+   * - R10
+     - ready stays high up to three cycles after range_req changes.
+     - minor
+     - The control logic is not built yet; listed in ``signoff/pending``.
+     - none yet
+   * - R11
+     - 1 MOhm sense resistors leave alpha under 45.
+     - minor
+     - The sense resistors are 2.0 MOhm a side.
+     - ``benches/cmloop.sp`` (cmloop)
+   * - R12
+     - The cold corner with low passives lands above 2.6 MHz for a typical
+       centre near 2.0 MHz.
+     - minor
+     - The typical centre is placed at 1.93 MHz by the integrator MIM.
+     - ``benches/ac.sp`` (ac, ``fc_a_mhz``)
+
+3. Cases of the second review
+=============================
+
+The four cases read later against the plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A common-mode margin shown on one node hides the other, differently
+       loaded nodes.
+     - serious
+     - The cmloop bench takes the loop gain of every node position of the I
+       path inside the whole filter and prints the least margin of each
+       range. Doing so exposed a further fault: the I and Q common modes of
+       one pair couple through the Gc tail capacitance and latched in range
+       B. Each node now carries 0.5 pF a side to ground, and a project row
+       bounds the coupling.
+     - ``benches/cmloop.sp`` (cmloop, ``pm_a_deg``, ``pm_b_deg``,
+       ``cm_cross_a``, ``cm_cross_b``)
+   * - S2
+     - A Gc with one tail per side makes its tail noise differential and
+       eats the noise margin.
+     - serious
+     - Gc has one tail a slice, which fits the 1.62 V stack at ss_cold with
+       0.1 V to spare, so its tail noise stays common mode. The noise row is
+       measured on the whole filter, tails included.
+     - ``benches/noise.sp`` (noise)
+   * - S3
+     - A settle time taken from the faster range change lets ready rise
+       early.
+     - minor
+     - The range_step bench switches both ways with an in-band tone, judges
+       the output envelope and both output common modes, and prints the
+       longer time.
+     - ``benches/range_step.sp`` (range_step, ``settle_us``)
+   * - S4
+     - A range request withdrawn within the synchroniser lets the baseband
+       trust a filter that is about to switch.
+     - minor
+     - The control logic is not built yet. Its port rule is written down: the
+       baseband holds each new range_req until range_b equals it and ready
+       is high. Listed in ``signoff/pending``.
+     - none yet
