@@ -162,7 +162,50 @@ def range_step(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
+OTA_SIZES = {"gc": 4.0, "unit": 1.0, "q1": 1.848, "q2": 0.765}
+GU = 17.6e-6                    # range A unit transconductance, per side
+
+
+def cubic_fit(drive, current, span):
+    """g1 and g3 of current = g1 v + g3 v^3 + g5 v^5 over |v| <= span."""
+    inside = np.abs(drive) <= span * (1 + 1e-9)
+    if inside.sum() < 8:
+        raise MeasurementError("too few points for the cubic fit")
+    v = drive[inside]
+    basis = np.column_stack((v, v ** 3, v ** 5))
+    (g1, g3, _), *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
+    return float(g1), float(g3)
+
+
+def ota(folder):
+    figures, gm = {}, {}
+    for key in RANGES:
+        op = read_table(folder / f"ota_{key}_op.txt", rows=1)
+        dc = read_table(folder / f"ota_{key}_dc.txt")
+        drive = read_table(folder / f"ota_{key}_in.txt", complex_data=True)
+        load = read_table(folder / f"ota_{key}_out.txt", complex_data=True)
+        omega = 2 * np.pi * drive["frequency"]
+        for size in OTA_SIZES:
+            transconductance = float(np.real(column(drive, f"gm_ac_{size}")[0]))
+            if transconductance <= 0:
+                raise MeasurementError(f"{size}: Gm {transconductance:g} S is not positive")
+            pair = abs(float(column(op, f"gm_{size}")[0])) / abs(float(column(op, f"id_{size}")[0]))
+            g1, g3 = cubic_fit(next(iter(dc.values())), column(dc, f"io_{size}"), 0.2)
+            gm[(size, key)] = transconductance
+            figures[f"gm_{size}_{key}_us"] = transconductance * 1e6
+            figures[f"gmid_{size}_{key}"] = pair
+            figures[f"deg_{size}_{key}"] = abs(float(column(op, f"gm_{size}")[0])) / (2 * transconductance) - 1
+            figures[f"cubic_{size}_{key}"] = g3 / g1
+            figures[f"cin_{size}_{key}_ff"] = float(np.imag(column(drive, f"yin_{size}")[-1]) / omega[-1]) * 1e15
+            figures[f"cout_{size}_{key}_ff"] = float(np.imag(column(load, f"yout_{size}")[-1]) / omega[-1]) * 1e15
+            figures[f"gout_{size}_{key}_us"] = float(np.real(column(load, f"yout_{size}")[0])) * 1e6
+    for size, units in OTA_SIZES.items():
+        figures[f"gm_ratio_{size}"] = gm[(size, "b")] / gm[(size, "a")]
+        figures[f"gm_error_{size}_pct"] = (gm[(size, "a")] / (units * GU) - 1) * 100
+    return figures
+
+
+BENCHES = {"ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
            "cmloop": cmloop, "range_step": range_step}
 
 

@@ -16,14 +16,17 @@ class MeasurementError(Exception):
     """A measurement that cannot be made from the data it was given."""
 
 
-def read_table(path, complex_data=False):
-    """Return {name: array}, the scale first. Complex tables pair their columns."""
+def read_table(path, complex_data=False, rows=2):
+    """Return {name: array}, the scale first. Complex tables pair their columns.
+
+    An operating point is a table of one row: ask for rows=1.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
+    if len(lines) < rows + 1:
+        raise MeasurementError(f"{path}: fewer than {rows} rows of data")
     header, rows = lines[0], lines[1:]
     try:
         values = np.array([[float(word) for word in row] for row in rows])

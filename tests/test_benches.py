@@ -245,3 +245,50 @@ def test_phase_margin_of_a_type_two_loop():
     assert crossing == pytest.approx(freq[index], rel=0.02)
     assert margin == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
     assert 60 < margin < 90
+
+
+def write_ota(folder, scale=1.0):
+    sizes = {"gc": (70.4e-6, -2.5, 1.3), "unit": (17.6e-6, -15.0, 0.3), "q1": (32.5e-6, -17.0, 0.25),
+             "q2": (13.5e-6, -16.0, 0.3)}
+    freq = np.array([1e5, 5e6, 1e7])
+    sweep = np.linspace(-0.2, 0.2, 81)
+    for key, factor in (("a", 1.0), ("b", 2.0 * scale)):
+        op, dc, drive, load = {}, {}, {}, {}
+        for size, (gm, cubic, degeneration) in sizes.items():
+            op[f"gm_{size}"] = [2 * gm * factor * (1 + degeneration)]
+            op[f"id_{size}"] = [-2 * gm * factor * (1 + degeneration) / 12.0]
+            dc[f"io_{size}"] = gm * factor * (sweep + cubic * sweep ** 3)
+            drive[f"gm_ac_{size}"] = np.full(3, gm * factor + 0j)
+            drive[f"yin_{size}"] = 2j * np.pi * freq * 50e-15
+            load[f"yout_{size}"] = 1e-6 + 2j * np.pi * freq * 20e-15
+        write_table(folder / f"ota_{key}_op.txt", "frequency", [0.0], op)
+        write_table(folder / f"ota_{key}_dc.txt", "v-sweep", sweep, dc)
+        write_table(folder / f"ota_{key}_in.txt", "frequency", freq, drive, complex_data=True)
+        write_table(folder / f"ota_{key}_out.txt", "frequency", freq, load, complex_data=True)
+
+
+def test_ota_figures(tmp_path):
+    write_ota(tmp_path)
+    figures = benches.ota(tmp_path)
+    assert figures["gm_unit_a_us"] == pytest.approx(17.6, rel=1e-6)
+    assert figures["gm_error_unit_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gm_ratio_gc"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["cubic_unit_a"] == pytest.approx(-15.0, rel=1e-3)
+    assert figures["cubic_gc_b"] == pytest.approx(-2.5, rel=1e-3)
+    assert figures["deg_gc_a"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["gmid_q1_a"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["cin_unit_a_ff"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["cout_gc_b_ff"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["gout_q2_a_us"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_ota_range_ratio_is_not_fixed(tmp_path):
+    write_ota(tmp_path, scale=1.01)
+    assert benches.ota(tmp_path)["gm_ratio_unit"] == pytest.approx(2.02, rel=1e-9)
+
+
+def test_ota_missing_table_fails(tmp_path):
+    write_ota(tmp_path)
+    (tmp_path / "ota_b_dc.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.ota(tmp_path)
