@@ -5,7 +5,8 @@
 .param range=0
 
 * ------------------------------------------------------------------ stimulus
-* Supply and reference ramp from zero in 10 us; range_b is tied to the ramping
+* The tails' source-drain voltages are kept as records (least headroom is at
+* ss_cold). Supply and reference ramp from zero in 10 us; range_b is tied to the ramping
 * supply in range B, as a pin strapped high would be.
 .param t_ramp=10u
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -33,7 +34,10 @@ let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
 let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
 let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
 let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
-wrdata startup_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+let vsd_gc = v(vdd) - v(xdut.xsec1.xint1.xgc_i.tail_a)
+let vsd_unit = v(vdd) - v(xdut.xsec1.xgm1_i.tail_a)
+let vsd_cmfb = v(vdd) - v(xdut.xsec1.xint1.xcmfb_i.tp)
+wrdata startup_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_gc vsd_unit vsd_cmfb
 
 * range B
 alterparam range=1
@@ -49,6 +53,9 @@ let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
 let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
 let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
 let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
-wrdata startup_b.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+let vsd_gc = v(vdd) - v(xdut.xsec1.xint1.xgc_i.tail_a)
+let vsd_unit = v(vdd) - v(xdut.xsec1.xgm1_i.tail_a)
+let vsd_cmfb = v(vdd) - v(xdut.xsec1.xint1.xcmfb_i.tp)
+wrdata startup_b.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_gc vsd_unit vsd_cmfb
 .endc
 .end

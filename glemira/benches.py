@@ -113,6 +113,8 @@ def startup(folder):
             raise MeasurementError(f"{path}: {len(errors)} node common modes, not 8")
         figures[f"idd_{key}_ma"] = supply * 1e3
         figures[f"cm_err_{key}_mv"] = max(errors) * 1e3
+        for name in ("gc", "unit", "cmfb"):
+            figures[f"vsd_{name}_{key}_v"] = transient.average(time, column(table, f"vsd_{name}", path), *STARTUP_WINDOW)
     return figures
 
 

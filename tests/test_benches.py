@@ -152,17 +152,20 @@ def test_startup_takes_the_worst_node(tmp_path, order):
     for key, current in (("a", 0.9e-3), ("b", 1.7e-3)):
         columns = {"idd": np.full(time.shape, current), "vref": np.full(time.shape, 0.52)}
         columns |= {f"cm_{index}": 0.52 + errors[index] + 0 * time for index in range(8)}
+        columns |= {f"vsd_{name}": np.full(time.shape, 0.3) for name in ("gc", "unit", "cmfb")}
         write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
     figures = benches.startup(tmp_path)
     assert figures["idd_a_ma"] == pytest.approx(0.9)
     assert figures["idd_b_ma"] == pytest.approx(1.7)
     assert figures["cm_err_a_mv"] == pytest.approx(20.0)
+    assert figures["vsd_cmfb_b_v"] == pytest.approx(0.3)
 
 
 def test_startup_missing_node_fails(tmp_path):
     time = np.linspace(0, 50e-6, 501)
     for key in ("a", "b"):
         columns = {"idd": 0 * time + 1e-3, "vref": 0 * time + 0.5} | {f"cm_{index}": 0 * time + 0.5 for index in range(7)}
+        columns |= {f"vsd_{name}": 0 * time + 0.3 for name in ("gc", "unit", "cmfb")}
         write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.startup(tmp_path)
