@@ -207,7 +207,59 @@ def ota(folder):
     return figures
 
 
-BENCHES = {"ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
+PROTOTYPE = {"a": 0.5e6, "b": 1e6}   # f_p of each range
+INJECTED = 1e-6                 # ratios bench test current, per side
+
+
+def _response(folder, key, node, where, rotation):
+    path = folder / f"ratios_{key}_{node}_{where}_{rotation}.txt"
+    table = read_table(path, complex_data=True)
+    return table["frequency"], column(table, "vd", path)
+
+
+def ratios(folder):
+    """The three sizing ratios and C_T of each node position and range."""
+    figures = {}
+    for key, f_if in RANGES.items():
+        omega_p = 2 * np.pi * PROTOTYPE[key]
+        currents = read_table(folder / f"ratios_{key}_op.txt", rows=1)
+        capacitances, alphas, epsilons, gammas = [], [], [], []
+        for node in NODES:
+            freq, wanted = _response(folder, key, node, "node", "pos")
+            _, image = _response(folder, key, node, "node", "neg")
+            _, through = _response(folder, key, node, "sum", "pos")
+            # the mean of the two rotations cancels the pair's Gc coupling
+            own = (INJECTED / wanted + INJECTED / image) / 2
+            capacitance = float(np.imag(response.at(freq, own, 1e6)) / (2 * np.pi * 1e6))
+            loss = float(np.real(own[0]))
+            if loss <= 0 or capacitance <= 0:
+                raise MeasurementError(f"{node}: node loss {loss:g} S or capacitance {capacitance:g} F is not positive")
+            transfer = through / wanted
+            lag = -float(np.angle(response.at(freq, transfer, f_if)))
+            if lag <= 0:
+                raise MeasurementError(f"{node}: the cascode transfer leads at f_IF")
+            alpha = omega_p * capacitance / loss
+            epsilon = f_if / PROTOTYPE[key] * np.tan(lag)
+            gamma = 1 / abs(transfer[0]) - 1
+            figures[f"ct_{node}_{key}_pf"] = capacitance * 1e12
+            figures[f"alpha_{node}_{key}"] = alpha
+            figures[f"eps_{node}_{key}"] = epsilon
+            figures[f"phf_{node}_{key}_mhz"] = f_if / np.tan(lag) / 1e6
+            figures[f"gamma_{node}_{key}"] = gamma
+            figures[f"m5_{node}_{key}_ua"] = abs(float(column(currents, f"m5_{node}")[0])) * 1e6
+            capacitances.append(capacitance)
+            alphas.append(alpha)
+            epsilons.append(epsilon)
+            gammas.append(gamma)
+        figures[f"ct_spread_{key}_pct"] = (max(capacitances) - min(capacitances)) / np.mean(capacitances) * 100
+        figures[f"alpha_min_{key}"] = min(alphas)
+        figures[f"eps_max_{key}"] = max(epsilons)
+        figures[f"gamma_max_{key}"] = max(gammas)
+    figures["eps_match_pct"] = max(abs(figures[f"eps_{node}_b"] / figures[f"eps_{node}_a"] - 1) for node in NODES) * 100
+    return figures
+
+
+BENCHES = {"ratios": ratios, "ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
            "cmloop": cmloop, "range_step": range_step}
 
 

@@ -295,3 +295,50 @@ def test_ota_missing_table_fails(tmp_path):
     (tmp_path / "ota_b_dc.txt").unlink()
     with pytest.raises(MeasurementError):
         benches.ota(tmp_path)
+
+
+def write_ratios(folder, losses, capacitances, poles, gammas, gc=70e-6):
+    freq = np.logspace(4, 8, 81)
+    s = 2j * np.pi * freq
+    for key in ("a", "b"):
+        scale = 1 if key == "a" else 2
+        write_table(folder / f"ratios_{key}_op.txt", "frequency", [0.0],
+                    {f"m5_{node}": [-12e-6 * scale] for node in benches.NODES})
+        for node, loss, capacitance, pole, gamma in zip(benches.NODES, losses, capacitances, poles, gammas):
+            own = loss * scale + s * capacitance
+            for rotation, sign in (("pos", 1), ("neg", -1)):
+                node_voltage = benches.INJECTED / (own + sign * 1j * gc * scale)
+                transfer = (1 - gamma) / (1 + s / (2 * np.pi * pole * scale))
+                write_table(folder / f"ratios_{key}_{node}_node_{rotation}.txt", "frequency", freq,
+                            {"vd": node_voltage}, complex_data=True)
+                write_table(folder / f"ratios_{key}_{node}_sum_{rotation}.txt", "frequency", freq,
+                            {"vd": node_voltage * transfer}, complex_data=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratios_of_known_nodes(tmp_path, order):
+    losses = [0.40e-6, 0.35e-6, 0.38e-6, 0.30e-6][::order]
+    capacitances = [5.60e-12, 5.62e-12, 5.61e-12, 5.66e-12][::order]
+    poles = [230e6, 290e6, 250e6, 300e6][::order]
+    gammas = [0.04, 0.03, 0.02, 0.01][::order]
+    write_ratios(tmp_path, losses, capacitances, poles, gammas)
+    figures = benches.ratios(tmp_path)
+    first = benches.NODES[0]
+    assert figures[f"ct_{first}_a_pf"] == pytest.approx(capacitances[0] * 1e12, rel=1e-3)
+    assert figures[f"alpha_{first}_a"] == pytest.approx(2 * np.pi * 0.5e6 * capacitances[0] / losses[0], rel=2e-3)
+    assert figures[f"phf_{first}_a_mhz"] == pytest.approx(poles[0] / 1e6, rel=1e-3)
+    assert figures[f"eps_{first}_a"] == pytest.approx(4 * 2e6 / poles[0], rel=1e-3)
+    assert figures[f"gamma_{first}_a"] == pytest.approx(gammas[0] / (1 - gammas[0]), rel=1e-3)
+    assert figures["alpha_min_a"] == pytest.approx(2 * np.pi * 0.5e6 * 5.60e-12 / 0.40e-6, rel=2e-3)
+    assert figures["eps_max_a"] == pytest.approx(8e6 / 230e6, rel=1e-3)
+    assert figures["gamma_max_b"] == pytest.approx(0.04 / 0.96, rel=1e-3)
+    assert figures["ct_spread_a_pct"] == pytest.approx(0.06 / 5.6225 * 100, rel=1e-2)
+    assert figures["eps_match_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures[f"m5_{first}_b_ua"] == pytest.approx(24.0)
+
+
+def test_ratios_missing_rotation_fails(tmp_path):
+    write_ratios(tmp_path, [0.4e-6] * 4, [5.6e-12] * 4, [250e6] * 4, [0.03] * 4)
+    (tmp_path / f"ratios_b_{benches.NODES[2]}_node_neg.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.ratios(tmp_path)
