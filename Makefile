@@ -8,6 +8,7 @@ CONFIG  := signoff/glemira.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 RANGE   ?= A
+JOBS    ?= $(shell nproc)
 REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
@@ -51,7 +52,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 # ---------------------------------------------------------------- not built yet
 core model datasheet:
