@@ -164,8 +164,11 @@ def range_step(folder):
     return figures
 
 
-OTA_SIZES = {"gc": 4.0, "unit": 1.0, "q1": 1.848, "q2": 0.765}
+OTA_SIZES = {"gc": 4.0, "unit": 1.0, "fed": 1.0, "q1": 1.848, "q2": 0.765}
 GU = 17.6e-6                    # range A unit transconductance, per side
+# Gc is a main transconductor less a cancelling one: its pair gm says nothing of
+# the composite's degeneration, so none is printed for it.
+COMPOSITE = {"gc"}
 
 
 def cubic_fit(drive, current, span):
@@ -196,7 +199,8 @@ def ota(folder):
             gm[(size, key)] = transconductance
             figures[f"gm_{size}_{key}_us"] = transconductance * 1e6
             figures[f"gmid_{size}_{key}"] = pair
-            figures[f"deg_{size}_{key}"] = abs(float(column(op, f"gm_{size}")[0])) / (2 * transconductance) - 1
+            if size not in COMPOSITE:
+                figures[f"deg_{size}_{key}"] = abs(float(column(op, f"gm_{size}")[0])) / (2 * transconductance) - 1
             figures[f"cubic_{size}_{key}"] = g3 / g1
             figures[f"cin_{size}_{key}_ff"] = float(np.imag(column(drive, f"yin_{size}")[-1]) / omega[-1]) * 1e15
             figures[f"cout_{size}_{key}_ff"] = float(np.imag(column(load, f"yout_{size}")[-1]) / omega[-1]) * 1e15

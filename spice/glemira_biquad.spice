@@ -6,20 +6,21 @@
 *   s C v2 = Gm4 v1              -/+ Gc v2'
 
 .subckt glemira_biquad in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
-+ vcm vbp_a vbp_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss
 + gq=1.848 pad1=10 pad2=10
 
 * ------------------------------------------------------------------ integrator pairs
-xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n vcm vbp_a vbp_b vbn_a vbn_b
+xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
-xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n vcm vbp_a vbp_b vbn_a vbn_b
+xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
 
 * ------------------------------------------------------------------ node 1
-xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
-xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
-xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
-xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
+* Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
+xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
 xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 

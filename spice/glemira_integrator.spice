@@ -4,27 +4,31 @@
 * i_*, q_*      integrator nodes (high impedance, V_CM)
 * si_*, sq_*    summing nodes, where the other transconductors land
 
-.subckt glemira_integrator i_p i_n q_p q_n si_p si_n sq_p sq_n vcm vbp_a vbp_b vbn_a vbn_b
+.subckt glemira_integrator i_p i_n q_p q_n si_p si_n sq_p sq_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss
 
 * ------------------------------------------------------------------ I node
-xcasc_i si_p si_n i_p i_n cmfb_i vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
+xcasc_i si_p si_n i_p i_n cmfb_i vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
-* -Gc v(Q) into the I node
-xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4 tail=0.8
+* -Gc v(Q) into the I node. Gc is a main transconductor of 4.945 Gu less an
+* undegenerated one of 0.945 Gu (outputs swapped), whose cubic term cancels the
+* main one's: Gc reads full-swing nodes and its distortion set the filter's IM3.
+xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435
+xgcx_i q_n q_p si_n si_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475
 
 * ------------------------------------------------------------------ Q node
-xcasc_q sq_p sq_n q_p q_n cmfb_q vbp_a vbp_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
+xcasc_q sq_p sq_n q_p q_n cmfb_q vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_q q_p q_n vcm cmfb_q vbp_a vdd vss glemira_cmfb
 * +Gc v(I) into the Q node
-xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4 tail=0.8
+xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435
+xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475
 
 * ------------------------------------------------------------------ capacitors
 * Two antiparallel floating MIMs a node, so that both plates load both sides alike.
-xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
+xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=33.65 l=33.65
+xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=33.65 l=33.65
+xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=33.65 l=33.65
+xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=33.65 l=33.65
 
 * Grounded MIM, 0.5 pF a side. Without it the Gc tail capacitance couples the
 * I and Q common modes into a loop of gain above 1 in range B, and the pair

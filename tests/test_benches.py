@@ -251,7 +251,7 @@ def test_phase_margin_of_a_type_two_loop():
 
 
 def write_ota(folder, scale=1.0):
-    sizes = {"gc": (70.4e-6, -2.5, 1.3), "unit": (17.6e-6, -15.0, 0.3), "q1": (32.5e-6, -17.0, 0.25),
+    sizes = {"gc": (70.4e-6, -2.5, 1.3), "unit": (17.6e-6, -15.0, 0.3), "fed": (17.6e-6, -9.0, 0.5), "q1": (32.5e-6, -17.0, 0.25),
              "q2": (13.5e-6, -16.0, 0.3)}
     freq = np.array([1e5, 5e6, 1e7])
     sweep = np.linspace(-0.2, 0.2, 81)
@@ -278,7 +278,8 @@ def test_ota_figures(tmp_path):
     assert figures["gm_ratio_gc"] == pytest.approx(2.0, rel=1e-9)
     assert figures["cubic_unit_a"] == pytest.approx(-15.0, rel=1e-3)
     assert figures["cubic_gc_b"] == pytest.approx(-2.5, rel=1e-3)
-    assert figures["deg_gc_a"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["deg_unit_a"] == pytest.approx(0.3, rel=1e-6)
+    assert "deg_gc_a" not in figures
     assert figures["gmid_q1_a"] == pytest.approx(12.0, rel=1e-6)
     assert figures["cin_unit_a_ff"] == pytest.approx(50.0, rel=1e-6)
     assert figures["cout_gc_b_ff"] == pytest.approx(20.0, rel=1e-6)

@@ -25,12 +25,12 @@ T {outn} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vcmfb dir=inout}
 L 4 -100 120 -80 120 {}
 T {vcmfb} -75 114 0 0 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=vbp_a dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbm_a dir=inout}
 L 4 100 -40 80 -40 {}
-T {vbp_a} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vbp_b dir=inout}
+T {vbm_a} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vbm_b dir=inout}
 L 4 100 0 80 0 {}
-T {vbp_b} 75 -6 0 1 0.2 0.2 {}
+T {vbm_b} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=vpc dir=inout}
 L 4 100 40 80 40 {}
 T {vpc} 75 34 0 1 0.2 0.2 {}

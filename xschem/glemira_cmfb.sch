@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1600 -200 0 0 {name=l53 lab=vcmfb}
 N 1660 -200 1680 -200 {lab=vss}
 C {devices/lab_pin.sym} 1680 -200 0 1 {name=l54 lab=vss}
 T {M4A at 0.3 of its width} 1730 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1660 -20 0 0 {name=RD W=1.41 L=68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1660 -20 0 0 {name=RD W=1.41 L=159.1 model=res_high_po spiceprefix=X mult=1}
 N 1660 -50 1660 -70 {lab=sd}
 C {devices/lab_pin.sym} 1660 -70 0 1 {name=l55 lab=sd}
 N 1660 10 1660 30 {lab=vss}

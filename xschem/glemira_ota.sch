@@ -24,8 +24,8 @@ C {devices/code_shown.sym} -700 -250 0 0 {name=sizes only_toplevel=false value="
 * R from 1/Gm = 2/gm + nb*R, with cq = 0.3475 V and nb = 1.2326 fitted at tt
 .param rdeg = '(1/(units*17.6e-6) - 0.3475/itail)/1.2326'
 .param lrdeg = '(rdeg/2 - 115.1)*2.849/325 - 0.247'
-* sink degeneration of 0.07 V at tt
-.param rsink = '70e3/n'
+* sink degeneration of 0.13 V at tt
+.param rsink = '130e3/n'
 .param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'"}
 T {units: Gm in Gu (17.6 uS per side)
 tail: tail current per Gm, volts} -700 -330 0 0 0.3 0.3 {}
@@ -132,7 +132,7 @@ N 380 290 380 310 {lab=vss}
 C {devices/lab_pin.sym} 380 310 0 1 {name=l37 lab=vss}
 N 360 260 340 260 {lab=vss}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l38 lab=vss}
-T {0.07 V degeneration: sink noise
+T {0.13 V degeneration: sink noise
 and mismatch} 440 240 0 0 0.25 0.25 {}
 C {devices/capa.sym} 620 260 0 0 {name=CSSPA m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 620 230 620 210 {lab=ssp_a}
@@ -249,7 +249,7 @@ N 1880 290 1880 310 {lab=vss}
 C {devices/lab_pin.sym} 1880 310 0 1 {name=l79 lab=vss}
 N 1860 260 1840 260 {lab=vss}
 C {devices/lab_pin.sym} 1840 260 0 0 {name=l80 lab=vss}
-T {0.07 V degeneration: sink noise
+T {0.13 V degeneration: sink noise
 and mismatch} 1940 240 0 0 0.25 0.25 {}
 C {devices/capa.sym} 2120 260 0 0 {name=CSSPB m=1 value="'max(2e-15, (10 + n)*1e-16)'"}
 N 2120 230 2120 210 {lab=ssp_b}

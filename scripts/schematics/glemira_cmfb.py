@@ -33,7 +33,7 @@ def draw(folder):
 
     sheet.title("M4 replica", 1600, -400)
     sheet.fet("MD", "nfet_01v8", 1640, -200, "vcmfb", "vcmfb", "sd", "vss", 2.4, 1, 1, "M4A at 0.3 of its width")
-    sheet.res("RD", 1660, -20, "sd", "vss", 1.41, 68, "R4 x 3.4")
+    sheet.res("RD", 1660, -20, "sd", "vss", 1.41, 159.1, "R4 x 3.4")
 
     sheet.title("Integrator", 2200, -400)
     sheet.fet("MAI", "pfet_01v8_lvt", 2240, -200, "q", "vs", "tp", "tp", 4, 8, 1, "70 nA each: low integral zero")

@@ -14,8 +14,8 @@ SIZES = ("* n fingers per device, 2 uA per tail finger\n"
          "* R from 1/Gm = 2/gm + nb*R, with cq = 0.3475 V and nb = 1.2326 fitted at tt\n"
          ".param rdeg = '(1/(units*17.6e-6) - 0.3475/itail)/1.2326'\n"
          ".param lrdeg = '(rdeg/2 - 115.1)*2.849/325 - 0.247'\n"
-         "* sink degeneration of 0.07 V at tt\n"
-         ".param rsink = '70e3/n'\n"
+         "* sink degeneration of 0.13 V at tt\n"
+         ".param rsink = '130e3/n'\n"
          ".param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'")
 
 
@@ -48,7 +48,7 @@ def draw(folder):
         sheet.fet(f"MSN{up}", "nfet_01v8", x0 + 460, 50, "outn", vbn, ssn, "vss", "n*1", 1, "n",
                   "n fingers of 1/1 um, 1 uA each\nreturn the tail current")
         sheet.res(f"RSP{up}", x0 + 120, 260, ssp, "vss", 2.85, "lrsink")
-        sheet.res(f"RSN{up}", x0 + 480, 260, ssn, "vss", 2.85, "lrsink", "0.07 V degeneration: sink noise\nand mismatch")
+        sheet.res(f"RSN{up}", x0 + 480, 260, ssn, "vss", 2.85, "lrsink", "0.13 V degeneration: sink noise\nand mismatch")
         sheet.wire_load(f"CSSP{up}", x0 + 720, 260, ssp, "max(2e-15, (10 + n)*1e-16)")
         sheet.wire_load(f"CSSN{up}", x0 + 900, 260, ssn, "max(2e-15, (10 + n)*1e-16)")
 
