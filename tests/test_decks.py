@@ -1,0 +1,79 @@
+# =============================================================================
+# test_decks.py: testbench decks agree with the filter and the measurements
+# =============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from glemira import benches
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def text(path):
+    return (ROOT / path).read_text()
+
+
+def params(line):
+    return dict(re.findall(r"(\w+)=(\S+)", line))
+
+
+def deck_param(deck, name):
+    match = re.search(rf"(?m)^\.param {name}=(\S+)", text(deck))
+    assert match, f"{deck} has no .param {name}"
+    value = match[1].lower()
+    scale = {"u": 1e-6, "n": 1e-9}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+def test_ratio_bench_pads_are_the_filters():
+    sections = re.findall(r"glemira_biquad gq=(\S+) pad1=(\S+) pad2=(\S+)", text("spice/glemira.spice"))
+    assert len(sections) == 2
+    expected = {"n1_1": sections[0][1], "n2_1": sections[0][2], "n1_2": sections[1][1], "n2_2": sections[1][2]}
+    found = dict(re.findall(r"(?m)^xpad_(n\d_\d)_i0 \S+ \S+ \S+ w=(\S+)", text("benches/ratios.sp")))
+    assert found == expected
+
+
+def test_ratio_bench_transconductors_are_the_filters():
+    biquad = {name: params(line) for name, line in re.findall(r"(?m)^x(gm\d|gq)_i (.*)$", text("spice/glemira_biquad.spice"))}
+    gq = [section[0] for section in re.findall(r"glemira_biquad gq=(\S+) pad1=(\S+) pad2=(\S+)", text("spice/glemira.spice"))]
+    readers_and_feeders = re.findall(r"(?m)^x[fr]_n\d_\d_(gm\d|gq)_i (.*)$", text("benches/ratios.sp"))
+    assert len(readers_and_feeders) == 15
+    for role, line in readers_and_feeders:
+        assert params(line)["tail"] == biquad[role].get("tail", "0.45"), role
+        if role != "gq":
+            assert params(line)["units"] == biquad[role]["units"], role
+    for section, units in enumerate(gq, 1):
+        lines = re.findall(rf"(?m)^x[fr]_n1_{section}_gq_i (.*)$", text("benches/ratios.sp"))
+        assert lines and all(params(line)["units"] == units for line in lines)
+
+
+def test_ota_bench_gc_is_the_integrators():
+    integrator = re.findall(r"(?m)^xgcx?_i .* (units=\S+ tail=\S+)$", text("spice/glemira_integrator.spice"))
+    bench = re.findall(r"(?m)^xgcx? .* (units=\S+ tail=\S+)$", text("benches/ota.sp"))
+    assert integrator == bench
+
+
+@pytest.mark.parametrize("key", ["a", "b"])
+def test_offset_windows_sit_inside_their_range(key):
+    switch, stop = deck_param("benches/offset.sp", "t_switch"), deck_param("benches/offset.sp", "t_stop")
+    start, end = benches.OFFSET_WINDOWS[key]
+    assert (end < switch) if key == "a" else (switch < start and end <= stop)
+
+
+def test_im3_window_matches_the_deck():
+    start, length = benches.IM3_WINDOW
+    assert start == pytest.approx(deck_param("benches/im3.sp", "t_start"))
+    assert start + length == pytest.approx(deck_param("benches/im3.sp", "t_stop"))
+
+
+def test_range_step_events_match_the_deck():
+    assert benches.STEP_EVENTS["ab"] == pytest.approx(deck_param("benches/range_step.sp", "t_up"))
+    assert benches.STEP_EVENTS["ba"] == pytest.approx(deck_param("benches/range_step.sp", "t_down"))
+    assert benches.STEP_END == pytest.approx(deck_param("benches/range_step.sp", "t_stop"))
+
+
+def test_startup_window_follows_the_ramp():
+    assert benches.STARTUP_WINDOW[0] > 3 * deck_param("benches/startup.sp", "t_ramp")
