@@ -45,18 +45,20 @@ The twelve findings of the first review are listed below.
    * - R3
      - With every tail at 0.5 V x Gm the filter reaches only about -30 dBc.
      - serious
-     - Gc tails at 0.80 V x Gm and the rest at 0.45 V x Gm were built. The
-       first whole-filter run still gives -29.8 dBc, set by the unit
-       transconductors that see the full signal. Open, listed in
-       ``signoff/pending``.
+     - Tails at 0.80 and 0.45 V x Gm gave only -29.8 dBc on the whole filter,
+       because the transconductors reading full-swing nodes (Gm1, Gm2 and
+       Gc at node 2) add their distortion with different phases. Gc is now a
+       main transconductor less a small cancelling one, and Gm1 and Gm2 run
+       at 0.6 V x Gm: -40.5 dBc at tt within the 1.0 mA budget.
      - ``benches/im3.sp`` (im3, ``im3_a_dbc``)
    * - R4
      - A degeneration factor of 2.5 at a 10 uA tail forces deep weak
        inversion, which loads the summing node and fills the headroom.
      - serious
-     - The pairs run at gm/ID of 10 to 14 with L = 1 um (offset and output
+     - The pairs run at a gm/ID of about 12 with L = 1 um (offset and output
        conductance set the choice) and the degeneration follows the tail
-       ratio. The single-tail stack needs 1.52 V at ss_cold.
+       ratio. The single-tail stack fits the 1.62 V supply at ss_cold, and
+       the startup bench prints the tails' source-drain voltages.
      - ``benches/startup.sp`` (startup at ss_cold)
    * - R5
      - ``.noise`` drives one source, so an I-only gain reads 6 dB low and the
@@ -70,8 +72,9 @@ The twelve findings of the first review are listed below.
      - A 3 mV offset sigma puts a 30-sample 3 sigma over 10 mV one time in
        three.
      - serious
-     - The offset budget is a sigma of 2.6 mV; the sinks are degenerated to
-       cut their mismatch.
+     - The sinks are degenerated to cut their mismatch. The 30-sample 3 sigma
+       is under 10 mV in every row, but the Q output of range A has little
+       margin left since Gc carries the cancelling pair.
      - ``benches/offset.sp`` (offset, 30 samples)
    * - R7
      - The image-rejection table came from one draw and read 2 to 3 dB high.
@@ -83,7 +86,7 @@ The twelve findings of the first review are listed below.
        differ.
      - minor
      - Padding MIM in ``glemira_biquad`` evens the nodes out.
-     - ``benches/ac.sp`` (ac, ``bw_a_mhz``, ``peak_a_db``)
+     - ``benches/ratios.sp`` (ratios, ``ct_spread_a_pct``)
    * - R9
      - At ss_cold the V_CM window is nearly empty.
      - minor
@@ -97,8 +100,10 @@ The twelve findings of the first review are listed below.
    * - R11
      - 1 MOhm sense resistors leave alpha under 45.
      - minor
-     - The sense resistors are 2.0 MOhm a side.
-     - ``benches/cmloop.sp`` (cmloop)
+     - The sense resistors are 2.0 MOhm a side. With them alpha is 43 to 47
+       at tt and falls to 34 at ff_hot, because the transconductors'
+       conductance on the summing node weakens the cascode. Open, listed.
+     - ``benches/ratios.sp`` (ratios, ``alpha_min_a``, ``alpha_min_b``)
    * - R12
      - The cold corner with low passives lands above 2.6 MHz for a typical
        centre near 2.0 MHz.
@@ -136,9 +141,9 @@ The four cases read later against the plan are listed below.
      - A Gc with one tail per side makes its tail noise differential and
        eats the noise margin.
      - serious
-     - Gc has one tail a slice, which fits the 1.62 V stack at ss_cold with
-       0.1 V to spare, so its tail noise stays common mode. The noise row is
-       measured on the whole filter, tails included.
+     - Gc has one tail a slice, which fits the 1.62 V stack at ss_cold, so its
+       tail noise stays common mode. The noise row is measured on the whole
+       filter, tails included: 258 uVrms at tt and 284 uVrms at ff_hot.
      - ``benches/noise.sp`` (noise)
    * - S3
      - A settle time taken from the faster range change lets ready rise
