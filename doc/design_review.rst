@@ -41,7 +41,10 @@ The twelve findings of the first review are listed below.
      - The stage is sized to epsilon, equal in both ranges because the whole
        branch switches with the range; the summing node carries a MOS
        capacitor in range A only, so its capacitance does not change.
-     - ``benches/ac.sp`` (ac, ``fc_ratio``, ``peak_b_db``)
+       Epsilon is 0.030 to 0.037 at tt and equal between ranges within 5%;
+       at ff_hot it reaches 0.042 (open, listed).
+     - ``benches/ratios.sp`` (ratios, ``eps_max_a``, ``eps_match_pct``);
+       ``benches/ac.sp`` (ac, ``fc_ratio``)
    * - R3
      - With every tail at 0.5 V x Gm the filter reaches only about -30 dBc.
      - serious
