@@ -46,7 +46,7 @@ def ac(folder):
         freq_image, image_i, image_q = _ac(folder, f"ac_{key}_neg.txt")
         if not np.array_equal(freq, freq_image):
             raise MeasurementError("the two quadrature sweeps differ in frequency")
-        band = response.passband(freq, wanted_i)
+        band = response.passband(*response.signed(freq, wanted_i, image_i))
         irr_i = response.image_rejection(freq, wanted_i, image_i, f_if)
         irr_q = response.image_rejection(freq, wanted_q, image_q, f_if)
         centres[key] = band["fc"]

@@ -3,9 +3,12 @@
 # =============================================================================
 """Figures of the complex filter's frequency response.
 
-The centre frequency is the mean of the two -3 dB edges of the response to a
-positive-frequency input, taken from the peak. The passband gain is that
-response at the centre frequency.
+The response of a complex filter is read over signed frequency: the response
+to a positive-frequency input at +f and to a negative-frequency input at -f.
+The centre frequency is the mean of the two -3 dB edges of that response,
+taken from its peak, so a filter whose passband sits at the image side, or
+straddles zero, gets a centre frequency that says so rather than no value.
+The passband gain is the response at the centre frequency.
 """
 
 import numpy as np
@@ -37,6 +40,16 @@ def at(freq, values, target):
     level = np.interp(target, freq, decibels(values))
     phase = np.interp(target, freq, np.unwrap(np.angle(values)))
     return 10 ** (level / 20) * np.exp(1j * phase)
+
+
+def signed(freq, wanted, image):
+    """Signed frequency axis and response from the two quadrature sweeps (same positive freq)."""
+    freq = np.asarray(freq, dtype=float)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("a quadrature sweep must rise from a positive frequency")
+    axis = np.concatenate((-freq[::-1], freq))
+    values = np.concatenate((np.asarray(image)[::-1], np.asarray(wanted)))
+    return axis, values
 
 
 def passband(freq, response):

@@ -33,9 +33,13 @@ def main(argv):
     except MeasurementError as error:
         print(f"response_plot: {error}", file=sys.stderr)
         return 1
-    freq = wanted["frequency"]
-    signed = np.concatenate((-freq[::-1], freq)) / 1e6
-    gain = np.concatenate((response.decibels(image["hi"])[::-1], response.decibels(wanted["hi"])))
+    try:
+        signed, values = response.signed(wanted["frequency"], wanted["hi"], image["hi"])
+    except MeasurementError as error:
+        print(f"response_plot: {error}", file=sys.stderr)
+        return 1
+    signed = signed / 1e6
+    gain = response.decibels(values)
 
     figure, axes = plt.subplots(figsize=(7, 4), dpi=100)
     axes.plot(signed, gain, color="tab:blue", linewidth=1.2)

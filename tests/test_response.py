@@ -56,3 +56,29 @@ def test_image_rejection_is_read_at_f_if():
 def test_image_rejection_outside_the_sweep_fails():
     with pytest.raises(MeasurementError):
         response.image_rejection(FREQ, FREQ + 0j, FREQ + 0j, 9e6)
+
+
+def test_signed_axis_puts_the_image_sweep_at_negative_frequency():
+    wanted = butterworth_band(FREQ, 2e6, 0.5e6) + 0j
+    image = 0.01 * wanted
+    axis, values = response.signed(FREQ, wanted, image)
+    assert axis[0] == pytest.approx(-8e6) and axis[-1] == pytest.approx(8e6)
+    assert np.all(np.diff(axis) > 0)
+    assert abs(values[0]) == pytest.approx(abs(image[-1]))
+    band = response.passband(axis, values)
+    assert band["fc"] == pytest.approx(2e6, rel=1e-3)
+
+
+def test_a_passband_at_the_image_side_gives_a_negative_centre():
+    # Q phase swapped: the band answers to negative-frequency inputs.
+    wanted = 0.01 * butterworth_band(FREQ, 2e6, 0.5e6) + 0j
+    image = butterworth_band(FREQ, 2e6, 0.5e6) + 0j
+    band = response.passband(*response.signed(FREQ, wanted, image))
+    assert band["fc"] == pytest.approx(-2e6, rel=1e-3)
+
+
+def test_signed_axis_refuses_a_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        response.signed(FREQ[::-1], FREQ + 0j, FREQ + 0j)
+    with pytest.raises(MeasurementError):
+        response.signed(np.concatenate(([0.0], FREQ)), np.ones(1601), np.ones(1601))
