@@ -55,7 +55,7 @@ N 20 0 40 0 {lab=vdd}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l10 lab=vdd}
 T {8 x 4 um fingers at 2 uA
 lvt: gate above ground at ss_cold} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M7BP W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M7BP W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -30 420 -50 {lab=s7bp}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l11 lab=s7bp}
 N 420 30 420 50 {lab=xp}
@@ -64,7 +64,8 @@ N 380 0 360 0 {lab=vbm_b}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l13 lab=vbm_b}
 N 420 0 440 0 {lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l14 lab=vdd}
-T {off in range A} 490 -20 0 0 0.25 0.25 {}
+T {2 x 1 um fingers at 2 uA, off in range A
+small gate charge: on with M4B} 490 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=M6P W=24 L=0.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 190 20 170 {lab=xp}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l15 lab=xp}
@@ -167,7 +168,7 @@ N 880 0 860 0 {lab=vbm_a}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l53 lab=vbm_a}
 N 920 0 940 0 {lab=vdd}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=M7BN W=48 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=M7BN W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1320 -30 1320 -50 {lab=s7bn}
 C {devices/lab_pin.sym} 1320 -50 0 1 {name=l55 lab=s7bn}
 N 1320 30 1320 50 {lab=xn}

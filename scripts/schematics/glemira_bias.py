@@ -14,10 +14,19 @@ PORT_ORDER = ["vdd", "vss", "iref", "range_b", "vcm", "vbp_a", "vbp_b", "vbm_a",
 SOURCE = "8 x 4 um fingers at 2 uA, as the transconductor tails"
 
 
+def length(ohms, width):
+    """res_high_po length for a resistance at a drawn width."""
+    return round((ohms - 115.1) * width / 325 - 0.247, 2)
+
+
 def draw(folder):
     sheet = Sheet("glemira_bias", "bias distribution, range select and V_CM", "glemira_bias.py")
     sheet.ports(PORT_ORDER)
     sheet.text("Every device on a shared line copies the finger of the devices that it biases.", -700, -820, 0.3)
+    sheet.text("Slice B lines have references of their own, so that a range change moves no charge on the\n"
+               "slice A lines. The vbn_b column and the MLA lead current follow vbp_b, so the B sinks come on\n"
+               "with the B tails and never behind them, because the common-mode loop takes up little excess current.",
+               3600, -860, 0.3)
 
     sheet.title("Reference input", 0, -400)
     sheet.fet("MN0", "nfet_01v8", 0, -200, "iref", "iref", "vss", "vss", 20, 2, 10, "iref diode, 10 uA, L 2 for low CLM")
@@ -62,28 +71,73 @@ def draw(folder):
         sheet.res(name, 2420 + 300 * (index // 4), -200 + 160 * (index % 4), chain[index], chain[index + 1], 1, 196, note)
     sheet.mim("CVCM", 3020, 280, "vcm", "vss", 30, 30, "1.8 pF bypass")
 
-    sheet.title("Range select", 3600, -400)
-    sheet.fet("MI1N", "nfet_01v8", 3600, -200, "rbn", "range_b", "vss", "vss", 1, 0.15, 1, "input inverter")
-    sheet.fet("MI1P", "pfet_01v8", 3900, -200, "rbn", "range_b", "vdd", "vdd", 2, 0.15, 1)
-    sheet.fet("MI2N", "nfet_01v8", 3600, 20, "rb", "rbn", "vss", "vss", 1, 0.15, 1, "drives every range switch")
-    sheet.fet("MI2P", "pfet_01v8", 3900, 20, "rb", "rbn", "vdd", "vdd", 2, 0.15, 1)
-    switches = (("vbp", "MSP", "MUPB", "pfet_01v8", "vdd", "rb"),
-                ("vbn", "MSN", "MDNB", "nfet_01v8", "vss", "rbn"),
-                ("vnc", "MSC", "MDCB", "nfet_01v8", "vss", "rbn"),
-                ("vbm", "MSM", "MUMB", "pfet_01v8", "vdd", "rb"))
-    for row, (line, switch, hold, model, rail, gate) in enumerate(switches):
-        y = 240 + 220 * row
-        sheet.fet(f"{switch}N", "nfet_01v8", 3600, y, f"{line}_a", "rb", f"{line}_b", "vss", 2, 0.15, 1,
-                  f"{line}_b gate, on in range B" if row == 0 else None)
-        sheet.fet(f"{switch}P", "pfet_01v8", 3900, y, f"{line}_a", "rbn", f"{line}_b", "vdd", 2, 0.15, 1)
-        sheet.fet(hold, model, 4200, y, f"{line}_b", gate, rail, rail, 1, 0.15, 1,
-                  "holds slice B off in range A" if row == 0 else None)
+    sheet.title("vbp_b reference", 3600, -400)
+    sheet.text("Slice B references are built from copies of the slice A\n"
+               "devices, so that both fall in the same model bins.", 3600, -300, 0.25)
+    for copy in (1, 2):
+        x = 3600 + 300 * (copy - 1)
+        first = copy == 1
+        sheet.fet(f"MN1B{copy}", "nfet_01v8", x, -200, "n1b", "iref", "vss", "vss", 16, 2, 8,
+                  "two MN1: 16 uA, tail approach" if first else None)
+        sheet.fet(f"MPRB{copy}", "pfet_01v8", x, 240, "pr_db", "vbp_b", "vdd", "vdd", 32, 4, 4,
+                  "two MPR" if first else None)
+        sheet.fet(f"MPRCB{copy}", "pfet_01v8_lvt", x, 460, "vbp_b", "vpc", "pr_db", "vdd", 8, 0.6, 2,
+                  "two MPRC" if first else None)
+    sheet.fet("MSB1", "nfet_01v8", 3600, 20, "vbp_b", "rb", "n1b", "vss", 8, 0.15, 1, "W 8: drop under 5 mV")
+    sheet.fet("MUPB", "pfet_01v8", 3600, 680, "vbp_b", "rb", "vdd", "vdd", 8, 0.5, 1, "tails off in range A\nL 0.5: leakage at 85 C")
+    sheet.fet("MBPP", "pfet_01v8_lvt", 3600, 900, "zbp", "vbp_a", "vbp_b", "vdd", 8, 0.5, 2,
+              "boost: pulls vbp_b down until it\nis one lvt threshold above vbp_a")
+    sheet.fet("MBPN", "nfet_01v8", 3600, 1120, "zbp", "rb", "vss", "vss", 2, 1, 1)
 
-    sheet.title("Wire loads", 4800, -400)
+    sheet.title("vbn_b column", 4200, -400)
+    sheet.text("Five copies of the vbn_a column without its pair,\n"
+               "which would couple the turn-on into vcm.", 4200, -300, 0.25)
+    for copy in range(1, 6):
+        x = 4200 + 300 * (copy - 1)
+        first = copy == 1
+        sheet.fet(f"MPBB{copy}", "pfet_01v8", x, -200, "tnb", "vbp_b", "vdd", "vdd", 48, 4, 6,
+                  "as MPB, 60 uA in all" if first else None)
+        sheet.fet(f"MNB5B{copy}", "nfet_01v8", x, 240, "vbn_b", "vnc_a", "xsumb", "vss", 8, 0.26, 2,
+                  "as MNB5" if first else None)
+        sheet.fet(f"MNBB{copy}", "nfet_01v8", x, 460, "xsumb", "vbn_b", "sbb", "vss", 12, 1, 12,
+                  "as MNB" if first else None)
+        sheet.res(f"RSBB{copy}", x + 20, 680, "sbb", "vss", 2.85, 93.71, "as RSB" if first else None)
+    sheet.res("RDB", 4220, 20, "tnb", "vbn_b", 2.85, length(3.6e3, 2.849),
+              "3.6 kOhm: MPBB at the tails' V_SD")
+    sheet.fet("MDNB", "nfet_01v8", 4200, 900, "vbn_b", "rbn", "vss", "vss", 1, 8, 1,
+              "L 8: B sinks fall with the B tails")
+    sheet.fet("MLT", "pfet_01v8", 4200, 1120, "tl", "vbp_a", "vdd", "vdd", 8, 4, 1, "lead pair, 2 uA")
+    sheet.fet("MLA", "pfet_01v8_lvt", 4200, 1340, "vbn_b", "vbp_a", "tl", "tl", 2.22, 1, 1)
+    sheet.fet("MLB", "pfet_01v8_lvt", 4200, 1560, "vss", "vbp_b", "tl", "tl", 22.2, 1, 10, "ten MLA fingers")
+
+    sheet.title("vbm_b reference and vnc_b column", 5800, -400)
+    sheet.fet("MN3B", "nfet_01v8", 5800, -200, "n3b", "iref", "vss", "vss", 16, 2, 8, "8 uA into the M7B reference")
+    sheet.fet("MSB3", "nfet_01v8", 5800, 20, "vbm_b", "rb", "n3b", "vss", 4, 0.15, 1)
+    sheet.res("RMRB", 5820, 240, "vdd", "mr_sb", 1.41, 134.8, "as RMR")
+    sheet.fet("MMRB", "pfet_01v8_lvt", 5800, 460, "mr_db", "vbm_b", "mr_sb", "vdd", 8, 1, 4, "four M7B fingers, 8 uA")
+    sheet.fet("MMRCB", "pfet_01v8_lvt", 5800, 680, "vbm_b", "vpc", "mr_db", "vdd", 8, 0.6, 2, "as MPRC")
+    sheet.fet("MUMB", "pfet_01v8", 5800, 900, "vbm_b", "rb", "vdd", "vdd", 4, 0.5, 1, "M7B off in range A")
+    sheet.fet("MBMP", "pfet_01v8_lvt", 5800, 1120, "zbm", "vbm_a", "vbm_b", "vdd", 8, 0.5, 2, "boost, as MBPP")
+    sheet.fet("MBMN", "nfet_01v8", 5800, 1340, "zbm", "rb", "vss", "vss", 2, 1, 1)
+    sheet.res("RNM", 6420, -200, "vdd", "pn_sb", 1.41, length(0.25 / 6e-6, 1.41), "0.25 V at 6 uA, as R7")
+    sheet.fet("MPNB", "pfet_01v8_lvt", 6400, 20, "pn_db", "vbm_b", "pn_sb", "vdd", 6, 1, 3, "three M7B fingers, 6 uA")
+    sheet.fet("MPNCB", "pfet_01v8_lvt", 6400, 240, "vnc_b", "vpc", "pn_db", "vdd", 8, 0.6, 2, "cascode, M6 fingers")
+    sheet.fet("MNCB", "nfet_01v8", 6400, 460, "vnc_b", "vnc_b", "nsumb", "vss", 4, 0.26, 1, "one M5 finger")
+    sheet.res("RSUMB", 6420, 680, "nsumb", "vss", 1, 174.6, "twice RSUM")
+
+    sheet.title("Range select", 7000, -400)
+    sheet.fet("MI1N", "nfet_01v8", 7000, -200, "rbn", "range_b", "vss", "vss", 1, 0.15, 1, "input inverter")
+    sheet.fet("MI1P", "pfet_01v8", 7300, -200, "rbn", "range_b", "vdd", "vdd", 2, 0.15, 1)
+    sheet.fet("MI2N", "nfet_01v8", 7000, 20, "rb", "rbn", "vss", "vss", 1, 0.15, 1, "drives every range switch")
+    sheet.fet("MI2P", "pfet_01v8", 7300, 20, "rb", "rbn", "vdd", "vdd", 2, 0.15, 1)
+
+    sheet.title("Wire loads", 7600, -400)
     internal = ["iref", "pr_d", "pc_top", "pn_d", "nsum", "tn", "xsum", "sb", "mr_s", "mr_d",
-                "vt1", "vt2", "vt3", "vt4", "vt5", "vt6", "vb1", "vb2"]
+                "vt1", "vt2", "vt3", "vt4", "vt5", "vt6", "vb1", "vb2",
+                "n1b", "pr_db", "zbp", "tnb", "xsumb", "sbb", "tl", "n3b", "mr_sb", "mr_db", "zbm", "pn_sb", "pn_db",
+                "nsumb"]
     for index, net in enumerate(internal):
-        sheet.wire_load(f"CW{index}", 4840 + 260 * (index // 7), -200 + 140 * (index % 7), net,
+        sheet.wire_load(f"CW{index}", 7640 + 260 * (index // 7), -200 + 140 * (index % 7), net,
                         "5f" if net.startswith("v") or net == "iref" else "2f")
     sheet.write(folder, {pin: PINS[pin] for pin in PORT_ORDER})
 

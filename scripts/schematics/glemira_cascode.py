@@ -14,6 +14,7 @@ SIZES = ("* R7 drops 0.25 V and R4 0.13 V at the branch current of 12 uA\n"
          ".param lr7 = '(0.25/ibranch - 115.1)*1.41/325 - 0.247'\n"
          ".param lr4 = '(0.13/ibranch - 115.1)*1.41/325 - 0.247'")
 M7 = (48, 4, 6)
+M7B = (12, 1, 6)
 M6 = (24, 0.6, 6)
 M5 = (8, 0.26, 2)
 M4 = (8, 1, 2)
@@ -33,8 +34,8 @@ def draw(folder):
         sheet.res(f"R7B{side}", x + 420, -220, "vdd", f"s7b{low}", 1.41, "lr7")
         sheet.fet(f"M7A{side}", "pfet_01v8_lvt", x, 0, top, "vbm_a", f"s7a{low}", "vdd", *M7,
                   "8 x 4 um fingers at 2 uA\nlvt: gate above ground at ss_cold" if first else None)
-        sheet.fet(f"M7B{side}", "pfet_01v8_lvt", x + 400, 0, top, "vbm_b", f"s7b{low}", "vdd", *M7,
-                  "off in range A" if first else None)
+        sheet.fet(f"M7B{side}", "pfet_01v8_lvt", x + 400, 0, top, "vbm_b", f"s7b{low}", "vdd", *M7B,
+                  "2 x 1 um fingers at 2 uA, off in range A\nsmall gate charge: on with M4B" if first else None)
         sheet.fet(f"M6{side}", "pfet_01v8_lvt", x, 220, out, "vpc", top, "vdd", *M6,
                   "4 x 0.6 um fingers, 1 uA/um in range B\nlvt: vpc stays above ground at ss_cold" if first else None)
         sheet.fet(f"M5A{side}", "nfet_01v8", x, 440, out, "vnc_a", summing, "vss", *M5,
