@@ -18,36 +18,36 @@ C {devices/iopin.sym} -700 -460 0 0 {name=p6 lab=vss}
 T {--------------------------------------------
 Sense
 --------------------------------------------} 0 -400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -200 0 0 {name=RSP0 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -200 0 0 {name=RSP0 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 40 -230 40 -250 {lab=outp}
 C {devices/lab_pin.sym} 40 -250 0 1 {name=l1 lab=outp}
 N 40 -170 40 -150 {lab=rp1}
 C {devices/lab_pin.sym} 40 -150 0 1 {name=l2 lab=rp1}
 N 20 -200 0 -200 {lab=vss}
 C {devices/lab_pin.sym} 0 -200 0 0 {name=l3 lab=vss}
-T {5 x 400 um, 2.0 MOhm a side} 100 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=RSP1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {5 x 800 um, 4.0 MOhm a side: alpha at ff_hot} 100 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=RSP1 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 40 -70 40 -90 {lab=rp1}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l4 lab=rp1}
 N 40 -10 40 10 {lab=rp2}
 C {devices/lab_pin.sym} 40 10 0 1 {name=l5 lab=rp2}
 N 20 -40 0 -40 {lab=vss}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 120 0 0 {name=RSP2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 120 0 0 {name=RSP2 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 40 90 40 70 {lab=rp2}
 C {devices/lab_pin.sym} 40 70 0 1 {name=l7 lab=rp2}
 N 40 150 40 170 {lab=rp3}
 C {devices/lab_pin.sym} 40 170 0 1 {name=l8 lab=rp3}
 N 20 120 0 120 {lab=vss}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 280 0 0 {name=RSP3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 280 0 0 {name=RSP3 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 40 250 40 230 {lab=rp3}
 C {devices/lab_pin.sym} 40 230 0 1 {name=l10 lab=rp3}
 N 40 310 40 330 {lab=rp4}
 C {devices/lab_pin.sym} 40 330 0 1 {name=l11 lab=rp4}
 N 20 280 0 280 {lab=vss}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 440 0 0 {name=RSP4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 440 0 0 {name=RSP4 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 40 410 40 390 {lab=rp4}
 C {devices/lab_pin.sym} 40 390 0 1 {name=l13 lab=rp4}
 N 40 470 40 490 {lab=vs}
@@ -60,36 +60,36 @@ C {devices/lab_pin.sym} 260 -250 0 1 {name=l16 lab=vs}
 N 260 -170 260 -150 {lab=outp}
 C {devices/lab_pin.sym} 260 -150 0 1 {name=l17 lab=outp}
 T {128 fF, bottom plate on the node} 320 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -200 0 0 {name=RSN0 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 -200 0 0 {name=RSN0 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 -230 460 -250 {lab=outn}
 C {devices/lab_pin.sym} 460 -250 0 1 {name=l18 lab=outn}
 N 460 -170 460 -150 {lab=rn1}
 C {devices/lab_pin.sym} 460 -150 0 1 {name=l19 lab=rn1}
 N 440 -200 420 -200 {lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l20 lab=vss}
-T {5 x 400 um, 2.0 MOhm a side} 520 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -40 0 0 {name=RSN1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {5 x 800 um, 4.0 MOhm a side: alpha at ff_hot} 520 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 460 -40 0 0 {name=RSN1 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 -70 460 -90 {lab=rn1}
 C {devices/lab_pin.sym} 460 -90 0 1 {name=l21 lab=rn1}
 N 460 -10 460 10 {lab=rn2}
 C {devices/lab_pin.sym} 460 10 0 1 {name=l22 lab=rn2}
 N 440 -40 420 -40 {lab=vss}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 120 0 0 {name=RSN2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 120 0 0 {name=RSN2 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 90 460 70 {lab=rn2}
 C {devices/lab_pin.sym} 460 70 0 1 {name=l24 lab=rn2}
 N 460 150 460 170 {lab=rn3}
 C {devices/lab_pin.sym} 460 170 0 1 {name=l25 lab=rn3}
 N 440 120 420 120 {lab=vss}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 280 0 0 {name=RSN3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 280 0 0 {name=RSN3 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 250 460 230 {lab=rn3}
 C {devices/lab_pin.sym} 460 230 0 1 {name=l27 lab=rn3}
 N 460 310 460 330 {lab=rn4}
 C {devices/lab_pin.sym} 460 330 0 1 {name=l28 lab=rn4}
 N 440 280 420 280 {lab=vss}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 440 0 0 {name=RSN4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 440 0 0 {name=RSN4 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 410 460 390 {lab=rn4}
 C {devices/lab_pin.sym} 460 390 0 1 {name=l30 lab=rn4}
 N 460 470 460 490 {lab=vs}

@@ -19,8 +19,8 @@ def draw(folder):
         x = 40 + 420 * column
         chain = [node] + [f"r{side.lower()}{index}" for index in range(1, 5)] + ["vs"]
         for index in range(5):
-            note = "5 x 400 um, 2.0 MOhm a side" if index == 0 else None
-            sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], 0.35, 400, note)
+            note = "5 x 800 um, 4.0 MOhm a side: alpha at ff_hot" if index == 0 else None
+            sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], 0.35, 800, note)
         sheet.mim(f"CB{side}", x + 220, -200, "vs", node, 8, 8, "128 fF, bottom plate on the node")
 
     sheet.title("Error pair", 1000, -400)
