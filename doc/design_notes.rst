@@ -137,3 +137,93 @@ replica in ``glemira_bias``: PMOS sources 8 x 4 um at 2 uA, sinks 1 x 1 um at
 - An ``if $key eq b`` loop in a control block drew ngspice warnings under the
   project's start-up file, which voids a run; the decks are written out for
   each range instead.
+- The planted fault that swaps one Gc's outputs moved the passband to the
+  image side, and the ac measurement, which searched the positive-frequency
+  sweep only, stopped at "the lower -3 dB edge lies outside the sweep": the
+  fault gave no value, so the sign-off could not judge it and the CI run
+  failed. The response of a complex filter is now read over signed
+  frequency (the negative-frequency sweep at -f), as ``make sim`` plots it;
+  the fault now reads fc_a = -1.79 MHz at tt (lead fault run) and the
+  healthy filter's figures are unchanged.
+
+2.10 Range switching
+--------------------
+
+- The range_step bench read 10.0 us from range A to B at tt against the
+  5 us of the project's row, and at ss_cold the record ended before the
+  output settled. At the A-to-B change the output common mode jumped by
+  about 230 mV and stayed near 1.26 V for about 4 us. The slice B bias lines
+  were made by switching transmission gates onto the slice A lines: the B
+  lines, parked at a rail in range A, shared their charge with the A lines
+  (whose PMOS lines carry tens of pF of gate), so every slice A tail and sink
+  moved at once, and the B tails, sinks, M7B, M5B and M4B came on at
+  different rates, leaving a residual current larger than the common-mode
+  loop can take up.
+- Fix: each slice B line has a reference of its own in ``glemira_bias``,
+  built from copies of the slice A devices (same model bins), switched at
+  the source of its reference current, held off in range A by a pull-up,
+  and pulled to within one lvt threshold of its slice A line at turn-on by
+  a boost device, so no charge moves on the slice A lines. The vbn_b column
+  and a lead pair (MLA, MLB) follow vbp_b, so the B sinks never lag the B
+  tails. M7B is built from 2 x 1 um fingers instead of 8 x 4 um, so its
+  small gate charge lets it come on with M4B; its own reference (MMRB) uses
+  the same finger.
+- With the change range_step reads 4.50, 4.62 and 4.13 us at tt, ss_cold and
+  ff_hot, the B-to-A change being the longer (range work run r3). The cost
+  is about 0.09 mA of supply current in range B: idd_b 1.885 mA at tt
+  against 1.792 mA before (range work runs g2 and b2).
+
+2.11 Ratios at ff_hot: alpha and epsilon
+----------------------------------------
+
+At ff_hot the sense resistors are lower and the transconductors' output
+conductance higher, so alpha fell under 45 and epsilon rose over 0.04 at
+node 1 of each section, whose summing node carries Gm1, Gm2, Gq and the
+cancelling Gc pair besides Gc.
+
+- Alpha: the sense resistors were lengthened from 5 x 400 um to 5 x 800 um,
+  4.0 MOhm a side, and their bypass MIM doubled to 256 fF (section 2.12).
+  Alpha of range A at ff_hot rose from 34.2 to 48.6 and of range B from
+  46.6 to 58.4 (lead run w5 against range work run g1).
+- Epsilon, attempt 1 (closure work): M5 at L = 0.5 um raised its output
+  resistance but added gate capacitance on the summing node, so epsilon
+  rose. Rejected.
+- Epsilon, attempt 2 (lead run v2): every cascode branch at 14 uA instead of
+  12 uA (seven M7 fingers) raised gm5 and gave 0.037 (A) and 0.039 (B) at
+  ff_hot, but the supply current rose to 0.983 mA (A) and 1.960 mA (B) at
+  tt, 1.7% and 2.0% under the rows, and over them at ff_hot. Rejected.
+- Epsilon, attempt 3 (lead run v3): only the node 1 cascodes at 14 uA (a
+  cell parameter for the M7 finger count) gave 0.038 (A) and 0.0400 (B) at
+  ff_hot, with no margin left in range B, and alpha of range A at ff_hot
+  fell back to 44.4 because the stronger branch has the lower output
+  resistance; idd_a 0.964 mA at tt. Rejected.
+
+Epsilon stays open at 0.042 (A) and 0.044 (B) at ff_hot, with 0.037 and
+0.035 at tt. It sets how much the cascode input pole raises Q; the rows that
+it would move (bandwidth, gain and peaking of both ranges, and fc_ratio) are
+met at every corner. Closing it needs less summing-node capacitance from the
+transconductors' outputs: the Gc cell alone shows 155 fF of output
+capacitance at tt (ota bench, range work run r3), against a summing node of
+about 180 fF estimated from phf and gm5 at a gm/ID of 20. That means a
+smaller sink and pair finger, which is work for the next issue.
+
+2.12 Start-up at ss_cold after the longer sense resistors
+---------------------------------------------------------
+
+- With 4.0 MOhm sense resistors and the old 128 fF bypass MIM, range A at
+  ss_cold started into a common-mode oscillation of the I and Q nodes that
+  lasted to the end of the record: cm_err 162 mV against 50 mV, the supply
+  current swinging between 0.57 and 1.08 mA (lead run full1, startup at
+  ss_cold). The small-signal margin at the settled point still read 57.8
+  degrees (lead run v1), so the loop was short of margin away from it.
+- Cause: the bypass MIM and the gate load on the sense node (MA, MX and the
+  long MAI) form a divider, and with twice the resistance its pole and zero
+  fell to about 130 and 310 kHz, below the loop's crossover. A 64 fF bypass
+  made it worse (30.7 degrees at ss_cold and the same start-up fault, lead
+  run w3); 3.0 and 3.5 MOhm with 128 fF started cleanly but left alpha of
+  range A at 42.6 and 45.8 at ff_hot (lead runs w1, w2).
+- Fix: a 256 fF bypass (11.3 x 11.3 um) with 4.0 MOhm. The margin of range A
+  at ss_cold rose to 67.3 degrees and every corner starts cleanly (lead run
+  w5). The bypass adds about 1.1% to each node's capacitance, so the
+  integrator's floating MIM went from 34.38 to 34.16 um a side, which puts
+  the typical centre of range A back at 1.930 MHz (lead run w5, ac at tt).

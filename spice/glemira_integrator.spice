@@ -25,10 +25,11 @@ xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945
 
 * ------------------------------------------------------------------ capacitors
 * Two antiparallel floating MIMs a node, so that both plates load both sides alike.
-xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
-xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
-xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
-xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=34.38 l=34.38
+* Their size sets the typical centre frequency of range A at 1.93 MHz.
+xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
+xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
+xcq1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
+xcq2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
 
 * Grounded MIM, 0.5 pF a side. Without it the Gc tail capacitance couples the
 * I and Q common modes into a loop of gain above 1 in range B, and the pair

@@ -54,12 +54,13 @@ N 40 470 40 490 {lab=vs}
 C {devices/lab_pin.sym} 40 490 0 1 {name=l14 lab=vs}
 N 20 440 0 440 {lab=vss}
 C {devices/lab_pin.sym} 0 440 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -200 0 0 {name=CBP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -200 0 0 {name=CBP model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
 N 260 -230 260 -250 {lab=vs}
 C {devices/lab_pin.sym} 260 -250 0 1 {name=l16 lab=vs}
 N 260 -170 260 -150 {lab=outp}
 C {devices/lab_pin.sym} 260 -150 0 1 {name=l17 lab=outp}
-T {128 fF, bottom plate on the node} 320 -220 0 0 0.25 0.25 {}
+T {256 fF, bottom plate on the node: with the
+gate load of vs it sets the loop zero and margin} 320 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 460 -200 0 0 {name=RSN0 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 N 460 -230 460 -250 {lab=outn}
 C {devices/lab_pin.sym} 460 -250 0 1 {name=l18 lab=outn}
@@ -96,12 +97,13 @@ N 460 470 460 490 {lab=vs}
 C {devices/lab_pin.sym} 460 490 0 1 {name=l31 lab=vs}
 N 440 440 420 440 {lab=vss}
 C {devices/lab_pin.sym} 420 440 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=CBN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=CBN model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
 N 680 -230 680 -250 {lab=vs}
 C {devices/lab_pin.sym} 680 -250 0 1 {name=l33 lab=vs}
 N 680 -170 680 -150 {lab=outn}
 C {devices/lab_pin.sym} 680 -150 0 1 {name=l34 lab=outn}
-T {128 fF, bottom plate on the node} 740 -220 0 0 0.25 0.25 {}
+T {256 fF, bottom plate on the node: with the
+gate load of vs it sets the loop zero and margin} 740 -220 0 0 0.25 0.25 {}
 T {--------------------------------------------
 Error pair
 --------------------------------------------} 1000 -400 0 0 0.4 0.4 {}

@@ -21,7 +21,8 @@ def draw(folder):
         for index in range(5):
             note = "5 x 800 um, 4.0 MOhm a side: alpha at ff_hot" if index == 0 else None
             sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], 0.35, 800, note)
-        sheet.mim(f"CB{side}", x + 220, -200, "vs", node, 8, 8, "128 fF, bottom plate on the node")
+        sheet.mim(f"CB{side}", x + 220, -200, "vs", node, 11.3, 11.3,
+                  "256 fF, bottom plate on the node: with the\ngate load of vs it sets the loop zero and margin")
 
     sheet.title("Error pair", 1000, -400)
     sheet.fet("MT", "pfet_01v8", 1040, -200, "tp", "vbp_a", "vdd", "vdd", 24, 4, 3, "three 8 x 4 um source fingers, 6 uA")

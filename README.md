@@ -61,7 +61,7 @@ The top cell `glemira` has the ports below.
 | out_i_p, out_i_n, out_q_p, out_q_n | output | last integrator nodes, capacitive load only |
 | iref | input | 10 uA reference current into the pin |
 | range_b | input | 0 selects range A, 1 selects range B, CMOS levels |
-| vcm | output | common-mode reference (2/7 of vdd), high impedance |
+| vcm | output | common-mode reference (0.30 of vdd), high impedance |
 
 The control logic (glemira_ctrl, not built yet) will synchronise the
 baseband's range request and hold ready low while the filter settles. The
