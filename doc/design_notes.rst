@@ -227,3 +227,126 @@ smaller sink and pair finger, which is work for the next issue.
   w5). The bypass adds about 1.1% to each node's capacitance, so the
   integrator's floating MIM went from 34.38 to 34.16 um a side, which puts
   the typical centre of range A back at 1.930 MHz (lead run w5, ac at tt).
+
+3. First-cut ratios
+===================
+
+The ratios bench builds each node position of the I path with its own loads
+and prints the three ratios, the input pole phf, C_T and the M5 current. The
+values of the first cut at tt are below (run full2, ratios at tt); n1 and n2
+are node 1 and node 2, _1 and _2 the sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, range
+     - alpha
+     - epsilon
+     - gamma
+     - phf (MHz)
+     - C_T (pF)
+     - M5 (uA)
+   * - n1_1, A
+     - 62.5
+     - 0.0373
+     - 0.0393
+     - 214
+     - 5.707
+     - 12.3
+   * - n2_1, A
+     - 71.7
+     - 0.0296
+     - 0.0297
+     - 270
+     - 5.707
+     - 12.3
+   * - n1_2, A
+     - 65.4
+     - 0.0355
+     - 0.0360
+     - 225
+     - 5.707
+     - 12.3
+   * - n2_2, A
+     - 71.7
+     - 0.0296
+     - 0.0297
+     - 270
+     - 5.702
+     - 12.3
+   * - n1_1, B
+     - 75.8
+     - 0.0386
+     - 0.0385
+     - 415
+     - 5.728
+     - 24.6
+   * - n2_1, B
+     - 89.7
+     - 0.0305
+     - 0.0290
+     - 525
+     - 5.722
+     - 24.6
+   * - n1_2, B
+     - 80.0
+     - 0.0367
+     - 0.0352
+     - 436
+     - 5.724
+     - 24.6
+   * - n2_2, B
+     - 89.6
+     - 0.0305
+     - 0.0290
+     - 525
+     - 5.716
+     - 24.6
+
+Over the three corners (run full2) the least alpha is 48.6 (A) and 58.4 (B)
+at ff_hot, the largest epsilon 0.0423 (A) and 0.0437 (B) at ff_hot, epsilon
+of the two ranges agrees within 4.2%, gamma reaches 0.061 at ff_hot, and
+the node capacitances agree within 0.53% (A) and 0.57% (B), both at ss_cold.
+
+4. Open items
+=============
+
+- Epsilon at ff_hot, 0.042 (A) and 0.044 (B) against 0.04: section 2.11.
+  Listed in the pending list.
+- Gamma, 0.029 to 0.039 at tt and up to 0.061 at ff_hot against 0.005: the
+  transconductors' output conductance on the summing node is about ten times
+  what the plan assumed (Gc alone shows 4.9 uS at tt, ota bench). It scales
+  the loss of every transconductor of a node alike, so fc_ratio and the
+  passband rows hold. Closing it would need cascoded transconductor outputs,
+  which take headroom from a stack that leaves the Gc tails 0.32 V of V_SD
+  at ss_cold (run full2, startup bench); it is left for the next issue and
+  listed in the pending list.
+- Thin margins, all met (run full2): offset_i_a at 9.74 mV of 10 mV (3 sigma
+  of 30 samples), range_settle at 4.94 us of 5 us at ff_hot (the B-to-A
+  change), im3_a at -38.8 dBc at ff_hot against -35 dBc. The supply current
+  rows hold at tt; at ff_hot, where no row applies, idd_b reads 1.948 mA.
+- Not built yet: the control logic, the real-number model, the drawn and
+  extracted core and their faults (pending list).
+
+5. Runs
+=======
+
+Figures in these notes and in the README name one of the runs below. None of
+their output is committed.
+
+- full2: ``signoff run signoff/glemira.toml -j 8`` (``make signoff``) in a
+  clean clone of commit 7b11d16 on 2026-12-24, every bench at tt, ss_cold
+  and ff_hot and the 30-sample mismatch runs at tt. Its verdict was SIGNOFF
+  OPEN, with the rows of the pending list open and every other row met.
+- full1: the same at commit 69b53e5 (4 MOhm sense, 128 fF bypass), which
+  showed the start-up fault of section 2.12.
+- lead runs v1, v2, v3, w1 to w5: ``signoff sim`` runs of single changes on
+  copies of the tree (v1: 4 MOhm sense; v2: every cascode at 14 uA; v3: node
+  1 cascodes at 14 uA; w1, w2: 3.0 and 3.5 MOhm sense; w3, w4: 64 and 256 fF
+  bypass; w5: the committed change), at the corners each note gives.
+- lead fault run: the ac bench at tt on a copy with the planted Gc fault
+  applied, before the fault entered a whole run.
+- range work runs r3, g1, g2, g3 and b2: ``signoff sim`` runs of the range
+  switching change on a copy of the tree (r3: range_step at three corners;
+  g1: ac, noise, cmloop and ratios; g2: im3 and startup; g3: offset with 30
+  samples; b2: the tree before the change).

@@ -9,9 +9,9 @@ The plan of the filter was reviewed before design work, and a second set of
 cases was read against it later. Each finding was worked as a concrete case.
 The table below gives the project's answer to each: the failing case in short,
 its severity, what was done, and the testbench or run that now covers it.
-Figures quoted here come from ``signoff sim`` runs of the schematic netlists
-at the typical corner unless a row says otherwise, and are repeated with their
-runs in ``doc/design_notes.rst``.
+Figures quoted here come from run full2, the whole ``signoff run`` of the
+schematic netlists described in the design notes (section 5), at the
+typical corner unless a row says otherwise.
 
 2. Findings of the plan review
 ==============================
@@ -33,6 +33,7 @@ The twelve findings of the first review are listed below.
      - serious
      - M7 is built in two range slices of 12 uA a side, M5 and M4 follow the
        range, and M4 alone takes the residual because the CMFB drives it.
+       During the range A two-tone M5 keeps at least 3.4 uA (ss_cold).
      - ``benches/im3.sp`` (im3, ``m5_min_ua``)
    * - R2
      - The cascode input pole acts as a negative conductance near f_IF and
@@ -41,8 +42,10 @@ The twelve findings of the first review are listed below.
      - The stage is sized to epsilon, equal in both ranges because the whole
        branch switches with the range; the summing node carries a MOS
        capacitor in range A only, so its capacitance does not change.
-       Epsilon is 0.030 to 0.037 at tt and equal between ranges within 5%;
-       at ff_hot it reaches 0.042 (open, listed).
+       Epsilon is 0.030 to 0.039 at tt and equal between ranges within
+       4.2% at every corner; at ff_hot it reaches 0.042 (A) and 0.044 (B).
+       Three attempts to close it are recorded in the design notes (section
+       2.11); open and listed.
      - ``benches/ratios.sp`` (ratios, ``eps_max_a``, ``eps_match_pct``);
        ``benches/ac.sp`` (ac, ``fc_ratio``)
    * - R3
@@ -52,7 +55,8 @@ The twelve findings of the first review are listed below.
        because the transconductors reading full-swing nodes (Gm1, Gm2 and
        Gc at node 2) add their distortion with different phases. Gc is now a
        main transconductor less a small cancelling one, and Gm1 and Gm2 run
-       at 0.6 V x Gm: -40.5 dBc at tt within the 1.0 mA budget.
+       at 0.6 V x Gm: -40.3 dBc at tt and -38.8 dBc at ff_hot within the
+       1.0 mA budget.
      - ``benches/im3.sp`` (im3, ``im3_a_dbc``)
    * - R4
      - A degeneration factor of 2.5 at a 10 uA tail forces deep weak
@@ -76,13 +80,15 @@ The twelve findings of the first review are listed below.
        three.
      - serious
      - The sinks are degenerated to cut their mismatch. The 30-sample 3 sigma
-       is under 10 mV in every row, but the Q output of range A has little
-       margin left since Gc carries the cancelling pair.
+       is under 10 mV in every row: 9.74 and 9.41 mV for I and Q of range
+       A, 8.38 and 6.51 mV in range B. Range A has little margin left since
+       Gc carries the cancelling pair.
      - ``benches/offset.sp`` (offset, 30 samples)
    * - R7
      - The image-rejection table came from one draw and read 2 to 3 dB high.
      - minor
-     - Judged by the 30-sample run itself, worst sample.
+     - Judged by the 30-sample run itself, worst sample: 46.6 dB (A) and
+       50.4 dB (B).
      - ``benches/ac.sp`` (ac, 30 samples)
    * - R8
      - The output load sits on the last node only, so node capacitances
@@ -93,7 +99,9 @@ The twelve findings of the first review are listed below.
    * - R9
      - At ss_cold the V_CM window is nearly empty.
      - minor
-     - V_CM is 2/7 of vdd and the design swing at ss_cold is 0.05 V a side.
+     - V_CM is 0.30 of vdd. At ss_cold the startup bench prints the
+       tails' V_SD: 0.32 V for Gc, 0.34 V for the unit transconductors and
+       0.42 V for the CMFB tail, and every node settles within 0.5 mV.
      - ``benches/startup.sp`` (startup at ss_cold)
    * - R10
      - ready stays high up to three cycles after range_req changes.
@@ -103,15 +111,18 @@ The twelve findings of the first review are listed below.
    * - R11
      - 1 MOhm sense resistors leave alpha under 45.
      - minor
-     - The sense resistors are 2.0 MOhm a side. With them alpha is 43 to 47
-       at tt and falls to 34 at ff_hot, because the transconductors'
-       conductance on the summing node weakens the cascode. Open, listed.
+     - The sense resistors are 4.0 MOhm a side, bypassed by 256 fF. The
+       least alpha is 62.5 (A) at tt and 48.6 (A) at ff_hot. The longer
+       resistors first broke start-up at ss_cold with the old bypass; the
+       design notes (section 2.12) give the cause and the fix.
      - ``benches/ratios.sp`` (ratios, ``alpha_min_a``, ``alpha_min_b``)
    * - R12
      - The cold corner with low passives lands above 2.6 MHz for a typical
        centre near 2.0 MHz.
      - minor
-     - The typical centre is placed at 1.93 MHz by the integrator MIM.
+     - The typical centre is placed at 1.930 MHz by the integrator MIM;
+       over the corners range A spans 1.727 MHz (ss_cold) to 2.193 MHz
+       (ff_hot).
      - ``benches/ac.sp`` (ac, ``fc_a_mhz``)
 
 3. Cases of the second review
@@ -146,7 +157,8 @@ The four cases read later against the plan are listed below.
      - serious
      - Gc has one tail a slice, which fits the 1.62 V stack at ss_cold, so its
        tail noise stays common mode. The noise row is measured on the whole
-       filter, tails included: 258 uVrms at tt and 284 uVrms at ff_hot.
+       filter, tails included: 260.7 uVrms at tt and 276.7 uVrms at
+       ff_hot.
      - ``benches/noise.sp`` (noise)
    * - S3
      - A settle time taken from the faster range change lets ready rise
@@ -154,7 +166,11 @@ The four cases read later against the plan are listed below.
      - minor
      - The range_step bench switches both ways with an in-band tone, judges
        the output envelope and both output common modes, and prints the
-       longer time.
+       longer time. A project row holds it to 5 us at every corner: 4.47 us
+       at tt, 4.94 us at ff_hot, the B-to-A change being the longer. The
+       first cut read 10.0 us; the slice B bias lines now have their own
+       references (design notes, section 2.10). The settle count of the
+       control logic will be derived from this figure.
      - ``benches/range_step.sp`` (range_step, ``settle_us``)
    * - S4
      - A range request withdrawn within the synchroniser lets the baseband

@@ -35,10 +35,61 @@ range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
 
 The table gives the figures of the first complete transistor-level filter, from
 the schematic netlists with estimated wire loads (no layout is drawn yet).
-Each figure names the run that made it; the runs are listed in
-`doc/design_notes.rst`, section 3.
+The runs are described in the design notes (`doc/design_notes.rst`),
+section 5.
 
-RESULTS_TABLE
+Run full2 (`signoff run` of commit 7b11d16 in a clean clone, 2026-12-24,
+verdict SIGNOFF OPEN) made every figure below; all come from the schematic
+netlists, none from layout. Rows limited to tt by the specification show
+the other corners for information. The offset rows give 3 sigma and the image
+rejection rows the worst of the fixed-seed 30-sample mismatch run at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.930 | (1.727) | (2.193) | met |
+| fc_a (MHz) | 1.4 to 2.6 | 1.930 | 1.727 | 2.193 | met |
+| fc_ratio, B over A | 1.94 to 2.06 | 2.005 | 2.005 | 2.010 | met |
+| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.934 | (0.890) | (0.988) | met |
+| main_gain_a (dB) | -2 to 2 | 0.52 | 0.22 | 0.87 | met |
+| main_gain_b (dB) | -2 to 2 | 0.88 | 0.47 | 1.40 | met |
+| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 46.6 worst of 30 | | | met, stretch met |
+| irr_b (dB) | at least 30 (stretch 40) | 50.4 worst of 30 | | | met, stretch met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 9.74 / 9.41 (3 sigma) | | | met, thin |
+| offset_i_b / offset_q_b (mV) | at most 10 | 8.38 / 6.51 (3 sigma) | | | met |
+| im3_a (dBc) | at most -35 (stretch -45) | -40.3 | -41.9 | -38.8 | met, stretch missed |
+| noise_a, input-referred (uVrms) | at most 300 | 260.7 | 199.6 | 276.7 | met |
+| idd_a (mA) | at most 1.0 at tt | 0.948 | (0.902) | (0.981) | met |
+| idd_b (mA) | at most 2.0 at tt | 1.885 | (1.795) | (1.948) | met |
+| cm_pm_a, CM loop margin (deg) | at least 45 | 74.3 | 67.3 | 78.9 | met |
+| cm_pm_b (deg) | at least 45 | 93.5 | 82.6 | 99.4 | met |
+| startup_a, CM error (mV) | at most 50 | 0.55 | 0.42 | 0.87 | met |
+| startup_b (mV) | at most 50 | 0.57 | 0.43 | 0.98 | met |
+| model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
+
+Margins at tt: noise 13% under its limit (260.7 of 300 uVrms), IM3 5.3 dB
+better than -35 dBc, supply current 5.2% (range A) and 5.7% (range B) under
+the limits.
+
+The project's own rows, from the plan and its review:
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| alpha_a / alpha_b (least over nodes) | at least 45 | 62.5 / 75.8 | 66.7 / 80.9 | 48.6 / 58.4 | met |
+| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.037 / 0.039 | 0.034 / 0.035 | 0.042 / 0.044 | open at ff_hot (pending) |
+| epsilon_match, B against A (%) | at most 10 | 3.4 | 4.2 | 3.4 | met |
+| gamma_a / gamma_b (largest) | at most 0.005 | 0.039 / 0.038 | 0.029 / 0.029 | 0.061 / 0.058 | open (pending) |
+| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.20 | 0.53 / 0.57 | 0.45 / 0.36 | met |
+| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.07 / 0.24 | 0.12 / 0.35 | 0.05 / 0.21 | met |
+| gm_ratio_gc / gm_ratio_unit, range B Gm over range A | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
+| range_settle, both directions (us) | at most 5 | 4.47 | 4.61 | 4.94 | met, thin |
+
+The I output's response of range A at tt over signed frequency, from
+`make sim` at commit 7b11d16 (the circuit of run full2):
+
+![Range A response at tt](doc/response_tt_A_7b11d16.png)
+
+The planted fault (one Gc with its outputs swapped) reads fc_a = -0.88 MHz
+at tt and is caught by fc_a_typ in the same run.
 
 ## 3. Sizing method
 
