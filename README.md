@@ -21,7 +21,7 @@ hand-written SPICE above them.
  in_q ──►│ glemira_biquad    │────►│ glemira_biquad    │──► out_q
          │ section 1, Q 0.541│     │ section 2, Q 1.307│
          └───────────────────┘     └───────────────────┘
-  iref ──►┌──────────────┐  vbp, vbn, vnc, vpc, rb, rbn  (to every cell)
+  iref ──►┌──────────────┐  vbp, vbm, vbn, vnc, vpc, rb, rbn (to every cell)
 range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
           └──────────────┘
 
