@@ -41,13 +41,14 @@ their output is committed.
 
 Started from its operating point in range B at tt, the whole filter left it
 within 0.5 us, and the node common modes swung between 0.15 V and 1.1 V, I
-against Q. The cause is the Gc tail capacitance: a common-mode move at a Gc
+against Q (lead startup run of the first cut, range B at tt). The cause is the Gc tail capacitance: a common-mode move at a Gc
 input moves its tail node, and the charging current leaves through the pair
 into the other path's summing node with the opposite sign. The two Gc of a
 pair make a positive common-mode loop whose gain is about (C_tail / 2 C_node)
 squared, above 1 with both slices on. Each integrator node now carries 0.5 pF
 a side of grounded MIM (the floating MIM is reduced to keep C_T). The I-to-Q
-coupling, which the cmloop bench now prints, fell from 2.0 to 0.20 in range B.
+coupling, which the cmloop bench now prints, fell from 2.0 to 0.20 in range B
+(lead cmloop runs at tt before and after the change).
 
 2.2 Common-mode loop read from the node
 ---------------------------------------
@@ -55,7 +56,7 @@ coupling, which the cmloop bench now prints, fell from 2.0 to 0.20 in range B.
 The first cmloop bench took the loop gain as H / (1 - H) with H the node
 common mode over v(vcm). The sense network makes H tend to 1.0027 at low
 frequency, so the derived loop gain changed sign and the margin read 426
-degrees. The bench now reads the error amplifier's own inputs: H = v(vs) /
+degrees (the first lead cmloop run, tt). The bench now reads the error amplifier's own inputs: H = v(vs) /
 v(vcm), which gives the loop gain exactly whatever the sense network does.
 
 2.3 Model bins and finger widths
@@ -72,31 +73,37 @@ replica in ``glemira_bias``: PMOS sources 8 x 4 um at 2 uA, sinks 1 x 1 um at
 2.4 Transconductor
 ------------------
 
-- Plain NMOS sinks gave noise factors of 5.3 (unit) and 8.9 (Gc), because the
-  model's thermal noise is about twice 4 k T gm. The sinks are source
-  degenerated.
-- A pair at L = 0.35 um gave Gc 13.6 uS of output conductance; L = 1 um.
-- A tail at L = 1 um drifted 3.5% per volt of V_SD against its replica;
-  L = 4 um.
+- Plain NMOS sinks gave noise factors of 5.3 (unit) and 8.9 (Gc) (transconductor
+  work, isolated cell noise at tt), because the model's thermal noise is about
+  twice 4 k T gm. The sinks are source degenerated.
+- A pair at L = 0.35 um gave Gc 13.6 uS of output conductance (transconductor
+  work, ota bench at tt); L = 1 um.
+- A tail at L = 1 um drifted 3.5% per volt of V_SD against its replica
+  (transconductor work, device check at tt); L = 4 um.
 - Degeneration resistors 1.41 um wide set sigma(Gm)/Gm at 0.26% for Gc;
-  2.85 um wide gives 0.13%.
+  2.85 um wide gives 0.13% (transconductor work, mismatch runs at tt).
 
 2.5 Folded cascode
 ------------------
 
-- A plain L = 1 um M4 gave 674 uS of noise conductance a side; a 4.9 kOhm
+- A plain L = 1 um M4 gave 674 uS of noise conductance a side
+  (cascode work, deck noise_m4plain_tt_2MHz); a 4.9 kOhm
   source resistor cuts it about three times.
-- An M5 of 20 x 0.5 um added 98 fF to the summing node; a small
+- An M5 of 20 x 0.5 um added 98 fF to the summing node (cascode
+  work, tt); a small
   weak-inversion M5 (8 x 0.26 um) keeps phf over 200 MHz.
-- Epsilon of range B over range A reached 1.11 at ss_cold because M5B and M4B
+- Epsilon of range B over range A reached 1.11 at ss_cold (cascode work, decks
+  node1rec_nomc) because M5B and M4B
   load the summing node only when on; the MOS capacitor fixes it.
-- A minimum-size M4B gate switch reached 0.9 MOhm at ss_cold; an lvt PMOS
+- A minimum-size M4B gate switch reached 0.9 MOhm at ss_cold (cascode work,
+  tg.py); an lvt PMOS
   brings it to 20 to 35 kOhm.
 
 2.6 Common-mode feedback
 ------------------------
 
-- A plain diode-mirror CMFB settled 49 mV low, because the mirror ratio was
+- A plain diode-mirror CMFB settled 49 mV low (CMFB work, stand-in plant
+  at tt), because the mirror ratio was
   15% off and range B leaves too little gain to correct it. An integral path
   (a slow second pair into a MIM) removes the static error.
 - With every pair unit feeding vcmfb the net signal was zero; one unit on the
@@ -108,37 +115,38 @@ replica in ``glemira_bias``: PMOS sources 8 x 4 um at 2 uA, sinks 1 x 1 um at
 -------------------------
 
 - The first whole filter gave -29.8 dBc of IM3 at tt against -35 dBc, and
-  307 uVrms of noise against 300 uVrms. Injecting a cubic current beside each
+  307 uVrms of noise against 300 uVrms (closure run base_tt). Injecting a cubic current beside each
   position in turn showed that the transconductors reading full-swing nodes
   set IM3 (Gm1, Gm2 and Gc at node 2, each -39 to -44 dB, adding with
-  different phases), and that Gc's own -57 dBc reaches the output about 21 dB
-  higher. Raising every tail to 0.7 V x Gm only reached -30.5 dBc, because a
+  different phases; closure runs x/inj), and that Gc's own -57 dBc reaches the
+  output about 21 dB higher (closure run x/Lc3). Raising every tail to 0.7 V x Gm only reached -30.5 dBc (closure work), because a
   degenerated pair's cubic term at a given tail ratio hardly depends on its
   sizing. Gc became a main transconductor of 4.945 Gu less an undegenerated
   one of 0.945 Gu with swapped outputs, whose cubic term cancels the main
   one's, and Gm1 and Gm2 run at 0.6 V x Gm. IM3 is now -40.5 dBc at tt
   (closure run final1; -40.3 dBc in run full2).
 - Noise was set by the Gc output sinks (38%), the cascode M4 (20%) and M7
-  (12%). The sinks and M4 are now degenerated by 0.13 V instead of 0.07 V,
+  (12%) (closure run x/nz0). The sinks and M4 are now degenerated by 0.13 V instead of 0.07 V,
   with V_SUM raised from 0.27 V to 0.33 V and V_CM from 2/7 to 3/10 of vdd,
   and M7 is degenerated by 0.25 V from its own bias line (vbm_a, vbm_b).
 - With a pfet_01v8 M6 and M7 under that degeneration, their gate lines had to
-  sit at or below ground at ss_cold and M7 ran 20% low; M6, M7 and their
+  sit at or below ground at ss_cold and M7 ran 20% low (closure work, ss_cold); M6, M7 and their
   replicas are pfet_01v8_lvt.
 - Tails that differed by node position (Gc at 0.45 V at node 1 and 1.0 V at
   node 2) made the transconductances drift apart over corners (ss_cold bw_a
-  0.43 MHz, ff_hot fc_ratio 2.18). Every Gc is one cell, and only Gm1 and Gm2
+  0.43 MHz, ff_hot fc_ratio 2.18; closure runs x/s_tc1 and x/ffac_a). Every Gc is one cell, and only Gm1 and Gm2
   differ, near the tail ratio at which Gm is flat over corners.
 - The cancelling pair and the larger Gm1 and Gm2 add about 20 fF to the node 1
-  summing node, so epsilon at ff_hot rose from 0.038 to 0.042 (open, see
-  section 4).
+  summing node (closure runs x/rat_noB and x/rat_g45), so epsilon at ff_hot rose from 0.038 to 0.042 (closure runs
+  base_rat and final_rat; open, see section 4).
 
 2.8 Node capacitance
 --------------------
 
 - With one padding size for every node the output node, which carries the
-  0.5 pF load, was 3.9% heavier than the others. The padding of each position
-  is now set from the ratios bench, and the spread is under 0.1% at tt.
+  0.5 pF load, was 3.9% heavier than the others (lead ratios run at tt before commit
+  4f76945). The padding of each position
+  is now set from the ratios bench, and the spread is under 0.1% at tt (0.08%, run full2).
 
 2.9 Testbenches
 ---------------
@@ -159,15 +167,16 @@ replica in ``glemira_bias``: PMOS sources 8 x 4 um at 2 uA, sinks 1 x 1 um at
 --------------------
 
 - The range_step bench read 10.0 us from range A to B at tt against the
-  5 us of the project's row, and at ss_cold the record ended before the
-  output settled. At the A-to-B change the output common mode jumped by
-  about 230 mV and stayed near 1.26 V for about 4 us. The slice B bias lines
-  were made by switching transmission gates onto the slice A lines: the B
-  lines, parked at a rail in range A, shared their charge with the A lines
-  (whose PMOS lines carry tens of pF of gate), so every slice A tail and sink
-  moved at once, and the B tails, sinks, M7B, M5B and M4B came on at
-  different rates, leaving a residual current larger than the common-mode
-  loop can take up.
+  5 us of the project's row (closure run final_off), and at ss_cold the
+  record ended before the output settled (lead range_step run at ss_cold).
+  At the A-to-B change the output common mode jumped by about 230 mV and
+  stayed near 1.26 V for about 4 us (lead probe of the range_step deck at
+  tt). The slice B bias lines were made by switching transmission gates
+  onto the slice A lines: the B lines, parked at a rail in range A, shared
+  their charge with the A lines (whose PMOS lines carry tens of pF of gate),
+  so every slice A tail and sink moved at once, and the B tails, sinks, M7B,
+  M5B and M4B came on at different rates, leaving a residual current larger
+  than the common-mode loop can take up.
 - Fix: each slice B line has a reference of its own in ``glemira_bias``,
   built from copies of the slice A devices (same model bins), switched at
   the source of its reference current, held off in range A by a pull-up,

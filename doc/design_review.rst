@@ -51,9 +51,10 @@ The twelve findings of the first review are listed below.
    * - R3
      - With every tail at 0.5 V x Gm the filter reaches only about -30 dBc.
      - serious
-     - Tails at 0.80 and 0.45 V x Gm gave only -29.8 dBc on the whole filter,
-       because the transconductors reading full-swing nodes (Gm1, Gm2 and
-       Gc at node 2) add their distortion with different phases. Gc is now a
+     - Tails at 0.80 and 0.45 V x Gm gave only -29.8 dBc on the whole filter
+       (closure run base_tt), because the transconductors reading
+       full-swing nodes (Gm1, Gm2 and Gc at node 2) add their distortion
+       with different phases. Gc is now a
        main transconductor less a small cancelling one, and Gm1 and Gm2 run
        at 0.6 V x Gm: -40.3 dBc at tt and -38.8 dBc at ff_hot within the
        1.0 mA budget.
@@ -168,7 +169,7 @@ The four cases read later against the plan are listed below.
        the output envelope and both output common modes, and prints the
        longer time. A project row holds it to 5 us at every corner: 4.47 us
        at tt, 4.94 us at ff_hot, the B-to-A change being the longer. The
-       first cut read 10.0 us; the slice B bias lines now have their own
+       first cut read 10.0 us (closure run final_off); the slice B bias lines now have their own
        references (design notes, section 2.10). The settle count of the
        control logic will be derived from this figure.
      - ``benches/range_step.sp`` (range_step, ``settle_us``)
