@@ -44,9 +44,9 @@ def ac(folder):
     for key, f_if in RANGES.items():
         freq, wanted_i, wanted_q = _ac(folder, f"ac_{key}_pos.txt")
         freq_image, image_i, image_q = _ac(folder, f"ac_{key}_neg.txt")
-        if not np.array_equal(freq, freq_image):
-            raise MeasurementError("the two quadrature sweeps differ in frequency")
-        band = response.passband(*response.signed(freq, wanted_i, image_i))
+        # signed() also holds both sweeps to one frequency axis, which the
+        # image rejection below relies on.
+        band = response.passband(*response.signed(freq, wanted_i, image_i, freq_image))
         irr_i = response.image_rejection(freq, wanted_i, image_i, f_if)
         irr_q = response.image_rejection(freq, wanted_q, image_q, f_if)
         centres[key] = band["fc"]

@@ -42,11 +42,19 @@ def at(freq, values, target):
     return 10 ** (level / 20) * np.exp(1j * phase)
 
 
-def signed(freq, wanted, image):
-    """Signed frequency axis and response from the two quadrature sweeps (same positive freq)."""
+def signed(freq, wanted, image, image_freq):
+    """Signed frequency axis and response from the two quadrature sweeps.
+
+    wanted is the response to a positive-frequency input, image to a
+    negative-frequency one; both sweeps must share one rising, positive axis.
+    """
     freq = np.asarray(freq, dtype=float)
+    if not np.array_equal(freq, np.asarray(image_freq, dtype=float)):
+        raise MeasurementError("the two quadrature sweeps differ in frequency")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("a quadrature sweep must rise from a positive frequency")
+    if not len(wanted) == len(image) == len(freq):
+        raise MeasurementError("a quadrature response and its sweep differ in length")
     axis = np.concatenate((-freq[::-1], freq))
     values = np.concatenate((np.asarray(image)[::-1], np.asarray(wanted)))
     return axis, values

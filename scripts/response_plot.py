@@ -15,11 +15,10 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from glemira import response  # noqa: E402
-from glemira.data import MeasurementError, read_table  # noqa: E402
+from glemira.data import MeasurementError, column, read_table  # noqa: E402
 
 
 def main(argv):
@@ -28,13 +27,10 @@ def main(argv):
         return 2
     folder, key, output, title = Path(argv[1]), argv[2].lower(), Path(argv[3]), argv[4]
     try:
-        wanted = read_table(folder / f"ac_{key}_pos.txt", complex_data=True)
-        image = read_table(folder / f"ac_{key}_neg.txt", complex_data=True)
-    except MeasurementError as error:
-        print(f"response_plot: {error}", file=sys.stderr)
-        return 1
-    try:
-        signed, values = response.signed(wanted["frequency"], wanted["hi"], image["hi"])
+        tables = [read_table(folder / f"ac_{key}_{side}.txt", complex_data=True) for side in ("pos", "neg")]
+        wanted, image = (column(table, "hi", folder) for table in tables)
+        freq, freq_image = (column(table, "frequency", folder) for table in tables)
+        signed, values = response.signed(freq, wanted, image, freq_image)
     except MeasurementError as error:
         print(f"response_plot: {error}", file=sys.stderr)
         return 1

@@ -28,17 +28,23 @@ def deck_param(deck, name):
     return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
 
 
+def sections():
+    """gq, pad1 and pad2 of each glemira_biquad instance of the top cell."""
+    found = re.findall(r"glemira_biquad gq=(\S+) pad1=(\S+) pad2=(\S+)", text("spice/glemira.spice"))
+    assert len(found) == 2
+    return found
+
+
 def test_ratio_bench_pads_are_the_filters():
-    sections = re.findall(r"glemira_biquad gq=(\S+) pad1=(\S+) pad2=(\S+)", text("spice/glemira.spice"))
-    assert len(sections) == 2
-    expected = {"n1_1": sections[0][1], "n2_1": sections[0][2], "n1_2": sections[1][1], "n2_2": sections[1][2]}
+    (_, pad1_1, pad2_1), (_, pad1_2, pad2_2) = sections()
+    expected = {"n1_1": pad1_1, "n2_1": pad2_1, "n1_2": pad1_2, "n2_2": pad2_2}
     found = dict(re.findall(r"(?m)^xpad_(n\d_\d)_i0 \S+ \S+ \S+ w=(\S+)", text("benches/ratios.sp")))
     assert found == expected
 
 
 def test_ratio_bench_transconductors_are_the_filters():
     biquad = {name: params(line) for name, line in re.findall(r"(?m)^x(gm\d|gq)_i (.*)$", text("spice/glemira_biquad.spice"))}
-    gq = [section[0] for section in re.findall(r"glemira_biquad gq=(\S+) pad1=(\S+) pad2=(\S+)", text("spice/glemira.spice"))]
+    gq = [section[0] for section in sections()]
     readers_and_feeders = re.findall(r"(?m)^x[fr]_n\d_\d_(gm\d|gq)_i (.*)$", text("benches/ratios.sp"))
     assert len(readers_and_feeders) == 15
     for role, line in readers_and_feeders:

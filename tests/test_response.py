@@ -61,7 +61,7 @@ def test_image_rejection_outside_the_sweep_fails():
 def test_signed_axis_puts_the_image_sweep_at_negative_frequency():
     wanted = butterworth_band(FREQ, 2e6, 0.5e6) + 0j
     image = 0.01 * wanted
-    axis, values = response.signed(FREQ, wanted, image)
+    axis, values = response.signed(FREQ, wanted, image, FREQ)
     assert axis[0] == pytest.approx(-8e6) and axis[-1] == pytest.approx(8e6)
     assert np.all(np.diff(axis) > 0)
     assert abs(values[0]) == pytest.approx(abs(image[-1]))
@@ -73,12 +73,17 @@ def test_a_passband_at_the_image_side_gives_a_negative_centre():
     # Q phase swapped: the band answers to negative-frequency inputs.
     wanted = 0.01 * butterworth_band(FREQ, 2e6, 0.5e6) + 0j
     image = butterworth_band(FREQ, 2e6, 0.5e6) + 0j
-    band = response.passband(*response.signed(FREQ, wanted, image))
+    band = response.passband(*response.signed(FREQ, wanted, image, FREQ))
     assert band["fc"] == pytest.approx(-2e6, rel=1e-3)
 
 
 def test_signed_axis_refuses_a_garbled_sweep():
     with pytest.raises(MeasurementError):
-        response.signed(FREQ[::-1], FREQ + 0j, FREQ + 0j)
+        response.signed(FREQ[::-1], FREQ + 0j, FREQ + 0j, FREQ[::-1])
     with pytest.raises(MeasurementError):
-        response.signed(np.concatenate(([0.0], FREQ)), np.ones(1601), np.ones(1601))
+        zero = np.concatenate(([0.0], FREQ))
+        response.signed(zero, np.ones(1601), np.ones(1601), zero)
+    with pytest.raises(MeasurementError):
+        response.signed(FREQ, FREQ + 0j, FREQ + 0j, FREQ * 1.001)
+    with pytest.raises(MeasurementError):
+        response.signed(FREQ, FREQ + 0j, FREQ[:-1] + 0j, FREQ)

@@ -4,7 +4,7 @@
 # =============================================================================
 import sys
 
-from xdraw import Sheet
+from xdraw import Sheet, res_length
 
 PINS = {"iref": "left", "range_b": "left", "vcm": "left", "rb": "left", "rbn": "left",
         "vbp_a": "right", "vbp_b": "right", "vbm_a": "right", "vbm_b": "right", "vbn_a": "right", "vbn_b": "right", "vpc": "right",
@@ -12,11 +12,6 @@ PINS = {"iref": "left", "range_b": "left", "vcm": "left", "rb": "left", "rbn": "
 PORT_ORDER = ["vdd", "vss", "iref", "range_b", "vcm", "vbp_a", "vbp_b", "vbm_a", "vbm_b", "vbn_a", "vbn_b", "vpc",
               "vnc_a", "vnc_b", "rb", "rbn"]
 SOURCE = "8 x 4 um fingers at 2 uA, as the transconductor tails"
-
-
-def length(ohms, width):
-    """res_high_po length for a resistance at a drawn width."""
-    return round((ohms - 115.1) * width / 325 - 0.247, 2)
 
 
 def draw(folder):
@@ -102,7 +97,7 @@ def draw(folder):
         sheet.fet(f"MNBB{copy}", "nfet_01v8", x, 460, "xsumb", "vbn_b", "sbb", "vss", 12, 1, 12,
                   "as MNB" if first else None)
         sheet.res(f"RSBB{copy}", x + 20, 680, "sbb", "vss", 2.85, 93.71, "as RSB" if first else None)
-    sheet.res("RDB", 4220, 20, "tnb", "vbn_b", 2.85, length(3.6e3, 2.849),
+    sheet.res("RDB", 4220, 20, "tnb", "vbn_b", 2.85, res_length(3.6e3, 2.849),
               "3.6 kOhm: MPBB at the tails' V_SD")
     sheet.fet("MDNB", "nfet_01v8", 4200, 900, "vbn_b", "rbn", "vss", "vss", 1, 8, 1,
               "L 8: B sinks fall with the B tails")
@@ -119,7 +114,7 @@ def draw(folder):
     sheet.fet("MUMB", "pfet_01v8", 5800, 900, "vbm_b", "rb", "vdd", "vdd", 4, 0.5, 1, "M7B off in range A")
     sheet.fet("MBMP", "pfet_01v8_lvt", 5800, 1120, "zbm", "vbm_a", "vbm_b", "vdd", 8, 0.5, 2, "boost, as MBPP")
     sheet.fet("MBMN", "nfet_01v8", 5800, 1340, "zbm", "rb", "vss", "vss", 2, 1, 1)
-    sheet.res("RNM", 6420, -200, "vdd", "pn_sb", 1.41, length(0.25 / 6e-6, 1.41), "0.25 V at 6 uA, as R7")
+    sheet.res("RNM", 6420, -200, "vdd", "pn_sb", 1.41, res_length(0.25 / 6e-6, 1.41), "0.25 V at 6 uA, as R7")
     sheet.fet("MPNB", "pfet_01v8_lvt", 6400, 20, "pn_db", "vbm_b", "pn_sb", "vdd", 6, 1, 3, "three M7B fingers, 6 uA")
     sheet.fet("MPNCB", "pfet_01v8_lvt", 6400, 240, "vnc_b", "vpc", "pn_db", "vdd", 8, 0.6, 2, "cascode, M6 fingers")
     sheet.fet("MNCB", "nfet_01v8", 6400, 460, "vnc_b", "vnc_b", "nsumb", "vss", 4, 0.26, 1, "one M5 finger")

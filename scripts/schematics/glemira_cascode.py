@@ -4,15 +4,15 @@
 # =============================================================================
 import sys
 
-from xdraw import Sheet
+from xdraw import Sheet, res_length
 
 PINS = {"sump": "left", "sumn": "left", "outp": "left", "outn": "left", "vcmfb": "left", "vbm_a": "right",
         "vbm_b": "right", "vpc": "right", "vnc_a": "right", "vnc_b": "right", "rb": "right", "rbn": "right",
         "vdd": "top", "vss": "bottom"}
 SIZES = ("* R7 drops 0.25 V and R4 0.13 V at the branch current of 12 uA\n"
          ".param ibranch = 12e-6\n"
-         ".param lr7 = '(0.25/ibranch - 115.1)*1.41/325 - 0.247'\n"
-         ".param lr4 = '(0.13/ibranch - 115.1)*1.41/325 - 0.247'")
+         f".param lr7 = '{res_length('0.25/ibranch', 1.41)}'\n"
+         f".param lr4 = '{res_length('0.13/ibranch', 1.41)}'")
 M7 = (48, 4, 6)
 M7B = (12, 1, 6)
 M6 = (24, 0.6, 6)

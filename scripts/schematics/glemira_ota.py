@@ -4,7 +4,7 @@
 # =============================================================================
 import sys
 
-from xdraw import Sheet
+from xdraw import Sheet, res_length
 
 PINS = {"inp": "left", "inn": "left", "outp": "left", "outn": "left", "vbp_a": "right", "vbp_b": "right",
         "vbn_a": "right", "vbn_b": "right", "vdd": "top", "vss": "bottom"}
@@ -13,10 +13,10 @@ SIZES = ("* n fingers per device, 2 uA per tail finger\n"
          ".param itail = '2e-6*n'\n"
          "* R from 1/Gm = 2/gm + nb*R, with cq = 0.3475 V and nb = 1.2326 fitted at tt\n"
          ".param rdeg = '(1/(units*17.6e-6) - 0.3475/itail)/1.2326'\n"
-         ".param lrdeg = '(rdeg/2 - 115.1)*2.849/325 - 0.247'\n"
+         f".param lrdeg = '{res_length('rdeg/2', 2.849)}'\n"
          "* sink degeneration of 0.13 V at tt\n"
          ".param rsink = '130e3/n'\n"
-         ".param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'")
+         f".param lrsink = '{res_length('rsink', 2.849)}'")
 
 
 def draw(folder):

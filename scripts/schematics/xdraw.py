@@ -17,6 +17,17 @@ JUNCTION = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf 
 RULE = "-" * 44
 
 
+def res_length(ohms, width):
+    """Drawn length of a res_high_po for a resistance at a width (um).
+
+    The kit's resistor is 325 Ohm a square over L + 0.247 um, plus 115.1 Ohm of
+    heads. A number gives a number; a SPICE expression gives an expression.
+    """
+    if isinstance(ohms, str):
+        return f"({ohms} - 115.1)*{width}/325 - 0.247"
+    return round((ohms - 115.1) * width / 325 - 0.247, 2)
+
+
 def quoted(value):
     """A size as xschem writes it: plain numbers bare, expressions in quotes."""
     text = str(value)
