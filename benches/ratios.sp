@@ -22,8 +22,8 @@ ehold hold 0 xb.xsum 0 1
 * injection is the cascode's current transfer.
 
 * ------------------------------------------------------------------ section 1 node 1
-xn1_1 n1_1_i_p n1_1_i_n n1_1_q_p n1_1_q_n n1_1_si_p n1_1_si_n n1_1_sq_p n1_1_sq_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
+xn1_1 n1_1_i_p n1_1_i_n n1_1_q_p n1_1_q_n n1_1_si_p n1_1_si_n n1_1_sq_p n1_1_sq_n fb_n1_1_i fb_n1_1_q fb_n1_1_i fb_n1_1_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
 xf_n1_1_gm1_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xf_n1_1_gm2_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xf_n1_1_gq_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
@@ -48,8 +48,8 @@ cw_n1_1_qn n1_1_q_n 0 20f
 cws_n1_1_qn n1_1_sq_n 0 15f
 
 * ------------------------------------------------------------------ section 1 node 2
-xn2_1 n2_1_i_p n2_1_i_n n2_1_q_p n2_1_q_n n2_1_si_p n2_1_si_n n2_1_sq_p n2_1_sq_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
+xn2_1 n2_1_i_p n2_1_i_n n2_1_q_p n2_1_q_n n2_1_si_p n2_1_si_n n2_1_sq_p n2_1_sq_n fb_n2_1_i fb_n2_1_q fb_n2_1_i fb_n2_1_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
 xf_n2_1_gm4_i vcm vcm n2_1_si_p n2_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45
 xr_n2_1_gm2_i n2_1_i_n n2_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xr_n2_1_gm1_i n2_1_i_p n2_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
@@ -70,8 +70,8 @@ cw_n2_1_qn n2_1_q_n 0 20f
 cws_n2_1_qn n2_1_sq_n 0 10f
 
 * ------------------------------------------------------------------ section 2 node 1
-xn1_2 n1_2_i_p n1_2_i_n n1_2_q_p n1_2_q_n n1_2_si_p n1_2_si_n n1_2_sq_p n1_2_sq_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
+xn1_2 n1_2_i_p n1_2_i_n n1_2_q_p n1_2_q_n n1_2_si_p n1_2_si_n n1_2_sq_p n1_2_sq_n fb_n1_2_i fb_n1_2_q fb_n1_2_i fb_n1_2_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
 xf_n1_2_gm1_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xf_n1_2_gm2_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xf_n1_2_gq_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
@@ -96,8 +96,8 @@ cw_n1_2_qn n1_2_q_n 0 20f
 cws_n1_2_qn n1_2_sq_n 0 15f
 
 * ------------------------------------------------------------------ section 2 node 2
-xn2_2 n2_2_i_p n2_2_i_n n2_2_q_p n2_2_q_n n2_2_si_p n2_2_si_n n2_2_sq_p n2_2_sq_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
+xn2_2 n2_2_i_p n2_2_i_n n2_2_q_p n2_2_q_n n2_2_si_p n2_2_si_n n2_2_sq_p n2_2_sq_n fb_n2_2_i fb_n2_2_q fb_n2_2_i fb_n2_2_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
 xf_n2_2_gm4_i vcm vcm n2_2_si_p n2_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45
 xr_n2_2_gm2_i n2_2_i_n n2_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xpad_n2_2_i0 n2_2_i_p n2_2_i_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -10,10 +10,10 @@
 + gq=1.848 pad1=10 pad2=10
 
 * ------------------------------------------------------------------ integrator pairs
-xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
-xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
+xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n fb1_i fb1_q fb1_i fb1_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
+xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q fb2_i fb2_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
 
 * ------------------------------------------------------------------ node 1
 * Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
