@@ -1,18 +1,37 @@
-* cmloop.sp: common-mode loop margin of the four I-path nodes, both ranges
+* cmloop.sp: common-mode loop gain of every I-path node, both ranges
 .include ../spice/glemira.spice
-.include fixture.spice
+.include glemira_open.spice
 .param vdd=1.8
 .param range=0
 
 vsup vdd 0 {vdd}
 vsupref vddref 0 {vdd}
+vrange rangesrc 0 {range*vdd}
+rrange rangesrc range_b 1k
+vsi_p si_p vcm dc 0
+vsi_n si_n vcm dc 0
+vsq_p sq_p vcm dc 0
+vsq_n sq_n vcm dc 0
 
-* ------------------------------------------------------------------ stimulus
-* A test current into vcm moves the reference of every CMFB. Each error
-* amplifier compares its sense node vs with vcm, so its loop gain is
-* T = H / (1 - H), with H = v(vs) / v(vcm).
-iinj 0 vcm dc 0 ac 1u
+* ------------------------------------------------------------------ probes
+* Each CMFB loop is broken between the CMFB output (fb_*) and the cascodes'
+* M4 gate line (ctl_*) by a zero-volt source, with a current source into the
+* gate line. One AC run drives the voltage source, one the current source,
+* and the loop gain follows from both; the Q loops stay closed.
+vp_n1_1_i fb_n1_1_i ctl_n1_1_i dc 0 ac 0
+ip_n1_1_i 0 ctl_n1_1_i dc 0 ac 0
+vp_n1_1_q fb_n1_1_q ctl_n1_1_q dc 0
+vp_n2_1_i fb_n2_1_i ctl_n2_1_i dc 0 ac 0
+ip_n2_1_i 0 ctl_n2_1_i dc 0 ac 0
+vp_n2_1_q fb_n2_1_q ctl_n2_1_q dc 0
+vp_n1_2_i fb_n1_2_i ctl_n1_2_i dc 0 ac 0
+ip_n1_2_i 0 ctl_n1_2_i dc 0 ac 0
+vp_n1_2_q fb_n1_2_q ctl_n1_2_q dc 0
+vp_n2_2_i fb_n2_2_i ctl_n2_2_i dc 0 ac 0
+ip_n2_2_i 0 ctl_n2_2_i dc 0 ac 0
+vp_n2_2_q fb_n2_2_q ctl_n2_2_q dc 0
 
+* ------------------------------------------------------------------ I-to-Q coupling
 * Common-mode test currents into the I node of each position: the response at
 * the Q node of the same pair is the I-to-Q common-mode coupling, whose square
 * is the gain of the I-Q common-mode loop through the Gc tails.
@@ -24,27 +43,56 @@ iti3p 0 xdut.xsec2.n1_i_p dc 0 ac 0
 iti3n 0 xdut.xsec2.n1_i_n dc 0 ac 0
 iti4p 0 out_i_p dc 0 ac 0
 iti4n 0 out_i_n dc 0 ac 0
-vsi_p si_p vcm dc 0
-vsi_n si_n vcm dc 0
-vsq_p sq_p vcm dc 0
-vsq_n sq_n vcm dc 0
-vrange rangesrc 0 {range*vdd}
-rrange rangesrc range_b 1k
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 * range A
+alter @vp_n1_1_i[acmag] = 1
 ac dec 40 1 2g
-let vref = v(vcm)
-let vs_n1_1 = v(xdut.xsec1.xint1.xcmfb_i.vs)
-let vs_n2_1 = v(xdut.xsec1.xint2.xcmfb_i.vs)
-let vs_n1_2 = v(xdut.xsec2.xint1.xcmfb_i.vs)
-let vs_n2_2 = v(xdut.xsec2.xint2.xcmfb_i.vs)
-wrdata cmloop_a.txt vref vs_n1_1 vs_n2_1 vs_n1_2 vs_n2_2
-
-alter @iinj[acmag] = 0
+let vfb = v(fb_n1_1_i)
+let vctl = v(ctl_n1_1_i)
+wrdata cmloop_a_n1_1_v.txt vfb vctl
+alter @vp_n1_1_i[acmag] = 0
+alter @ip_n1_1_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n1_1_i)
+wrdata cmloop_a_n1_1_i.txt iprobe
+alter @ip_n1_1_i[acmag] = 0
+alter @vp_n2_1_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n2_1_i)
+let vctl = v(ctl_n2_1_i)
+wrdata cmloop_a_n2_1_v.txt vfb vctl
+alter @vp_n2_1_i[acmag] = 0
+alter @ip_n2_1_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n2_1_i)
+wrdata cmloop_a_n2_1_i.txt iprobe
+alter @ip_n2_1_i[acmag] = 0
+alter @vp_n1_2_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n1_2_i)
+let vctl = v(ctl_n1_2_i)
+wrdata cmloop_a_n1_2_v.txt vfb vctl
+alter @vp_n1_2_i[acmag] = 0
+alter @ip_n1_2_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n1_2_i)
+wrdata cmloop_a_n1_2_i.txt iprobe
+alter @ip_n1_2_i[acmag] = 0
+alter @vp_n2_2_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n2_2_i)
+let vctl = v(ctl_n2_2_i)
+wrdata cmloop_a_n2_2_v.txt vfb vctl
+alter @vp_n2_2_i[acmag] = 0
+alter @ip_n2_2_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n2_2_i)
+wrdata cmloop_a_n2_2_i.txt iprobe
+alter @ip_n2_2_i[acmag] = 0
 alter @iti1p[acmag] = 1u
 alter @iti1n[acmag] = 1u
 ac dec 20 100k 200meg
@@ -81,15 +129,50 @@ alter @iti4n[acmag] = 0
 * range B
 alterparam range=1
 reset
+alter @vp_n1_1_i[acmag] = 1
 ac dec 40 1 2g
-let vref = v(vcm)
-let vs_n1_1 = v(xdut.xsec1.xint1.xcmfb_i.vs)
-let vs_n2_1 = v(xdut.xsec1.xint2.xcmfb_i.vs)
-let vs_n1_2 = v(xdut.xsec2.xint1.xcmfb_i.vs)
-let vs_n2_2 = v(xdut.xsec2.xint2.xcmfb_i.vs)
-wrdata cmloop_b.txt vref vs_n1_1 vs_n2_1 vs_n1_2 vs_n2_2
-
-alter @iinj[acmag] = 0
+let vfb = v(fb_n1_1_i)
+let vctl = v(ctl_n1_1_i)
+wrdata cmloop_b_n1_1_v.txt vfb vctl
+alter @vp_n1_1_i[acmag] = 0
+alter @ip_n1_1_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n1_1_i)
+wrdata cmloop_b_n1_1_i.txt iprobe
+alter @ip_n1_1_i[acmag] = 0
+alter @vp_n2_1_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n2_1_i)
+let vctl = v(ctl_n2_1_i)
+wrdata cmloop_b_n2_1_v.txt vfb vctl
+alter @vp_n2_1_i[acmag] = 0
+alter @ip_n2_1_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n2_1_i)
+wrdata cmloop_b_n2_1_i.txt iprobe
+alter @ip_n2_1_i[acmag] = 0
+alter @vp_n1_2_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n1_2_i)
+let vctl = v(ctl_n1_2_i)
+wrdata cmloop_b_n1_2_v.txt vfb vctl
+alter @vp_n1_2_i[acmag] = 0
+alter @ip_n1_2_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n1_2_i)
+wrdata cmloop_b_n1_2_i.txt iprobe
+alter @ip_n1_2_i[acmag] = 0
+alter @vp_n2_2_i[acmag] = 1
+ac dec 40 1 2g
+let vfb = v(fb_n2_2_i)
+let vctl = v(ctl_n2_2_i)
+wrdata cmloop_b_n2_2_v.txt vfb vctl
+alter @vp_n2_2_i[acmag] = 0
+alter @ip_n2_2_i[acmag] = 1
+ac dec 40 1 2g
+let iprobe = i(vp_n2_2_i)
+wrdata cmloop_b_n2_2_i.txt iprobe
+alter @ip_n2_2_i[acmag] = 0
 alter @iti1p[acmag] = 1u
 alter @iti1n[acmag] = 1u
 ac dec 20 100k 200meg

@@ -31,6 +31,7 @@ STEP_TOLERANCE = 0.01           # of the input tone's amplitude
 STEP_AMPLITUDE = 0.05           # input tone, peak differential
 STEP_CM_TOLERANCE = 2e-3        # output common mode, volts
 NODES = ("n1_1", "n2_1", "n1_2", "n2_2")
+PROBE_CURRENT = 1.0            # cmloop: AC current of the shunt injection
 
 
 def _ac(folder, name):
@@ -118,20 +119,33 @@ def startup(folder):
     return figures
 
 
+def loop_gain(folder, key, node):
+    """Loop gain of one CMFB loop from the deck's voltage and current injections."""
+    path = folder / f"cmloop_{key}_{node}_v.txt"
+    voltage = read_table(path, complex_data=True)
+    ratio_v = loop.voltage_ratio(column(voltage, "vfb", path), column(voltage, "vctl", path))
+    path = folder / f"cmloop_{key}_{node}_i.txt"
+    current = read_table(path, complex_data=True)
+    ratio_i = loop.current_ratio(column(current, "iprobe", path), PROBE_CURRENT)
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasurementError(f"{key} {node}: the two injections were swept over different frequencies")
+    return voltage["frequency"], loop.double_injection(ratio_v, ratio_i)
+
+
 def cmloop(folder):
     figures = {}
     for key in RANGES:
-        path = folder / f"cmloop_{key}.txt"
-        table = read_table(path, complex_data=True)
-        freq, reference = table["frequency"], column(table, "vref", path)
-        margins = []
+        margins, gains = [], []
         for node in NODES:
-            closed = column(table, f"vs_{node}", path) / reference
-            margin, crossing = loop.phase_margin(freq, loop.loop_gain(closed))
+            freq, gain = loop_gain(folder, key, node)
+            margin, crossing = loop.phase_margin(freq, gain)
             figures[f"pm_{key}_{node}_deg"] = margin
             figures[f"ugf_{key}_{node}_mhz"] = crossing / 1e6
+            figures[f"dc_gain_{key}_{node}_db"] = 20 * np.log10(loop.dc_gain(gain))
             margins.append(margin)
+            gains.append(figures[f"dc_gain_{key}_{node}_db"])
         figures[f"pm_{key}_deg"] = min(margins)
+        figures[f"dc_gain_{key}_db"] = min(gains)
         couplings = []
         for node in NODES:
             path = folder / f"cross_{key}_{node}.txt"

@@ -32,6 +32,19 @@ def butterworth_band(freq, centre, half_width, order=4, gain=1.0):
     return gain / np.sqrt(1 + offset ** (2 * order))
 
 
+def probe_records(forward, output_impedance, input_admittance):
+    """What a loop-break probe records for a driver of gain `forward` and impedance Z into a load Y.
+
+    Returns v(driver) and v(load) with the series source driven to 1, and the
+    probe current from the driver with 1 injected into the load side. The
+    loop gain with the loop closed is forward / (1 + Z Y).
+    """
+    loading = output_impedance * input_admittance
+    load = -1 / (1 + forward + loading)
+    node = 1 / (input_admittance + (forward + 1) / output_impedance)
+    return 1 + load, load, -(forward + 1) / output_impedance * node
+
+
 @pytest.fixture
 def table_writer():
     return write_table

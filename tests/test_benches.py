@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import butterworth_band, write_table
+from conftest import butterworth_band, probe_records, write_table
 from glemira import benches, loop
 from glemira.data import MeasurementError, read_table
 
@@ -171,37 +171,55 @@ def test_startup_missing_node_fails(tmp_path):
         benches.startup(tmp_path)
 
 
-def two_pole_closed(freq, gain, first, second):
+def write_loop(folder, key, node, freq, loop_gain):
+    """Probe records of a loop whose driver barely loads: 1 kOhm into 1 nS."""
+    driver, load, probe = probe_records(loop_gain, 1e3, 1e-9)
+    write_table(folder / f"cmloop_{key}_{node}_v.txt", "frequency", freq, {"vfb": driver, "vctl": load},
+                complex_data=True)
+    write_table(folder / f"cmloop_{key}_{node}_i.txt", "frequency", freq, {"iprobe": probe}, complex_data=True)
+
+
+def two_pole(freq, gain, first, second):
     s = 2j * np.pi * freq
-    loop_gain = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
-    return loop_gain / (1 + loop_gain)
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
 
 
 def expected_margin(gain, first, second):
     freq = np.logspace(2, 10, 200001)
-    s = 2j * np.pi * freq
-    loop_gain = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    loop_gain = two_pole(freq, gain, first, second)
     index = np.argmin(np.abs(np.abs(loop_gain) - 1))
     return 180 + np.degrees(np.angle(loop_gain[index]))
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_cmloop_takes_the_least_margin(tmp_path, order):
-    freq = np.logspace(3, 9, 601)
+def test_cmloop_takes_the_least_margin_and_gain(tmp_path, order):
+    freq = np.logspace(0, 9, 361)
     seconds = [20e6, 8e6, 40e6, 30e6]
+    gains = [3000, 1000, 2000, 5000]
     if order:
         seconds.reverse()
+        gains.reverse()
     for key in ("a", "b"):
-        reference = np.full(freq.shape, 0.3 + 0.1j)
-        columns = {"vref": reference}
-        for node, second in zip(benches.NODES, seconds):
-            columns[f"vs_{node}"] = reference * two_pole_closed(freq, 1000, 10e3, second)
-        write_table(tmp_path / f"cmloop_{key}.txt", "frequency", freq, columns, complex_data=True)
+        for node, second, gain in zip(benches.NODES, seconds, gains):
+            write_loop(tmp_path, key, node, freq, two_pole(freq, gain, 10e3, second))
         write_cross(tmp_path, key, freq, [0.1, 0.3, 0.2, 0.05][::1 - 2 * order])
     figures = benches.cmloop(tmp_path)
-    assert figures["pm_a_deg"] == pytest.approx(expected_margin(1000, 10e3, 8e6), abs=0.5)
+    least = min(expected_margin(gain, 10e3, second) for gain, second in zip(gains, seconds))
+    assert figures["pm_a_deg"] == pytest.approx(least, abs=0.5)
     assert figures["pm_b_deg"] == pytest.approx(figures["pm_a_deg"])
+    assert figures["dc_gain_a_db"] == pytest.approx(60, abs=0.01)
     assert figures["cm_cross_a"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_cmloop_missing_injection_fails(tmp_path):
+    freq = np.logspace(0, 9, 361)
+    for key in ("a", "b"):
+        for node in benches.NODES:
+            write_loop(tmp_path, key, node, freq, two_pole(freq, 1000, 10e3, 20e6))
+        write_cross(tmp_path, key, freq, [0.1] * 4)
+    (tmp_path / "cmloop_b_n2_2_i.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.cmloop(tmp_path)
 
 
 def write_cross(folder, key, freq, peaks):
@@ -236,18 +254,6 @@ def test_range_step_unsettled_fails(tmp_path):
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.range_step(tmp_path)
-
-
-def test_phase_margin_of_a_type_two_loop():
-    freq = np.logspace(2, 9, 701)
-    s = 2j * np.pi * freq
-    # two integrators, a zero at 100 kHz, a pole at 20 MHz
-    gain = (2 * np.pi * 1e6) ** 2 / s ** 2 * (1 + s / (2 * np.pi * 1e5)) / (1 + s / (2 * np.pi * 20e6))
-    margin, crossing = loop.phase_margin(freq, loop.loop_gain(gain / (1 + gain)))
-    index = np.argmin(np.abs(np.abs(gain) - 1))
-    assert crossing == pytest.approx(freq[index], rel=0.02)
-    assert margin == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
-    assert 60 < margin < 90
 
 
 def write_ota(folder, scale=1.0):

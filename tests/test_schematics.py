@@ -17,3 +17,17 @@ def test_schematic_is_what_its_script_types(cell, tmp_path):
     subprocess.run([sys.executable, str(ROOT / "scripts" / "schematics" / f"{cell}.py"), str(tmp_path)], check=True)
     for suffix in (".sch", ".sym"):
         assert (tmp_path / f"{cell}{suffix}").read_text() == (ROOT / "xschem" / f"{cell}{suffix}").read_text()
+
+
+def test_opened_filter_is_what_its_script_types(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "open_loops.py"), str(tmp_path / "open.spice")], check=True)
+    assert (tmp_path / "open.spice").read_text() == (ROOT / "benches" / "glemira_open.spice").read_text()
+
+
+def test_opened_filter_differs_only_at_the_loop_breaks():
+    opened = (ROOT / "benches" / "glemira_open.spice").read_text()
+    closed = (ROOT / "spice" / "glemira_biquad.spice").read_text()
+    devices = lambda text: sorted(line.split()[0] for line in text.splitlines() if line and line[0] in "xXcC")
+    body = opened[opened.index(".subckt glemira_biquad_open"):opened.index(".ends glemira_biquad_open")]
+    assert devices(body) == devices(closed)
+    assert "ctl1_i" in body and "ctl2_q" in body
