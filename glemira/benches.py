@@ -119,16 +119,16 @@ def startup(folder):
     return figures
 
 
-def loop_gain(folder, key, node):
+def loop_gain(folder, stem):
     """Loop gain of one CMFB loop from the deck's voltage and current injections."""
-    path = folder / f"cmloop_{key}_{node}_v.txt"
+    path = folder / f"{stem}_v.txt"
     voltage = read_table(path, complex_data=True)
     ratio_v = loop.voltage_ratio(column(voltage, "vfb", path), column(voltage, "vctl", path))
-    path = folder / f"cmloop_{key}_{node}_i.txt"
+    path = folder / f"{stem}_i.txt"
     current = read_table(path, complex_data=True)
     ratio_i = loop.current_ratio(column(current, "iprobe", path), PROBE_CURRENT)
     if not np.array_equal(voltage["frequency"], current["frequency"]):
-        raise MeasurementError(f"{key} {node}: the two injections were swept over different frequencies")
+        raise MeasurementError(f"{stem}: the two injections were swept over different frequencies")
     return voltage["frequency"], loop.double_injection(ratio_v, ratio_i)
 
 
@@ -137,7 +137,7 @@ def cmloop(folder):
     for key in RANGES:
         margins, gains = [], []
         for node in NODES:
-            freq, gain = loop_gain(folder, key, node)
+            freq, gain = loop_gain(folder, f"cmloop_{key}_{node}")
             margin, crossing = loop.phase_margin(freq, gain)
             figures[f"pm_{key}_{node}_deg"] = margin
             figures[f"ugf_{key}_{node}_mhz"] = crossing / 1e6
@@ -154,6 +154,20 @@ def cmloop(folder):
             figures[f"cross_{key}_{node}"] = ratio
             couplings.append(ratio)
         figures[f"cm_cross_{key}"] = max(couplings)
+    return figures
+
+
+def pair(folder):
+    """CMFB loops of the integrator pair alone, I and Q nodes, both ranges."""
+    figures = {}
+    for key in RANGES:
+        for path_name in ("i", "q"):
+            freq, gain = loop_gain(folder, f"pair_{key}_{path_name}")
+            margin, crossing = loop.phase_margin(freq, gain)
+            figures[f"pm_{key}_{path_name}_deg"] = margin
+            figures[f"ugf_{key}_{path_name}_mhz"] = crossing / 1e6
+            figures[f"dc_gain_{key}_{path_name}_db"] = 20 * np.log10(loop.dc_gain(gain))
+    figures["pm_deg"] = min(value for name, value in figures.items() if name.startswith("pm_"))
     return figures
 
 
@@ -278,7 +292,7 @@ def ratios(folder):
 
 
 BENCHES = {"ratios": ratios, "ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
-           "cmloop": cmloop, "range_step": range_step}
+           "cmloop": cmloop, "pair": pair, "range_step": range_step}
 
 
 def main(argv):

@@ -349,3 +349,21 @@ def test_ratios_missing_rotation_fails(tmp_path):
     (tmp_path / f"ratios_b_{benches.NODES[2]}_node_neg.txt").unlink()
     with pytest.raises(MeasurementError):
         benches.ratios(tmp_path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pair_takes_the_least_margin_of_both_paths_and_ranges(tmp_path, order):
+    freq = np.logspace(0, 9, 361)
+    seconds = {("a", "i"): 20e6, ("a", "q"): 9e6, ("b", "i"): 30e6, ("b", "q"): 25e6}
+    if order:
+        seconds = dict(zip(seconds, reversed(list(seconds.values()))))
+    for (key, path_name), second in seconds.items():
+        driver, load, probe = probe_records(two_pole(freq, 1000, 10e3, second), 1e3, 1e-9)
+        write_table(tmp_path / f"pair_{key}_{path_name}_v.txt", "frequency", freq, {"vfb": driver, "vctl": load},
+                    complex_data=True)
+        write_table(tmp_path / f"pair_{key}_{path_name}_i.txt", "frequency", freq, {"iprobe": probe}, complex_data=True)
+    figures = benches.pair(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(expected_margin(1000, 10e3, 9e6), abs=0.5)
+    (tmp_path / "pair_b_q_v.txt").write_text("frequency vfb vfb vctl vctl\n1 nan 0 1 0\n2 1 0 1 0\n")
+    with pytest.raises(MeasurementError):
+        benches.pair(tmp_path)

@@ -83,3 +83,14 @@ def test_range_step_events_match_the_deck():
 
 def test_startup_window_follows_the_ramp():
     assert benches.STARTUP_WINDOW[0] > 3 * deck_param("benches/startup.sp", "t_ramp")
+
+
+def test_pair_bench_loads_are_section_one_node_one():
+    (_, pad1, _), _ = sections()
+    deck = text("benches/pair.sp")
+    assert re.findall(r"(?m)^xpad_[iq]\d \S+ \S+ \S+ w=(\S+)", deck) == [pad1] * 4
+    biquad = {name: params(line) for name, line in re.findall(r"(?m)^x(gm\d|gq)_i (.*)$", text("spice/glemira_biquad.spice"))}
+    gq = sections()[0][0]
+    for role, line in re.findall(r"(?m)^x[fr]_(gm\d|gq)_[iq] (.*)$", deck):
+        assert params(line)["tail"] == biquad[role].get("tail", "0.45"), role
+        assert params(line)["units"] == (gq if role == "gq" else biquad[role]["units"]), role
