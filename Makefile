@@ -31,19 +31,25 @@ schematics:
 	for cell in $(SCHEMATIC_CELLS); do $(PYTHON) scripts/schematics/$$cell.py xschem; done
 
 # ---------------------------------------------------------------- daily runs
-# make sim CORNER=tt RANGE=A: the whole filter's I+jQ response, -8 to +8 MHz
+# make sim CORNER=tt RANGE=A: the whole filter's I+jQ response, -8 to +8 MHz.
+# The rows are printed as judged at that corner, and a missed one does not
+# stop the plot; a run that gave no figures does.
 sim: netlist
 	mkdir -p build
-	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0 | tee build/sim.log
-	$(PYTHON) scripts/response_plot.py $$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/sim.log)/ac/$(CORNER) \
+	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0 --out build/sim > build/sim.log 2>&1 || true
+	cat build/sim.log
+	grep -q ',$(CORNER),' build/sim/spec/values.csv || { echo "make sim: the ac run at $(CORNER) gave no figures" >&2; exit 1; }
+	$(PYTHON) scripts/response_plot.py build/sim/spec/ac/$(CORNER) \
 	  $(RANGE) build/plots/response_$(CORNER)_$(RANGE)_$(REVISION).png \
 	  "Glemira range $(RANGE), $(CORNER), schematic, make sim at $(REVISION)"
 
 # make mc RANGE=B: image rejection of each fixed-seed mismatch sample
 mc: netlist
 	mkdir -p build
-	signoff sim $(CONFIG) ac --corner tt --samples 30 | tee build/mc.log
-	$(PYTHON) scripts/mismatch_table.py $$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/mc.log)/ac $(RANGE)
+	signoff sim $(CONFIG) ac --corner tt --samples 30 --out build/mc > build/mc.log 2>&1 || true
+	cat build/mc.log
+	grep -q 'sample' build/mc/spec/values.csv || { echo "make mc: the mismatch run gave no figures" >&2; exit 1; }
+	$(PYTHON) scripts/mismatch_table.py build/mc/spec/ac $(RANGE)
 
 # ---------------------------------------------------------------- tests
 test: unit signoff
