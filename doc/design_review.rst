@@ -9,7 +9,7 @@ The plan of the filter was reviewed before design work, and a second set of
 cases was read against it later. Each finding was worked as a concrete case.
 The table below gives the project's answer to each: the failing case in short,
 its severity, what was done, and the testbench or run that now covers it.
-Figures quoted here come from run full2, the whole ``signoff run`` of the
+Figures quoted here come from ``signoff run`` at 7b11d16, the whole run of the
 schematic netlists described in the design notes (section 5), at the
 typical corner unless a row says otherwise.
 
@@ -52,7 +52,7 @@ The twelve findings of the first review are listed below.
      - With every tail at 0.5 V x Gm the filter reaches only about -30 dBc.
      - serious
      - Tails at 0.80 and 0.45 V x Gm gave only -29.8 dBc on the whole filter
-       (closure run base_tt), because the transconductors reading
+       (``signoff sim signoff/glemira.toml im3 --corner tt`` at 934fff7), because the transconductors reading
        full-swing nodes (Gm1, Gm2 and Gc at node 2) add their distortion
        with different phases. Gc is now a
        main transconductor less a small cancelling one, and Gm1 and Gm2 run
@@ -169,7 +169,7 @@ The four cases read later against the plan are listed below.
        the output envelope and both output common modes, and prints the
        longer time. A project row holds it to 5 us at every corner: 4.47 us
        at tt, 4.94 us at ff_hot, the B-to-A change being the longer. The
-       first cut read 10.0 us (closure run final_off); the slice B bias lines now have their own
+       first cut read 10.0 us (``signoff sim signoff/glemira.toml range_step --corner tt`` at 514c35b); the slice B bias lines now have their own
        references (design notes, section 2.10). The settle count of the
        control logic will be derived from this figure.
      - ``benches/range_step.sp`` (range_step, ``settle_us``)

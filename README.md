@@ -38,7 +38,7 @@ the schematic netlists with estimated wire loads (no layout is drawn yet).
 The runs are described in the design notes (`doc/design_notes.rst`),
 section 5.
 
-Run full2 (`signoff run` of commit 7b11d16 in a clean clone, 2026-12-24,
+`signoff run` at 7b11d16 (in a clean clone, 2026-12-24,
 verdict SIGNOFF OPEN) made every figure below; all come from the schematic
 netlists, none from layout. Rows limited to tt by the specification show
 the other corners for information. The offset rows give 3 sigma and the image
@@ -84,7 +84,7 @@ The project's own rows, from the plan and its review:
 | range_settle, both directions (us) | at most 5 | 4.47 | 4.61 | 4.94 | met, thin |
 
 The I output's response of range A at tt over signed frequency, from
-`make sim` at commit 7b11d16 (the circuit of run full2):
+`make sim` at commit 7b11d16 (the circuit of `signoff run` at 7b11d16):
 
 ![Range A response at tt](doc/response_tt_A_7b11d16.png)
 
