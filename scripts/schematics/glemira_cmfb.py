@@ -4,10 +4,19 @@
 # =============================================================================
 import sys
 
-from xdraw import Sheet
+from xdraw import Sheet, res_length
 
 PINS = {"outp": "left", "outn": "left", "vcm": "left", "vcmfb": "right", "vbp_a": "right",
         "vdd": "top", "vss": "bottom"}
+SENSE_SEGMENTS = 10
+SENSE = (0.35, 400)
+R4_LENGTH = res_length(0.13 / 12e-6, 1.41)    # as R4A of the cascode
+MT = (8, 4, 1)
+MP = (16, 4, 2)
+PAIR = (4, 1, 2)
+DIODE = (2.1, 1, 1)
+MIRROR = (2, 1, 1)
+MD = (4, 1, 1)
 
 
 def draw(folder):
@@ -17,37 +26,42 @@ def draw(folder):
     sheet.title("Sense", 0, -400)
     for column, (side, node) in enumerate((("P", "outp"), ("N", "outn"))):
         x = 40 + 420 * column
-        chain = [node] + [f"r{side.lower()}{index}" for index in range(1, 5)] + ["vs"]
-        for index in range(5):
-            note = "5 x 800 um, 4.0 MOhm a side: alpha at ff_hot" if index == 0 else None
-            sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], 0.35, 800, note)
+        chain = [node] + [f"r{side.lower()}{index}" for index in range(1, SENSE_SEGMENTS)] + ["vs"]
+        for index in range(SENSE_SEGMENTS):
+            note = "10 x 400 um, 3.7 MOhm a side: alpha at ff_hot" if index == 0 else None
+            sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], *SENSE, note)
         sheet.mim(f"CB{side}", x + 220, -200, "vs", node, 11.3, 11.3,
-                  "256 fF, bottom plate on the node: with the\ngate load of vs it sets the loop zero and margin")
+                  "256 fF, bottom plate on the node:\nvs follows the node inside the loop band")
 
     sheet.title("Error pair", 1000, -400)
-    sheet.fet("MT", "pfet_01v8", 1040, -200, "tp", "vbp_a", "vdd", "vdd", 24, 4, 3, "three 8 x 4 um source fingers, 6 uA")
-    sheet.fet("MA", "pfet_01v8_lvt", 1040, -20, "vcmfb", "vs", "tp", "tp", 8, 1, 4, "four units into vcmfb")
-    sheet.fet("MB", "pfet_01v8_lvt", 1040, 160, "vcmfb", "vcm", "tp", "tp", 10, 1, 5, "five units into vcmfb")
-    sheet.fet("MX", "pfet_01v8_lvt", 1040, 340, "vss", "vs", "tp", "tp", 2, 1, 1, "one unit dumped")
-    sheet.text("MX is returned to vss so that vcmfb nets the signal of one unit\n"
-               "while it carries nine tenths of the tail.", 1000, 440)
+    sheet.fet("MT", "pfet_01v8", 1040, -200, "tp", "vbp_a", "vdd", "vdd", *MT, "one 8 x 4 um source finger, 2 uA")
+    sheet.fet("MA", "pfet_01v8_lvt", 1040, -20, "da", "vs", "tp", "tp", *PAIR,
+              "two 2/1 um fingers at 1 uA: its gm sets\nthe loop crossover, its gate loads vs little")
+    sheet.fet("MB", "pfet_01v8_lvt", 1040, 160, "db", "vcm", "tp", "tp", *PAIR, "matches MA")
+    sheet.fet("MNA", "nfet_01v8", 1040, 340, "da", "da", "vss", "vss", *DIODE,
+              "short diode: da sits 0.25 V under tp at\nx_ff_lowv, so MA and MB stay saturated")
+    sheet.fet("MNB", "nfet_01v8", 1040, 520, "db", "db", "vss", "vss", *DIODE, "same drain voltage as MA")
+    sheet.fet("MNM", "nfet_01v8", 1040, 700, "vcmfb", "da", "vss", "vss", *MIRROR,
+              "2.0 against 2.1 um: MD takes 5% more at\nbalance, which centres the node error\nover the corners")
 
     sheet.title("M4 replica", 1600, -400)
-    sheet.fet("MD", "nfet_01v8", 1640, -200, "vcmfb", "vcmfb", "sd", "vss", 2.4, 1, 1, "M4A at 0.3 of its width")
-    sheet.res("RD", 1660, -20, "sd", "vss", 1.41, 159.1, "R4 x 3.4")
-
-    sheet.title("Integrator", 2200, -400)
-    sheet.fet("MAI", "pfet_01v8_lvt", 2240, -200, "q", "vs", "tp", "tp", 4, 8, 1, "70 nA each: low integral zero")
-    sheet.fet("MBI", "pfet_01v8_lvt", 2240, -20, "n1", "vcm", "tp", "tp", 4, 8, 1, "matches MAI")
-    sheet.fet("MN1", "nfet_01v8", 2240, 160, "n1", "n1", "vss", "vss", 0.84, 16, 1, "L 16 um: offset, output resistance")
-    sheet.fet("MN2", "nfet_01v8", 2240, 340, "q", "n1", "vss", "vss", 0.84, 16, 1, "matches MN1")
-    sheet.fet("M3", "nfet_01v8", 2240, 520, "vcmfb", "q", "vss", "vss", 5.04, 16, 6, "six MN1 fingers: q sits at n1")
-    sheet.mim("CI", 2260, 700, "q", "vss", 20, 20, "0.8 pF")
-    sheet.text("The integrator trims the current that M3 takes from vcmfb,\n"
-               "so the node settles at vcm whatever the M4 to MD ratio.", 2200, 800)
+    sheet.fet("MP", "pfet_01v8", 1640, -200, "vcmfb", "vbp_a", "vdd", "vdd", *MP, "two source fingers, 4 uA")
+    sheet.fet("MDA", "nfet_01v8", 1640, -20, "vcmfb", "vcmfb", "md", "vss", *MD,
+              "two M4A fingers in series over four R4:\nM4A at a quarter of its current, within\n0.3% over the corners")
+    sheet.fet("MDB", "nfet_01v8", 1640, 160, "md", "vcmfb", "sd1", "vss", *MD, "lower half of the pair, linear region")
+    for index in range(4):
+        top = f"sd{index + 1}"
+        bottom = f"sd{index + 2}" if index < 3 else "vss"
+        sheet.res(f"RD{index}", 1660 + 260 * index, 340, top, bottom, 1.41, R4_LENGTH,
+                  "R4, 0.13 V at 3 uA" if index == 0 else None)
+    sheet.text("MD carries the 4 uA of MP less the MNM current, 3 uA at balance, so each M4A\n"
+               "takes 12 uA with the node at vcm. The span of MD, 2 to 4 uA, is the whole\n"
+               "authority of the loop, and no net of the cell is slower than the loop, so\n"
+               "nothing in it can wind up while a node is held at a rail.", 1600, 560)
 
     sheet.title("Wire loads", 2800, -400)
-    internal = ["vs", "tp", "q", "n1", "sd"] + [f"r{side}{index}" for side in "pn" for index in range(1, 5)]
+    internal = ["vs", "tp", "da", "db", "md", "sd1", "sd2", "sd3", "sd4"]
+    internal += [f"r{side}{index}" for side in "pn" for index in range(1, SENSE_SEGMENTS)]
     for index, net in enumerate(internal):
         sheet.wire_load(f"CW{index}", 2840 + 260 * (index // 7), -200 + 140 * (index % 7), net)
     sheet.write(folder, PINS)
