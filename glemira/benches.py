@@ -23,7 +23,13 @@ NOISE_BAND = (1.5e6, 2.5e6)
 IM3_TONES = (1.95e6, 2.05e6)
 IM3_WINDOW = (10e-6, 20e-6)     # start, length
 OFFSET_WINDOWS = {"a": (11e-6, 14e-6), "b": (26e-6, 29e-6)}
-STARTUP_WINDOW = (40e-6, 50e-6)
+STARTUP_RAMPS = {"fast": 10e-6, "slow": 200e-6}
+STARTUP_WINDOWS = {"fast": (30e-6, 40e-6), "slow": (230e-6, 250e-6), "kick": (62e-6, 72e-6)}
+STARTUP_KICK = (40e-6, 42e-6)   # start, end
+STARTUP_TOLERANCE = 5e-3        # node common mode, volts, for the recovery time
+STARTUP_LONG_RAMPS = {"short": 1e-6, "long": 1e-3}
+STARTUP_LONG_WINDOWS = {"short": (20e-6, 30e-6), "long": (1030e-6, 1050e-6), "down": (52e-6, 62e-6)}
+STARTUP_LONG_KICK = (30e-6, 32e-6)
 STEP_EVENTS = {"ab": 20e-6, "ba": 40e-6}
 STEP_END = 60e-6
 STEP_TAIL = 2e-6                # averaged for the final value
@@ -99,22 +105,76 @@ def offset(folder):
     return figures
 
 
+def _common_modes(path):
+    """Time and each node's common mode less vcm, in the order the deck wrote them."""
+    table = read_table(path)
+    modes = [column(table, name, path) - column(table, "vref", path) for name in sorted(table) if name.startswith("cm_")]
+    if len(modes) != 8:
+        raise MeasurementError(f"{path}: {len(modes)} node common modes, not 8")
+    return table, modes
+
+
+def worst_error(time, modes, window):
+    """Largest |common mode - vcm| of any node inside the window.
+
+    The peak rather than the mean is taken, so that an oscillation about vcm
+    counts at its full swing.
+    """
+    inside = (time >= window[0]) & (time <= window[1])
+    if not time[0] <= window[0] < window[1] <= time[-1] * (1 + 1e-9) or inside.sum() < 2:
+        raise MeasurementError(f"window {window[0]:g} to {window[1]:g} s is not inside the transient")
+    return max(float(np.max(np.abs(values[inside]))) for values in modes)
+
+
+def recovery_time(time, modes, event, window):
+    """Time from `event` until every node stays within STARTUP_TOLERANCE of its settled value."""
+    settle = 0.0
+    for values in modes:
+        final = transient.average(time, values, *window)
+        settle = max(settle, transient.settle_time(time, values, event, final, STARTUP_TOLERANCE))
+    return settle
+
+
+def _supply(table, path, window):
+    return transient.average(table["time"], column(table, "idd", path), *window) * 1e3
+
+
 def startup(folder):
     figures = {}
     for key in RANGES:
-        path = folder / f"startup_{key}.txt"
-        table = read_table(path)
-        time = table["time"]
-        supply = transient.average(time, column(table, "idd", path), *STARTUP_WINDOW)
-        reference = transient.average(time, column(table, "vref", path), *STARTUP_WINDOW)
-        errors = [abs(transient.average(time, values, *STARTUP_WINDOW) - reference)
-                  for name, values in table.items() if name.startswith("cm_")]
-        if len(errors) != 8:
-            raise MeasurementError(f"{path}: {len(errors)} node common modes, not 8")
-        figures[f"idd_{key}_ma"] = supply * 1e3
-        figures[f"cm_err_{key}_mv"] = max(errors) * 1e3
-        for name in ("gc", "unit", "cmfb"):
-            figures[f"vsd_{name}_{key}_v"] = transient.average(time, column(table, f"vsd_{name}", path), *STARTUP_WINDOW)
+        fast_path = folder / f"startup_{key}_fast.txt"
+        fast, fast_modes = _common_modes(fast_path)
+        slow, slow_modes = _common_modes(folder / f"startup_{key}_slow.txt")
+        errors = {"fast": worst_error(fast["time"], fast_modes, STARTUP_WINDOWS["fast"]),
+                  "slow": worst_error(slow["time"], slow_modes, STARTUP_WINDOWS["slow"]),
+                  "kick": worst_error(fast["time"], fast_modes, STARTUP_WINDOWS["kick"])}
+        figures[f"idd_{key}_ma"] = _supply(fast, fast_path, STARTUP_WINDOWS["fast"])
+        for case, error in errors.items():
+            figures[f"cm_err_{case}_{key}_mv"] = error * 1e3
+        figures[f"cm_err_{key}_mv"] = max(errors.values()) * 1e3
+        recovery = recovery_time(fast["time"], fast_modes, STARTUP_KICK[1], STARTUP_WINDOWS["kick"])
+        figures[f"recovery_{key}_us"] = recovery * 1e6
+        figures[f"vsd_unit_{key}_v"] = transient.average(fast["time"], column(fast, "vsd_unit", fast_path),
+                                                         *STARTUP_WINDOWS["fast"])
+    return figures
+
+
+def startup_long(folder):
+    """Record run outside CI: 1 us and 1 ms supply ramps, and a kick to the lower rail."""
+    figures = {}
+    for key in RANGES:
+        short_path = folder / f"startup_{key}_short.txt"
+        short, short_modes = _common_modes(short_path)
+        long, long_modes = _common_modes(folder / f"startup_{key}_long.txt")
+        errors = {"short": worst_error(short["time"], short_modes, STARTUP_LONG_WINDOWS["short"]),
+                  "long": worst_error(long["time"], long_modes, STARTUP_LONG_WINDOWS["long"]),
+                  "down": worst_error(short["time"], short_modes, STARTUP_LONG_WINDOWS["down"])}
+        figures[f"idd_{key}_ma"] = _supply(short, short_path, STARTUP_LONG_WINDOWS["short"])
+        for case, error in errors.items():
+            figures[f"cm_err_{case}_{key}_mv"] = error * 1e3
+        figures[f"cm_err_{key}_mv"] = max(errors.values()) * 1e3
+        recovery = recovery_time(short["time"], short_modes, STARTUP_LONG_KICK[1], STARTUP_LONG_WINDOWS["down"])
+        figures[f"recovery_down_{key}_us"] = recovery * 1e6
     return figures
 
 
@@ -264,7 +324,7 @@ def ratios(folder):
 
 
 BENCHES = {"ratios": ratios, "ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
-           "cmloop": cmloop, "range_step": range_step}
+           "startup_long": startup_long, "cmloop": cmloop, "range_step": range_step}
 
 
 def main(argv):

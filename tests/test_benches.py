@@ -145,30 +145,131 @@ def test_offset_short_transient_fails(tmp_path):
         benches.offset(tmp_path)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_startup_takes_the_worst_node(tmp_path, order):
-    time = np.linspace(0, 50e-6, 501)
-    errors = order * np.array([1, 2, 3, 4, -20, 5, 6, 7]) * 1e-3
-    for key, current in (("a", 0.9e-3), ("b", 1.7e-3)):
-        columns = {"idd": np.full(time.shape, current), "vref": np.full(time.shape, 0.52)}
-        columns |= {f"cm_{index}": 0.52 + errors[index] + 0 * time for index in range(8)}
-        columns |= {f"vsd_{name}": np.full(time.shape, 0.3) for name in ("gc", "unit", "cmfb")}
-        write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
+def startup_columns(time, errors, current=1e-3, vref=0.52):
+    columns = {"idd": np.full(time.shape, current), "vref": np.full(time.shape, vref)}
+    columns |= {f"cm_{index}": vref + np.asarray(errors[index]) + 0 * time for index in range(len(errors))}
+    return columns
+
+
+def write_startup(folder, fast_errors, slow_errors, keys=("a", "b"), currents=(0.9e-3, 1.7e-3)):
+    """Fast-ramp records (with the kick in them) and slow-ramp records of both ranges."""
+    fast_time = np.linspace(0, 72e-6, 7201)
+    slow_time = np.linspace(0, 250e-6, 2501)
+    for key, current in zip(keys, currents):
+        fast = startup_columns(fast_time, fast_errors, current) | {"vsd_unit": np.full(fast_time.shape, 0.3)}
+        write_table(folder / f"startup_{key}_fast.txt", "time", fast_time, fast)
+        write_table(folder / f"startup_{key}_slow.txt", "time", slow_time, startup_columns(slow_time, slow_errors))
+    return fast_time
+
+
+def kick_response(time, settled, peak, tau):
+    """A node common mode that leaves its settled value at the kick and decays back after it."""
+    start, end = benches.STARTUP_KICK
+    after = np.clip(time - end, 0, None)
+    response = np.where(time <= start, 0.0, np.where(time < end, peak, peak * np.exp(-after / tau)))
+    return settled + response
+
+
+def test_startup_known_figures(tmp_path):
+    fast_time = write_startup(tmp_path, [2e-3] * 8, [3e-3] * 8)
+    errors = [2e-3] * 8
+    errors[3] = kick_response(fast_time, -4e-3, 0.6, 1e-6)
+    write_startup(tmp_path, errors, [3e-3] * 8, keys=("a",))
     figures = benches.startup(tmp_path)
     assert figures["idd_a_ma"] == pytest.approx(0.9)
     assert figures["idd_b_ma"] == pytest.approx(1.7)
+    assert figures["cm_err_fast_a_mv"] == pytest.approx(4.0)
+    assert figures["cm_err_slow_a_mv"] == pytest.approx(3.0)
+    assert figures["cm_err_kick_a_mv"] == pytest.approx(4.0, abs=0.01)
+    # 0.6 V decaying with 1 us to within 5 mV of its settled value
+    assert figures["recovery_a_us"] == pytest.approx(np.log(0.6 / 5e-3), abs=0.02)
+    assert figures["recovery_b_us"] == pytest.approx(0.0)
+    assert figures["vsd_unit_b_v"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_takes_the_worst_node_and_case(tmp_path, order):
+    fast = order * np.array([1, 2, 3, 4, -20, 5, 6, 7]) * 1e-3
+    slow = order * np.array([1, 2, -9, 4, 3, 5, 6, 7]) * 1e-3
+    write_startup(tmp_path, fast, slow, keys=("a",))
+    write_startup(tmp_path, slow, fast, keys=("b",))
+    figures = benches.startup(tmp_path)
     assert figures["cm_err_a_mv"] == pytest.approx(20.0)
-    assert figures["vsd_cmfb_b_v"] == pytest.approx(0.3)
+    assert figures["cm_err_slow_a_mv"] == pytest.approx(9.0)
+    assert figures["cm_err_b_mv"] == pytest.approx(20.0)
+    assert figures["cm_err_fast_b_mv"] == pytest.approx(9.0)
+    assert figures["cm_err_kick_b_mv"] == pytest.approx(9.0)
+
+
+def test_startup_counts_an_oscillation_at_its_peak(tmp_path):
+    slow_time = np.linspace(0, 250e-6, 25001)
+    cycle = 0.45 * np.sin(2 * np.pi * slow_time / 2.46e-6)
+    write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    columns = startup_columns(slow_time, [cycle, -cycle] + [1e-3] * 6)
+    write_table(tmp_path / "startup_b_slow.txt", "time", slow_time, columns)
+    figures = benches.startup(tmp_path)
+    assert figures["cm_err_slow_b_mv"] == pytest.approx(450, rel=1e-3)
+    assert figures["cm_err_b_mv"] == pytest.approx(450, rel=1e-3)
+    assert figures["cm_err_a_mv"] == pytest.approx(1.0)
+
+
+def test_startup_kick_that_never_recovers_fails(tmp_path):
+    fast_time = write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    stuck = [1e-3] * 8
+    stuck[0] = np.where(fast_time < benches.STARTUP_KICK[0], 1e-3, 0.4 * np.sin(2 * np.pi * fast_time / 2.46e-6))
+    write_startup(tmp_path, stuck, [1e-3] * 8, keys=("b",))
+    with pytest.raises(MeasurementError):
+        benches.startup(tmp_path)
 
 
 def test_startup_missing_node_fails(tmp_path):
-    time = np.linspace(0, 50e-6, 501)
-    for key in ("a", "b"):
-        columns = {"idd": 0 * time + 1e-3, "vref": 0 * time + 0.5} | {f"cm_{index}": 0 * time + 0.5 for index in range(7)}
-        columns |= {f"vsd_{name}": 0 * time + 0.3 for name in ("gc", "unit", "cmfb")}
-        write_table(tmp_path / f"startup_{key}.txt", "time", time, columns)
+    write_startup(tmp_path, [1e-3] * 7, [1e-3] * 8)
     with pytest.raises(MeasurementError):
         benches.startup(tmp_path)
+
+
+def test_startup_missing_slow_record_fails(tmp_path):
+    write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    (tmp_path / "startup_a_slow.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.startup(tmp_path)
+
+
+def test_startup_garbled_record_fails(tmp_path):
+    write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    path = tmp_path / "startup_b_fast.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        benches.startup(tmp_path)
+
+
+def test_startup_short_record_fails(tmp_path):
+    write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    time = np.linspace(0, 200e-6, 2001)
+    write_table(tmp_path / "startup_a_slow.txt", "time", time, startup_columns(time, [1e-3] * 8))
+    with pytest.raises(MeasurementError):
+        benches.startup(tmp_path)
+
+
+def test_startup_long_known_figures(tmp_path):
+    short_time = np.linspace(0, 62e-6, 6201)
+    long_time = np.linspace(0, 1.05e-3, 10501)
+    start, end = benches.STARTUP_LONG_KICK
+    down = 2e-3 + np.where(short_time <= start, 0.0,
+                           np.where(short_time < end, -0.5, -0.5 * np.exp(-np.clip(short_time - end, 0, None) / 0.5e-6)))
+    for key, current in (("a", 0.95e-3), ("b", 1.9e-3)):
+        short = startup_columns(short_time, [down] + [-6e-3] * 7, current)
+        write_table(tmp_path / f"startup_{key}_short.txt", "time", short_time, short)
+        write_table(tmp_path / f"startup_{key}_long.txt", "time", long_time, startup_columns(long_time, [7e-3] * 8))
+    figures = benches.startup_long(tmp_path)
+    assert figures["idd_b_ma"] == pytest.approx(1.9)
+    assert figures["cm_err_short_a_mv"] == pytest.approx(6.0)
+    assert figures["cm_err_long_a_mv"] == pytest.approx(7.0)
+    assert figures["cm_err_down_a_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["cm_err_a_mv"] == pytest.approx(7.0)
+    assert figures["recovery_down_a_us"] == pytest.approx(0.5 * np.log(0.5 / 5e-3), abs=0.02)
 
 
 def two_pole_closed(freq, gain, first, second):

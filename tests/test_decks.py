@@ -24,7 +24,7 @@ def deck_param(deck, name):
     match = re.search(rf"(?m)^\.param {name}=(\S+)", text(deck))
     assert match, f"{deck} has no .param {name}"
     value = match[1].lower()
-    scale = {"u": 1e-6, "n": 1e-9}
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
     return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
 
 
@@ -81,5 +81,34 @@ def test_range_step_events_match_the_deck():
     assert benches.STEP_END == pytest.approx(deck_param("benches/range_step.sp", "t_stop"))
 
 
-def test_startup_window_follows_the_ramp():
-    assert benches.STARTUP_WINDOW[0] > 3 * deck_param("benches/startup.sp", "t_ramp")
+@pytest.mark.parametrize("deck, prefix, ramps, windows, kick", [
+    ("benches/startup.sp", "fast slow", benches.STARTUP_RAMPS, benches.STARTUP_WINDOWS, benches.STARTUP_KICK),
+    ("records/startup_long.sp", "short long", benches.STARTUP_LONG_RAMPS, benches.STARTUP_LONG_WINDOWS,
+     benches.STARTUP_LONG_KICK),
+])
+def test_startup_windows_follow_the_deck(deck, prefix, ramps, windows, kick):
+    first, second = prefix.split()
+    kick_case = "kick" if first == "fast" else "down"
+    for case in (first, second):
+        assert ramps[case] == pytest.approx(deck_param(deck, f"t_{case}"))
+    start, end = kick
+    assert start == pytest.approx(deck_param(deck, "t_kick"))
+    assert end == pytest.approx(start + deck_param(deck, "t_kick_len"))
+    assert windows[first][0] >= 3 * ramps[first] * (1 - 1e-9) and windows[first][1] <= start
+    assert end < windows[kick_case][0] and windows[kick_case][1] == pytest.approx(deck_param(deck, f"t_stop_{first}"))
+    assert windows[second][0] >= ramps[second] + 20e-6
+    assert windows[second][1] == pytest.approx(deck_param(deck, f"t_stop_{second}"))
+
+
+@pytest.mark.parametrize("deck, cases", [("benches/startup.sp", ("fast", "slow")),
+                                         ("records/startup_long.sp", ("short", "long"))])
+def test_startup_runs_follow_the_deck(deck, cases):
+    """Each range runs the first ramp with the kick, then the second without, and writes them under their names."""
+    stops = [deck_param(deck, f"t_stop_{case}") for case in cases]
+    runs = re.findall(r"(?m)^tran \S+ (\S+) ", text(deck))
+    assert [float(value[:-1]) * {"u": 1e-6, "m": 1e-3}[value[-1]] for value in runs] == pytest.approx(stops * 2)
+    files = re.findall(r"(?m)^wrdata (\S+)", text(deck))
+    assert files == [f"startup_{key}_{case}.txt" for key in "ab" for case in cases]
+    settings = re.findall(r"(?m)^alterparam (\w+)=(\S+)", text(deck))
+    assert settings == [("t_ramp", f"t_{cases[1]}"), ("i_kick", "0"), ("range", "1"), ("t_ramp", f"t_{cases[0]}"),
+                        ("i_kick", "i_kick_on"), ("t_ramp", f"t_{cases[1]}"), ("i_kick", "0")]

@@ -1,0 +1,109 @@
+* startup_long.sp: 1 us and 1 ms supply ramps and a kick to the lower rail, both ranges
+.include ../spice/glemira.spice
+.include ../benches/fixture.spice
+.param vdd=1.8
+.param range=0
+
+* ------------------------------------------------------------------ stimulus
+* As benches/startup.sp, with the shortest and longest supply ramps and the
+* kick reversed: 20 uA out of both sides of section 1 node 1 I holds that
+* pair at the lower rail.
+.param t_short=1u
+.param t_long=1m
+.param t_ramp=t_short
+vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
+vsupref vddref 0 pwl(0 0 {t_ramp} {vdd})
+vrange rangesrc 0 pwl(0 0 {t_ramp} {range*vdd})
+rrange rangesrc range_b 1k
+vsi_p si_p vcm dc 0
+vsi_n si_n vcm dc 0
+vsq_p sq_p vcm dc 0
+vsq_n sq_n vcm dc 0
+
+.param t_kick=30u
+.param t_kick_len=2u
+.param t_edge=10n
+.param i_kick_on=-20u
+.param i_kick=i_kick_on
+ikick_p 0 xdut.xsec1.n1_i_p pwl(0 0 {t_kick} 0 {t_kick+t_edge} {i_kick} {t_kick+t_kick_len} {i_kick}
++ {t_kick+t_kick_len+t_edge} 0)
+ikick_n 0 xdut.xsec1.n1_i_n pwl(0 0 {t_kick} 0 {t_kick+t_edge} {i_kick} {t_kick+t_kick_len} {i_kick}
++ {t_kick+t_kick_len+t_edge} 0)
+.param t_stop_short=62u
+.param t_stop_long=1.05m
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save vsup#branch vcm vdd xdut.xsec1.n1_i_p xdut.xsec1.n1_i_n xdut.xsec1.n1_q_p
++ xdut.xsec1.n1_q_n xdut.mid_i_p xdut.mid_i_n xdut.mid_q_p xdut.mid_q_n xdut.xsec2.n1_i_p xdut.xsec2.n1_i_n
++ xdut.xsec2.n1_q_p xdut.xsec2.n1_q_n out_i_p out_i_n out_q_p out_q_n
+
+* range A, short ramp and kick
+tran 20n 62u 0 50n uic
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata startup_a_short.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+
+* range A, long ramp
+alterparam t_ramp=t_long
+alterparam i_kick=0
+reset
+tran 20n 1.05m 0 50n uic
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata startup_a_long.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+
+* range B, short ramp and kick
+alterparam range=1
+alterparam t_ramp=t_short
+alterparam i_kick=i_kick_on
+reset
+tran 20n 62u 0 50n uic
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata startup_b_short.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+
+* range B, long ramp
+alterparam t_ramp=t_long
+alterparam i_kick=0
+reset
+tran 20n 1.05m 0 50n uic
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata startup_b_long.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+.endc
+.end
