@@ -112,3 +112,24 @@ def test_startup_runs_follow_the_deck(deck, cases):
     settings = re.findall(r"(?m)^alterparam (\w+)=(\S+)", text(deck))
     assert settings == [("t_ramp", f"t_{cases[1]}"), ("i_kick", "0"), ("range", "1"), ("t_ramp", f"t_{cases[0]}"),
                         ("i_kick", "i_kick_on"), ("t_ramp", f"t_{cases[1]}"), ("i_kick", "0")]
+
+
+def banner_stripped(path):
+    lines = text(path).splitlines(keepends=True)
+    assert lines[0].startswith("* ===") and lines[2].startswith("* ===")
+    return "".join(lines[3:])
+
+
+def test_cmfb_loop_record_is_the_filter_cut_at_each_cmfb_output():
+    biquad = banner_stripped("spice/glemira_biquad.spice")
+    for pair in "12":
+        joined = f"fb{pair}_i fb{pair}_q fb{pair}_i fb{pair}_q\n"
+        assert biquad.count(joined) == 1
+        biquad = biquad.replace(joined, f"fb{pair}_i fb{pair}_q ctl{pair}_i ctl{pair}_q\n")
+    top = banner_stripped("spice/glemira.spice")
+    for include in (".include glemira_integrator.spice\n", ".include glemira_biquad.spice\n"):
+        assert top.count(include) == 1
+        top = top.replace(include, "")
+    record = banner_stripped("records/cmfb_loop.spice")
+    assert record.endswith(biquad + top)
+    assert all(line.startswith("*") for line in record[:-len(biquad + top)].splitlines())

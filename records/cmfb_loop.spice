@@ -1,0 +1,81 @@
+* =============================================================================
+* cmfb_loop.spice: the filter with each CMFB output apart from its M4 gates
+* =============================================================================
+* glemira_biquad and glemira as in spice/, except that each integrator's cmctl_*
+* port is a net of its own (ctl1_i and so on), which the record deck joins to
+* cmfb_* through a loop probe.
+* node 1 (n1_*) and node 2 (out_*) of each path; node 2 is the section output
+*   s C v1 = Gm1 vin - Gm2 v2 - Gq v1 -/+ Gc v1'
+*   s C v2 = Gm4 v1              -/+ Gc v2'
+
+.subckt glemira_biquad in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss
++ gq=1.848 pad1=10 pad2=10
+
+* ------------------------------------------------------------------ integrator pairs
+xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n fb1_i fb1_q ctl1_i ctl1_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
+xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q ctl2_i ctl2_q
++ vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
+
+* ------------------------------------------------------------------ node 1
+* Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
+xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
+xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
+
+* ------------------------------------------------------------------ node 2
+xgm4_i n1_i_p  n1_i_n  s2_i_p s2_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
+xgm4_q n1_q_p  n1_q_n  s2_q_p s2_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1
+
+* ------------------------------------------------------------------ padding MIM
+* Brings every node to the C_T of the most heavily loaded one.
+xp1i1 n1_i_p  n1_i_n  sky130_fd_pr__cap_mim_m3_1 w={pad1} l={pad1}
+xp1i2 n1_i_n  n1_i_p  sky130_fd_pr__cap_mim_m3_1 w={pad1} l={pad1}
+xp1q1 n1_q_p  n1_q_n  sky130_fd_pr__cap_mim_m3_1 w={pad1} l={pad1}
+xp1q2 n1_q_n  n1_q_p  sky130_fd_pr__cap_mim_m3_1 w={pad1} l={pad1}
+xp2i1 out_i_p out_i_n sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
+xp2i2 out_i_n out_i_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
+xp2q1 out_q_p out_q_n sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
+xp2q2 out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
+
+* ------------------------------------------------------------------ wire load estimates
+* Routes from the drawn pairs to the transconductors outside them.
+cw1i_p n1_i_p vss 20f
+cw1i_n n1_i_n vss 20f
+cw1q_p n1_q_p vss 20f
+cw1q_n n1_q_n vss 20f
+cws1i_p s1_i_p vss 15f
+cws1i_n s1_i_n vss 15f
+cws1q_p s1_q_p vss 15f
+cws1q_n s1_q_n vss 15f
+cws2i_p s2_i_p vss 10f
+cws2i_n s2_i_n vss 10f
+cws2q_p s2_q_p vss 10f
+cws2q_n s2_q_n vss 10f
+.ends glemira_biquad
+
+
+.subckt glemira vdd vss in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
++ iref range_b vcm
+
+xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn glemira_bias
+
+* ------------------------------------------------------------------ sections
+* Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
+xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848 pad1=8.67 pad2=8.82
+xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765 pad1=9.02 pad2=5
+
+* ------------------------------------------------------------------ wire load estimates
+cwmid_i_p mid_i_p vss 20f
+cwmid_i_n mid_i_n vss 20f
+cwmid_q_p mid_q_p vss 20f
+cwmid_q_n mid_q_n vss 20f
+cwbias_p vbp_a vss 50f
+cwbias_n vbn_a vss 50f
+.ends glemira
