@@ -31,7 +31,7 @@ def draw(folder):
             note = "10 x 400 um, 3.7 MOhm a side: alpha at ff_hot" if index == 0 else None
             sheet.res(f"RS{side}{index}", x, -200 + 160 * index, chain[index], chain[index + 1], *SENSE, note)
         sheet.mim(f"CB{side}", x + 220, -200, "vs", node, 11.3, 11.3,
-                  "256 fF, bottom plate on the node:\nvs follows the node inside the loop band")
+                  "0.26 pF, bottom plate on the node:\nvs follows the node inside the loop band")
 
     sheet.title("Error pair", 1000, -400)
     sheet.fet("MT", "pfet_01v8", 1040, -200, "tp", "vbp_a", "vdd", "vdd", *MT, "one 8 x 4 um source finger, 2 uA")
@@ -45,6 +45,8 @@ def draw(folder):
               "2.0 against 2.1 um: MD takes 5% more at\nbalance, which centres the node error\nover the corners")
 
     sheet.title("M4 replica", 1600, -400)
+    sheet.mim("CF", 1440, -200, "vs", "vcmfb", 6.5, 6.5,
+              "88 fF feedforward, bottom plate on vcmfb:\nits zero cancels the vcmfb pole, which\nM4B doubles in range B")
     sheet.fet("MP", "pfet_01v8", 1640, -200, "vcmfb", "vbp_a", "vdd", "vdd", *MP, "two source fingers, 4 uA")
     sheet.fet("MDA", "nfet_01v8", 1640, -20, "vcmfb", "vcmfb", "md", "vss", *MD,
               "two M4A fingers in series over four R4:\nM4A at a quarter of its current, within\n0.3% over the corners")
@@ -53,11 +55,11 @@ def draw(folder):
         top = f"sd{index + 1}"
         bottom = f"sd{index + 2}" if index < 3 else "vss"
         sheet.res(f"RD{index}", 1660 + 260 * index, 340, top, bottom, 1.41, R4_LENGTH,
-                  "R4, 0.13 V at 3 uA" if index == 0 else None)
+                  "four R4 in series, 0.13 V at 3 uA" if index == 0 else None)
     sheet.text("MD carries the 4 uA of MP less the MNM current, 3 uA at balance, so each M4A\n"
                "takes 12 uA with the node at vcm. The span of MD, 2 to 4 uA, is the whole\n"
-               "authority of the loop, and no net of the cell is slower than the loop, so\n"
-               "nothing in it can wind up while a node is held at a rail.", 1600, 560)
+               "authority of the loop. The cell holds no integrator, so nothing in it can\n"
+               "wind up while a node is held at a rail.", 1600, 560)
 
     sheet.title("Wire loads", 2800, -400)
     internal = ["vs", "tp", "da", "db", "md", "sd1", "sd2", "sd3", "sd4"]
