@@ -67,6 +67,7 @@ meas tran margin_gc_a_v avg margin from=30u to=40u
 * range B
 alterparam range=1
 reset
+save vcm vcmfb i_p i_n xcmfb.tp xcmfb.da xgc.tail_a vdd @m.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xcmfb.xma.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcmfb.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmfb.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcmfb.xmna.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmna.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmnb.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmnb.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmnm.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmnm.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xcmfb.xmda.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmda.msky130_fd_pr__nfet_01v8[vdsat] @m.xcmfb.xmdb.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmdb.msky130_fd_pr__nfet_01v8[vdsat] @m.xcasc.xm4ap.msky130_fd_pr__nfet_01v8[vds] @m.xcasc.xm4ap.msky130_fd_pr__nfet_01v8[vdsat] @m.xgc.xmta.msky130_fd_pr__pfet_01v8[vds] @m.xgc.xmta.msky130_fd_pr__pfet_01v8[vdsat] @m.xgc.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xgc.xmtb.msky130_fd_pr__pfet_01v8[vdsat] @m.xcasc.xm4ap.msky130_fd_pr__nfet_01v8[id] @m.xcmfb.xmda.msky130_fd_pr__nfet_01v8[id]
 tran 20n 40u 0 50n uic
 let cm = (v(i_p) + v(i_n)) / 2 - v(vcm)
 meas tran cm_err_b_v avg cm from=30u to=40u
