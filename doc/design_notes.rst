@@ -246,6 +246,455 @@ smaller sink and pair finger, which is work for the next issue.
   integrator's floating MIM went from 34.38 to 34.16 um a side, which puts
   the typical centre of range A back at 1.930 MHz (lead run w5, ac at tt).
 
+2.13 Common-mode feedback, second design
+----------------------------------------
+
+The CMFB of sections 2.6 and 2.12 is replaced by a proportional loop with no
+integrating path. Its DC accuracy comes from a replica of M4A that holds the
+balance point over the corners, and from the loop gain. The port list
+(outp, outn, vcm, vcmfb, vbp_a, vdd, vss) and the supply current of 6 uA a
+cell are unchanged. The runs named here are listed in 2.13.9.
+
+2.13.1 Limit cycle of the first design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 100 us supply ramp at ss_cold (range A) left every integrator pair in a
+common-mode oscillation of period 2.46 us. The I and Q common modes of a pair
+move in antiphase, section 1 node 1 between 0.39 V under and 0.51 V over
+vcm and the output Q pair between 0.44 V under and 0.96 V over, while idd
+averages 0.74 mA (run old100). The same circuit under the startup bench of
+this section never settles after its 200 us ramp or after the kick, in
+either range, and a 1 ms ramp and a kick to the lower rail do the same
+(run old_cmfb). The peak node errors are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, ss_cold
+     - Range A (mV)
+     - Range B (mV)
+   * - 10 us ramp
+     - 0.4
+     - 0.4
+   * - 200 us ramp
+     - 981
+     - 945
+   * - 1 ms ramp
+     - 982
+     - 945
+   * - kick to the upper rail
+     - 981
+     - 945
+   * - kick to the lower rail
+     - 982
+     - 946
+
+The cycle is a relaxation oscillation of the antiphase mode of each pair.
+Three effects make it.
+
+- Starvation. A node common mode more than about 0.18 V over vcm takes the
+  tails of the Gc cells that read it out of saturation (the Gc tail keeps
+  0.32 V of V_SD at ss_cold, run headroom). Their 56 uA no longer reaches
+  the other path's summing node, whose sinks keep pulling, so the other
+  node is pulled to ground. In run old100 the Gc tail V_SD fell to 0.012 V
+  at each I peak and the Q summing node to 0.077 V.
+- Little authority in the fast path. The error pair put nine tenths of its
+  6 uA tail into vcmfb with the signal of one unit, so the current that the
+  pair put into vcmfb could move only between 4.8 and 6 uA. The rest of the control came
+  from M3 and the integrator (MAI, MBI, CI), charged with 70 nA.
+- Windup. While a node was held at a rail the pair saturated and the
+  integrator kept charging. In run old100 its output q swings between 0.78
+  and 0.89 V over each period, which moves the M3 current between 1.3 and
+  3.3 uA, more than the 1.2 uA span of the pair. A released node therefore
+  overshoots past vcm into the starving range of its partner, and the cycle
+  repeats. The falling
+  node also discharges the Gc tails that read it into the other summing
+  node (section 2.1), which pushes the partner up in the same direction.
+
+A slow ramp enters the cycle because the bias lines come up while vdd is
+between about 1.2 and 1.45 V, where the Gc stacks cannot be met, so the
+pairs are starved in turn while the integrators charge (q rose from 0 to
+0.79 V between 76 and 88 us in run old100). With a 10 us ramp the supply
+passes that range in about 1.5 us, too short for the 70 nA integrator to
+wind.
+The small-signal margin describes only the loop near balance and cannot
+show this state.
+
+2.13.2 Topology
+~~~~~~~~~~~~~~~
+
+The node common mode is sensed as before by two res_high_po strings into vs,
+each bypassed by a MIM to its node. A pfet_01v8_lvt pair compares vs with
+vcm. The drain of MA feeds an NMOS diode (MNA) whose mirror (MNM) takes its
+current out of vcmfb, and MB feeds a matched diode (MNB) to vss. A PMOS
+source (MP) supplies 4 uA into vcmfb, and the remainder flows into MD, a
+replica of M4A. A node above vcm lowers the MA current, so MD and every M4A
+on vcmfb carry more and the node falls. A feedforward MIM (CF) from vs to
+vcmfb adds a zero that cancels the pole of vcmfb. The pair's drains sit at
+a diode voltage, 0.25 V under tp at x_ff_lowv, where the first design had
+them at vcmfb and in triode.
+
+The devices and their reasons are given in the table below. Every
+transistor is typed out with its junction areas by the leaf script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - RSP0-9, RSN0-9
+     - res_high_po 0.35 x 400 um, ten a side, 3.7 MOhm a side
+     - alpha of range A at ff_hot, short equal strips for folding
+   * - CBP, CBN
+     - MIM 11.3 um square, 0.26 pF, bottom plate on the node
+     - vs follows the node inside the loop band
+   * - MT
+     - pfet_01v8 8/4 um, one finger, 2 uA from vbp_a
+     - the finger of the bias replica
+   * - MA, MB
+     - pfet_01v8_lvt 4/1 um in two fingers, 1 uA each
+     - gm sets the crossover, small gate load on vs
+   * - MNA, MNB
+     - nfet_01v8 2.1/1 um
+     - low drain voltage for the pair, high pole at da
+   * - MNM
+     - nfet_01v8 2.0/1 um
+     - 0.95 of the MA current, which centres the error over the corners
+   * - MP
+     - pfet_01v8 16/4 um, two fingers, 4 uA from vbp_a
+     - the finger of the bias replica
+   * - MDA, MDB
+     - nfet_01v8 4/1 um each, in series, common gate on vcmfb
+     - the M4A finger, so the ratio holds over the corners
+   * - RD0-3
+     - four R4 in series (1.41 x 46.25 um), 0.13 V at 3 uA
+     - the degeneration of M4A, scaled by four
+   * - CF
+     - MIM 6.5 um square, 88 fF, bottom plate on vcmfb
+     - zero at the vcmfb pole, range B margin
+
+MDB works in its linear region by design, as the lower half of a device of
+twice the M4A length. The stacked pair carries M4A's current over four
+(M4A over MD is 3.978 to 4.028 over the eight corners, run headroom),
+where a single 2 um finger drifted by 1.8% against the 4 um fingers of M4A
+(run first_cut).
+
+2.13.3 Bias and balance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At balance MD carries the 4 uA of MP less 0.95 of the 1 uA of MA, and the
+M4A of each side of the node takes four times that. At tt that is 3.06 uA in
+MD and 12.29 uA in each M4A with the node 3.6 mV over vcm (run headroom).
+In range B the M4B of each side joins M4A through its gate switch, so the
+same MD current sets 24 uA a side, and the loop gain doubles. The span of
+MD, about 2 to 4 uA, is the whole authority of the loop, so each M4A can be
+driven between about 8 and 16 uA (16 and 32 uA in range B). The cell draws
+6 uA from vdd as before, and idd is unchanged at 0.948 mA (A) and 1.885 mA
+(B) at tt (run main).
+
+The settled error comes from the balance drifting against the M4A current
+that each node needs. That current follows M7 (vbm_a), less the net current
+of the transconductors on the summing node, which changes with the corner,
+while MT and MP follow vbp_a. With the loop's DC gain this leaves the errors
+of 2.13.6, all under 13 mV.
+
+2.13.4 Headroom
+~~~~~~~~~~~~~~~
+
+The operating points at ss, 1.62 V, -40 C and at ff, 1.62 V, 85 C are given
+below for range A (range B differs by under 10 mV). The record builds the I
+node of section 1 node 1 from its leaf cells, so that their devices can be
+probed, and its node error agrees with the whole filter's within 0.5 mV. The
+margin is V_DS less V_DSAT as the models report it (run headroom).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - ss_cold
+     - x_ff_lowv
+     - x_ff_highrc
+   * - vcm (V)
+     - 0.486
+     - 0.486
+     - 0.486
+   * - tp (V)
+     - 1.184
+     - 0.808
+     - 0.807
+   * - da (V)
+     - 0.682
+     - 0.561
+     - 0.562
+   * - vcmfb (V)
+     - 0.902
+     - 0.818
+     - 0.839
+   * - margin of MT (V)
+     - 0.301
+     - 0.639
+     - 0.641
+   * - margin of MA, MB (V)
+     - 0.417, 0.429
+     - 0.118, 0.105
+     - 0.114, 0.105
+   * - margin of MNA, MNM (V)
+     - 0.620, 0.841
+     - 0.474, 0.731
+     - 0.475, 0.752
+   * - margin of MP, MDA (V)
+     - 0.584, 0.665
+     - 0.630, 0.534
+     - 0.608, 0.537
+
+Over all eight corners (tt, ss_cold, ff_hot and the five crossings) and both
+ranges, the least margin of a CMFB device meant to be saturated is 0.105 V
+(MB at x_ff_lowv and x_ff_highrc), and MT keeps at least 0.298 V
+(x_ss_lowrc). Two devices outside the cell are recorded by the same run:
+M4A keeps at least 0.050 V (ff_hot) and the Gc tail at least 0.316 V of
+V_SD, 0.182 V over its V_DSAT (ss_cold).
+
+2.13.5 Loop gain and margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop was cut at each CMFB output of the four I-path node positions, with
+the other seven loops closed, and measured by double injection (run loop).
+The table gives, per corner, the DC gain, the dominant pole (crossover over
+DC gain), the crossover, the least phase margin and the least frequency at
+which the phase reaches -135 degrees, which stands for the first
+non-dominant pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A: DC gain (dB), pole (kHz)
+     - A: crossover (MHz), margin (deg)
+     - B: DC gain (dB), pole (kHz)
+     - B: crossover (MHz), margin (deg)
+     - -135 deg (MHz)
+   * - tt
+     - 39 to 44, 15 to 43
+     - 2.4 to 4.1, 96.8
+     - 38 to 43, 39 to 97
+     - 5.2 to 8.7, 84.6
+     - 166
+   * - ss_cold
+     - 38 to 47, 12 to 52
+     - 2.6 to 4.3, 95.6
+     - 37 to 46, 29 to 111
+     - 5.6 to 9.0, 83.3
+     - 188
+   * - ff_hot
+     - 37 to 40, 22 to 54
+     - 2.1 to 3.8, 95.2
+     - 36 to 39, 56 to 128
+     - 4.8 to 8.5, 85.2
+     - 145
+   * - x_ss_cold
+     - 38 to 47, 12 to 54
+     - 2.7 to 4.6, 95.9
+     - 38 to 45, 32 to 120
+     - 5.8 to 9.8, 82.7
+     - 174
+   * - x_tt_cold
+     - 39 to 46, 13 to 48
+     - 2.7 to 4.6, 95.7
+     - 39 to 45, 34 to 105
+     - 5.8 to 9.6, 82.6
+     - 185
+   * - x_ff_lowv
+     - 33 to 37, 28 to 68
+     - 1.9 to 3.3, 98.0
+     - 33 to 36, 70 to 157
+     - 4.4 to 7.4, 88.2
+     - 147
+   * - x_ss_lowrc
+     - 37 to 44, 17 to 67
+     - 2.7 to 4.8, 95.0
+     - 36 to 42, 45 to 151
+     - 5.9 to 10.6, 82.0
+     - 156
+   * - x_ff_highrc
+     - 30 to 33, 43 to 95
+     - 1.9 to 3.1, 100.1
+     - 31 to 34, 88 to 180
+     - 4.2 to 6.8, 89.4
+     - 160
+
+The project's cmloop bench reads the loop from the response of vs to a test
+current into vcm. Its rows give at least 80.1 degrees (A) and 74.4 degrees
+(B) over the same eight corners, and the I-to-Q coupling cm_cross_b reaches
+0.31 at x_ss_lowrc and 0.27 at ss_cold (runs main and crossings). Its
+margins read lower than those of the cut loop. Note that its test current
+also moves vbn_a through the bias cell's pair at vcm, so its response is not
+that of the CMFB loop alone.
+
+2.13.6 Start-up and settled error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench runs a 10 us and a 200 us ramp of vdd and vddref in each
+range and, 30 us after the fast ramp, drives 20 uA into both sides of
+section 1 node 1 I for 2 us. Its error is the largest distance of any of the
+eight node common modes from vcm in a settled window, so an oscillation
+counts at its full swing. The recovery time runs from the end of the kick until every node
+stays within 5 mV of its settled value. The results are below (runs main
+and crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm_err_a (mV)
+     - cm_err_b (mV)
+     - recovery A, B (us)
+     - idd A, B (mA)
+   * - tt
+     - 3.51
+     - 0.42
+     - 4.48, 3.97
+     - 0.948, 1.885
+   * - ss_cold
+     - 9.64
+     - 11.98
+     - 5.26, 4.39
+     - 0.903, 1.795
+   * - ff_hot
+     - 10.84
+     - 3.99
+     - 3.76, 3.48
+     - 0.981, 1.948
+   * - x_ss_cold
+     - 7.66
+     - 11.77
+     - 4.19, 3.53
+     - 0.905, 1.799
+   * - x_tt_cold
+     - 8.40
+     - 6.45
+     - 4.26, 3.72
+     - 0.911, 1.811
+   * - x_ff_lowv
+     - 10.01
+     - 11.25
+     - 4.69, 4.22
+     - 0.946, 1.880
+   * - x_ss_lowrc
+     - 4.43
+     - 10.69
+     - 3.23, 2.74
+     - 0.907, 1.804
+   * - x_ff_highrc
+     - 6.75
+     - 12.51
+     - 5.91, 5.27
+     - 0.944, 1.877
+
+At every corner the three cases agree within 0.02 mV, so each figure is the
+settled offset of the balance and no case leaves a residue. The record runs
+with 1 us and 1 ms ramps and with the kick reversed (20 uA out of both
+sides, node 1 I held at the lower rail) give the same errors within 0.02 mV
+at tt, ss_cold and ff_hot in both ranges, and recover from the lower rail
+in 2.7 to 3.9 us (run long).
+
+2.13.7 Why no latched or oscillating state exists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The cell holds no integrator. Its nets are diode or source nodes, far
+  faster than the loop, except vs. From CB, CF and the gate of MA, vs is
+  estimated to take about 0.8 of a node step at once and the rest within
+  about 1 us through the strings. That state is passive and stays between
+  the node voltages and ground, so it cannot run beyond them.
+- The drive of M4A is a fixed, monotonic function of the present node
+  common mode, with authority to both sides of the balance (2.13.3). A node
+  above vcm always sees more sink than source, and a node below vcm less,
+  whatever happened before.
+- The static couplings between nodes pull down only. A high node starves the tails
+  that read it and pulls other nodes low, and a low node gives the reading
+  tails more headroom and starves nothing. So a high node is always pulled
+  back by its own loop, and a node held low recovers once it is released.
+- The one upward push is the charge of the Gc tails when the other node of
+  the pair falls. It lasts only as long as the fall. After the kick the Q
+  node of the kicked pair overshoots vcm by at most 0.14 V at tt and
+  0.10 V at ss_cold (range A). That is under the rise that would starve the
+  Gc tails reading it, 0.18 V at ss_cold and 0.49 V at tt (run headroom),
+  and every node then settles within the recovery times of 2.13.6
+  (startup bench at tt and ss_cold, run main).
+- Both rails are covered: the kick holds node 1 I at the upper rail (1.23 V
+  over vcm at tt, with the Q node pulled to 0.46 V under) and the record
+  deck holds it at the lower rail for 2 us (run long). Ramps from 1 us to 1 ms cover a supply that
+  passes the low range quickly and one that dwells in it.
+
+2.13.8 Design failures
+~~~~~~~~~~~~~~~~~~~~~~
+
+- First cut (single 2/1 um MD, 1/4 um diodes under the pair). The pair was
+  out of saturation at x_ff_lowv and x_ff_highrc (MB 0.03 V short, da at
+  0.68 V), and the node error reached 42 mV at x_ff_lowv in range B, because
+  the narrow MD drifted by 1.8% against the 4 um fingers of M4A over the
+  corners (run first_cut). Fix: the 2.1/1 um diodes and the stacked
+  replica of 2.13.2, with MNM at 0.95 of MNA to centre the error.
+- Range B margin. Without CF the vcmfb pole, which the gates of M4B double
+  in range B while the loop gain doubles, left 55.7 degrees in range B at
+  x_ss_lowrc, and cm_cross_b rose to 0.43 at ss_cold against 0.35 with the
+  first design (run full2), because the higher crossover moved the peaking
+  of the node impedance to where the Gc tail coupling is stronger (run
+  loop_1efe5a3).
+  Fix: CF, 88 fF. The least margin of range B rose to 82.0 degrees and
+  cm_cross_b fell to 0.27 at ss_cold (runs loop and main).
+
+2.13.9 Runs
+~~~~~~~~~~~
+
+The runs below made the figures of this section. Commits d8da6a4 and
+1811676 hold the same circuit and startup bench, 1811676 only mends the
+range B half of the headroom record. The exploratory decks are not
+committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and commit
+   * - old100
+     - a copy of ``benches/startup.sp`` of a13defa with a 100 us ramp and
+       probes on section 1 node 1, ``signoff sim`` at ss_cold, and a DC
+       point of the first design's M3 alone at ss_cold
+   * - old_cmfb
+     - ``signoff sim signoff/glemira.toml startup --corner ss_cold`` and
+       ``signoff sim records/startup_long.toml startup_long --corner ss_cold``
+       at 1811676 with ``scripts/schematics/glemira_cmfb.py`` and
+       ``xschem/glemira_cmfb.sch`` of a13defa (the post stops at the kick,
+       so the errors were read from its tables with the bench's functions)
+   * - first_cut
+     - an exploratory operating-point deck on the uncommitted first cut,
+       parent a13defa, ``signoff sim`` with ``records/crossings.toml`` corners
+   * - loop_1efe5a3
+     - ``signoff sim records/cmfb_loop.toml cmfb_loop --corner C`` at the
+       eight corners and ``signoff sim signoff/glemira.toml cmloop --corner
+       ss_cold``, at 1efe5a3
+   * - loop
+     - ``signoff sim records/cmfb_loop.toml cmfb_loop --corner C`` at the
+       eight corners, at d8da6a4
+   * - headroom
+     - ``signoff sim records/cmfb_loop.toml cmfb_headroom --corner C`` at
+       the eight corners, at 1811676
+   * - main
+     - ``signoff sim signoff/glemira.toml BENCH --corner C`` for startup,
+       cmloop, ratios and ac at tt, ss_cold and ff_hot, at 1811676
+   * - crossings
+     - ``signoff sim records/crossings.toml BENCH --corner C`` for startup
+       and cmloop at the five crossings, at d8da6a4
+   * - long
+     - ``signoff sim records/startup_long.toml startup_long --corner C`` at
+       tt, ss_cold and ff_hot, at 1811676 (ff_hot through a copy of that
+       configuration under another name, to run beside the others)
+
+The ratios and ac benches of run main show the filter unchanged by the new
+cell: alpha is at least 49.6 (A) and 58.8 (B) at ff_hot against 48.6 and
+58.4 before, and the typical centre of range A is 1.929 MHz.
+
 3. First-cut ratios
 ===================
 
