@@ -106,7 +106,7 @@ def offset(folder):
 
 
 def _common_modes(path):
-    """Time and each node's common mode less vcm, in the order the deck wrote them."""
+    """The table and each node's common mode less vcm, in the order the deck wrote them."""
     table = read_table(path)
     modes = [column(table, name, path) - column(table, "vref", path) for name in sorted(table) if name.startswith("cm_")]
     if len(modes) != 8:
