@@ -3,8 +3,13 @@
 # =============================================================================
 
 LEAVES  := glemira_ota glemira_cascode glemira_cmfb glemira_bias
+DRAWN   := glemira_ota glemira_cascode glemira_cmfb
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
+LVS     := $(DRAWN:%=build/lvs/%.spice) build/lvs/glemira_integrator.spice
+GDS     := build/gds/glemira_integrator.gds
 CONFIG  := signoff/glemira.toml
+CORE    := signoff/glemira_integrator.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 CORNER  ?= tt
 RANGE   ?= A
@@ -13,7 +18,7 @@ REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist schematics sim mc test unit signoff core model datasheet clean
+.PHONY: all netlist layout schematics sim mc test unit signoff core model datasheet clean
 
 all: netlist
 
@@ -22,6 +27,28 @@ netlist: $(NETLIST)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	scripts/netlist_leaf.sh $* $@
+
+# The drawn pair's LVS reference: its leaves and itself without wire loads.
+# The schematic-only instances of the same leaves keep theirs.
+build/lvs/%.spice: build/netlist/%.spice scripts/drop_wire_loads.awk
+	mkdir -p build/lvs
+	awk -f scripts/drop_wire_loads.awk $< > $@
+
+build/lvs/glemira_integrator.spice: spice/glemira_integrator.spice $(DRAWN:%=build/lvs/%.spice) scripts/drop_wire_loads.awk
+	mkdir -p build/lvs
+	awk -f scripts/drop_wire_loads.awk $(filter %.spice,$^) > $@
+
+# ---------------------------------------------------------------- layout
+layout: $(GDS) $(LVS)
+
+$(GDS): layout/glemira_integrator.tcl
+	mkdir -p build/gds
+	$(MAGIC) $< > build/gds/glemira_integrator.log 2>&1 || { tail -20 build/gds/glemira_integrator.log >&2; exit 1; }
+	grep -q 'written to' build/gds/glemira_integrator.log || { tail -20 build/gds/glemira_integrator.log >&2; exit 1; }
+
+# make core: the drawn pair through DRC and LVS
+core: netlist layout
+	signoff run $(CORE) --only drc,lvs -j $(JOBS) | tee build/core.log
 
 # The leaf schematics are typed out by scripts/schematics; tests/test_schematics.py
 # checks that the committed ones match.
@@ -51,12 +78,13 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CORE) -j $(JOBS)
 
 # ---------------------------------------------------------------- not built yet
-core model datasheet:
-	@echo "make $@: not built yet (the drawn core, the real-number model and the datasheet come later)" >&2
+model datasheet:
+	@echo "make $@: not built yet (the real-number model and the datasheet come later)" >&2
 	@exit 1
 
 clean:

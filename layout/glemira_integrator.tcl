@@ -1,0 +1,644 @@
+# =============================================================================
+# glemira_integrator.tcl: drawn complex integrator pair
+# =============================================================================
+# Coordinates are in um. Each device row has a routing channel above it: every
+# terminal rises on metal3 to a metal2 track of its net, and nets that leave
+# the row run on metal3 spines at the left edge.
+
+set mim_side    10.67
+set track_pitch 1.0
+set row_gap     2.0
+set spine_pitch 1.2
+set out         build/gds/glemira_integrator.gds
+
+set ports {i_p i_n q_p q_n si_p si_n sq_p sq_n cmfb_i cmfb_q cmctl_i cmctl_q vcm
+           vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss}
+
+# =============================================================================
+# Drawing primitives
+# =============================================================================
+
+# Everything is snapped to the 5 nm grid. A via square that straddles it would
+# lose a grid step and, under its minimum size, its cut.
+proc snapped {value} {
+    format %.3fum [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snapped $x1] [snapped $y1] [snapped $x2] [snapped $y2]
+    paint $layer
+}
+
+proc square {layer x y hx {hy ""}} {
+    if {$hy eq ""} { set hy $hx }
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# Vias from level 'from' up to level 'to' (0 li, 1 metal1 ... 5 metal5)
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            0 { square mcon $x $y 0.085; square metal1 $x $y 0.145 0.175 }
+            1 { square metal1 $x $y 0.13 0.175; square metal2 $x $y 0.175 0.13; square via1 $x $y 0.13 }
+            2 { square metal2 $x $y 0.2 0.25; square metal3 $x $y 0.25; square via2 $x $y 0.2 }
+            3 { square metal3 $x $y 0.25; square metal4 $x $y 0.25; square via3 $x $y 0.2 }
+            4 { square metal4 $x $y 0.8; square metal5 $x $y 1.0; square via4 $x $y 0.8 }
+        }
+    }
+}
+
+# Kit generator cell with its origin at (x, y)
+proc place {device name x y params} {
+    box 0 0 0 0
+    set p [sky130::sky130_fd_pr__${device}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$p
+    select cell $name
+    set b [box values]
+    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 400.0}]
+    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 400.0}]
+    if {$dx >= 0} { move e [format %.3fum $dx] } else { move w [format %.3fum [expr {-$dx}]] }
+    if {$dy >= 0} { move n [format %.3fum $dy] } else { move s [format %.3fum [expr {-$dy}]] }
+    select clear
+}
+
+# =============================================================================
+# Rows, channels and spines
+# =============================================================================
+
+set cursor   0.0
+set row_base 0.0
+set row_top  0.0
+set row_pins {}
+set tracks   {}
+
+proc pin {net x y} {
+    lappend ::row_pins [list $net $x $y]
+}
+
+proc reach {y} {
+    if {$y > $::row_top} { set ::row_top $y }
+}
+
+proc new_row {} {
+    set ::cursor   0.0
+    set ::row_pins {}
+    set ::row_top  $::row_base
+}
+
+# One metal2 track a net above the row, every pin joined to it on metal3
+proc close_row {} {
+    set nets {}
+    foreach p $::row_pins {
+        set net [lindex $p 0]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set y0 [expr {$::row_top + 1.5}]
+    foreach net $nets {
+        set y [expr {$y0 + [lsearch -exact $nets $net] * $::track_pitch}]
+        set xs {}
+        foreach p $::row_pins {
+            lassign $p name x py
+            if {$name ne $net} continue
+            rect metal3 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $y
+            stack $x $y 2 3
+            lappend xs $x
+        }
+        lappend ::tracks [list $net $y 2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ::row_base [expr {$y0 + [llength $nets] * $::track_pitch + $::row_gap}]
+}
+
+# =============================================================================
+# Devices
+# =============================================================================
+
+# MOS with gates joined on metal1 below, sources on metal1 above, drains on a
+# metal2 strap and the guard ring as body. Pins lie outside the ring so that
+# the devices of a row keep to their own columns.
+proc mos {name model w l nf d g s b} {
+    if {[string match pfet* $model]} {
+        lassign {0.18 0.435 0.205 0.74} lift pad_low pad_high ring
+    } else {
+        lassign {0.155 0.39 0.16 0.715} lift pad_low pad_high ring
+    }
+    set pitch [expr {$l + 0.29}]
+    set half  [expr {$nf * $pitch / 2.0 + 0.655}]
+    set xg    [expr {$::cursor + 0.45}]
+    set x     [expr {$xg + 0.9 + $half}]
+    set y     [expr {$::row_base + $w / 2.0 + $ring + 0.5}]
+    place $model $name $x $y [list w $w l $l nf $nf topc 0 botc 1]
+    reach [expr {$y + $w / 2.0 + $ring}]
+
+    set bottom [expr {$y - $w / 2.0 + $lift}]
+    set top    [expr {$y + $w / 2.0 + $lift}]
+    set middle [expr {$y + $lift}]
+    set xs     [expr {$x + $half + 0.6}]
+    set xd     [expr {$xs + 1.0}]
+    set first  [expr {$x - $nf * $pitch / 2.0}]
+
+    # gates
+    set gate_half [expr {max($l - 0.04, 0.29) / 2.0}]
+    set yg [expr {$bottom - ($pad_low + $pad_high) / 2.0}]
+    rect metal1 [expr {$xg - 0.13}] [expr {$bottom - $pad_low}] \
+        [expr {$first + ($nf - 0.5) * $pitch + $gate_half}] [expr {$bottom - $pad_high}]
+    stack $xg $yg 1 3
+    pin $g $xg $yg
+
+    # sources
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        set xk [expr {$first + $k * $pitch}]
+        rect metal1 [expr {$xk - 0.115}] $top [expr {$xk + 0.115}] [expr {$top + 0.54}]
+    }
+    rect metal1 [expr {$first - 0.115}] [expr {$top + 0.2}] [expr {$xs + 0.13}] [expr {$top + 0.54}]
+    stack $xs [expr {$top + 0.37}] 1 3
+    pin $s $xs [expr {$top + 0.37}]
+
+    # drains
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        stack [expr {$first + $k * $pitch}] $middle 1 2
+    }
+    rect metal2 [expr {$first + $pitch - 0.175}] [expr {$middle - 0.16}] $xd [expr {$middle + 0.16}]
+    stack $xd $middle 2 3
+    pin $d $xd $middle
+
+    # body
+    set xb [expr {$x - $half + 0.085}]
+    stack $xb $middle 0 3
+    pin $b $xb $middle
+
+    set ::cursor [expr {$xd + 0.45 + 0.6}]
+}
+
+# res_high_po strip, end a at the top and end b at the bottom
+proc res {name model w l a b} {
+    set x [expr {$::cursor + $w / 2.0 + 0.8}]
+    set y [expr {$::row_base + $l / 2.0 + 2.5}]
+    place $model $name $x $y [list l $l guard 0]
+    reach [expr {$y + $l / 2.0 + 2.3}]
+    set inset [expr {$w / 2.0 - 0.3}]
+    stack [expr {$x + $inset}] [expr {$y + $l / 2.0 + 1.0}] 1 3
+    pin $a [expr {$x + $inset}] [expr {$y + $l / 2.0 + 1.0}]
+    stack [expr {$x - $inset}] [expr {$y - $l / 2.0 - 1.0}] 1 3
+    pin $b [expr {$x - $inset}] [expr {$y - $l / 2.0 - 1.0}]
+    set ::cursor [expr {$x + $w / 2.0 + 0.8 + 1.2}]
+}
+
+# Series string of n equal strips side by side, both ends at the top (n even)
+proc chain {name model w l n a b} {
+    set x [expr {$::cursor + 0.8}]
+    set y [expr {$::row_base + $l / 2.0 + 2.5}]
+    place $model $name 0 $y [list l $l nx $n guard 0]
+    select cell $name
+    set bb [box values]
+    set width [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
+    set step [expr {($width - $w) / ($n - 1)}]
+    move e [format %.3fum [expr {$x + $width / 2.0}]]
+    select clear
+    set x0 [expr {$x + $w / 2.0}]
+    reach [expr {$y + $l / 2.0 + 2.3}]
+    set ytop [expr {$y + $l / 2.0 + 1.0}]
+    set ybot [expr {$y - $l / 2.0 - 1.0}]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set yj [expr {$k % 2 ? $ytop : $ybot}]
+        rect metal1 [expr {$x0 + $k * $step}] [expr {$yj - 0.9}] [expr {$x0 + ($k + 1) * $step}] [expr {$yj + 0.9}]
+    }
+    stack $x0 $ytop 1 3
+    pin $a $x0 $ytop
+    set xe [expr {$x0 + ($n - 1) * $step}]
+    stack $xe $ytop 1 3
+    pin $b $xe $ytop
+    set ::cursor [expr {$x + $width + 2.0}]
+}
+
+# MIM capacitor, top plate to the left on metal4 and bottom plate up on metal3
+proc mim {name side top bottom} {
+    set half [expr {$side / 2.0 + 0.93}]
+    set x [expr {$::cursor + 2.4 + $half}]
+    set y [expr {$::row_base + $side / 2.0 + 0.7}]
+    place cap_mim_m3_1 $name $x $y [list w $side l $side]
+    reach [expr {$y + $side / 2.0 + 0.2}]
+    rect metal4 [expr {$x - $half - 1.85}] [expr {$y - 0.25}] [expr {$x - $half + 1.0}] [expr {$y + 0.25}]
+    stack [expr {$x - $half - 1.6}] $y 3 4
+    pin $top [expr {$x - $half - 1.6}] $y
+    pin $bottom [expr {$x + $half - 0.5}] [expr {$y + $side / 2.0 - 0.2}]
+    set ::cursor [expr {$x + $half + 1.6}]
+}
+
+# CMFB sense strings: n strips a side, p and n interleaved, a dummy at each
+# end. The p string is jumpered on metal2 and the n string on metal3, so that
+# each can step over the other's strips.
+proc sense {name l n top_p top_n common} {
+    set count [expr {2 * $n + 2}]
+    set x [expr {$::cursor + 2.0}]
+    set y [expr {$::row_base + $l / 2.0 + 2.5}]
+    place res_high_po_0p35 $name 0 $y [list l $l nx $count guard 0]
+    select cell $name
+    set bb [box values]
+    set width [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
+    move e [format %.3fum [expr {$x + $width / 2.0}]]
+    select clear
+    set step [expr {($width - 0.35) / ($count - 1)}]
+    set x0 [expr {$x + 0.175}]
+    reach [expr {$y + $l / 2.0 + 2.3}]
+
+    foreach {side level offset top} [list p 2 0.5 $top_p n 3 1.5 $top_n] {
+        for {set j 0} {$j < $n} {incr j} {
+            set k [expr {$side eq "p" ? 2 * $j + 1 : 2 * $j + 2}]
+            set xk [expr {$x0 + $k * $step}]
+            set yt [expr {$y + $l / 2.0 + $offset}]
+            set yb [expr {$y - $l / 2.0 - $offset}]
+            stack $xk $yt 1 $level
+            stack $xk $yb 1 $level
+            if {$j < $n - 1} {
+                set yj [expr {$j % 2 ? $yt : $yb}]
+                if {$level == 2} {
+                    rect metal2 $xk [expr {$yj - 0.13}] [expr {$xk + 2 * $step}] [expr {$yj + 0.13}]
+                } else {
+                    rect metal3 $xk [expr {$yj - 0.2}] [expr {$xk + 2 * $step}] [expr {$yj + 0.2}]
+                }
+            }
+        }
+        set first [expr {$x0 + ($side eq "p" ? 1 : 2) * $step}]
+        set last  [expr {$first + 2 * ($n - 1) * $step}]
+        set yt [expr {$y + $l / 2.0 + $offset}]
+        if {$level == 2} {
+            stack $first $yt 2 3
+            stack $last $yt 2 3
+        }
+        pin $top $first $yt
+        pin $common $last $yt
+    }
+
+    # end dummies, both ends on vss
+    foreach k [list 0 [expr {$count - 1}]] dir {-1 1} {
+        set xk [expr {$x0 + $k * $step}]
+        set xo [expr {$xk + $dir * 1.0}]
+        set yt [expr {$y + $l / 2.0 + 1.0}]
+        set yb [expr {$y - $l / 2.0 - 1.0}]
+        rect metal1 [expr {min($xk, $xo) - 0.125}] [expr {$yb - 0.15}] [expr {max($xk, $xo) + 0.125}] [expr {$yb + 0.15}]
+        rect metal1 [expr {min($xk, $xo) - 0.125}] [expr {$yt - 0.15}] [expr {max($xk, $xo) + 0.125}] [expr {$yt + 0.15}]
+        rect metal1 [expr {$xo - 0.125}] [expr {$yb - 0.15}] [expr {$xo + 0.125}] [expr {$yt + 0.15}]
+        stack $xo [expr {$yt + 1.0}] 1 3
+        rect metal1 [expr {$xo - 0.125}] $yt [expr {$xo + 0.125}] [expr {$yt + 1.0}]
+        pin vss $xo [expr {$yt + 1.0}]
+    }
+    set ::cursor [expr {$x + $width + 3.0}]
+}
+
+# =============================================================================
+# MIM array
+# =============================================================================
+# Rows are listed from the top. A and B are the two antiparallel halves of the
+# I node capacitor (top plate on i_p and on i_n), C and D its grounded parts,
+# and lower case letters the Q node. Every group is point-symmetric about the
+# array centre, and I and Q alternate as on a chequerboard.
+
+set mim_map {
+    aAbBbBaA
+    BbAaAaBb
+    bBdDcCaA
+    AaCcDdBb
+    bBaAaAbB
+    AaBbBbAa
+}
+set mim_plates {
+    A {i_p i_n}  B {i_n i_p}  C {i_p vss}  D {i_n vss}
+    a {q_p q_n}  b {q_n q_p}  c {q_p vss}  d {q_n vss}
+    x {vss vss}
+}
+set mim_nets {vss i_p i_n q_p q_n}
+
+# Top plates join metal4 tracks in the channel under each unit row through a
+# metal5 drop beside the unit; bottom plates join metal2 tracks under the
+# units. The via4 stays off the plate, because Magic reads a via4 landing over
+# the plate's own contacts as an undersized MIM contact.
+proc mim_array {side} {
+    set rows [lreverse $::mim_map]
+    set count_x [expr {[string length [lindex $rows 0]] + 2}]
+    set count_y [expr {[llength $rows] + 2}]
+    set half_x [expr {$side / 2.0 + 0.93}]
+    set pitch_x [expr {2 * $half_x + 3.2}]
+    set pitch_y [expr {$side + 11.4}]
+    set x0 [expr {$::cursor + 3.5}]
+
+    for {set r 0} {$r < $count_y} {incr r} {
+        set base [expr {$::row_base + $r * $pitch_y}]
+        set y [expr {$base + 10.6 + $side / 2.0}]
+        set tops {}
+        set bottoms {}
+        for {set c 0} {$c < $count_x} {incr c} {
+            if {$r == 0 || $c == 0 || $r == $count_y - 1 || $c == $count_x - 1} {
+                set group x
+            } else {
+                set group [string index [lindex $rows [expr {$r - 1}]] [expr {$c - 1}]]
+            }
+            lassign [dict get $::mim_plates $group] top bottom
+            set x [expr {$x0 + $c * $pitch_x + $half_x}]
+            place cap_mim_m3_1 mim_${r}_$c $x $y [list w $side l $side]
+
+            set edge [expr {$x - 0.73 - $side / 2.0}]
+            set xt [expr {$edge - 2.0}]
+            set yt [expr {$y - $side / 2.0 + 1.2}]
+            set yd [expr {$base + 1.0 + 2.0 * [lsearch -exact $::mim_nets $top]}]
+            rect metal4 $xt [expr {$yt - 0.3}] [expr {$edge + 0.6}] [expr {$yt + 0.3}]
+            stack $xt $yt 4 5
+            rect metal5 [expr {$xt - 1.0}] $yd [expr {$xt + 1.0}] $yt
+            stack $xt $yd 4 5
+            dict lappend tops $top $xt
+
+            set xb [expr {$x - 0.73 + $side / 2.0 + 0.6}]
+            set yb [expr {$y + 1.2 * ([lsearch -exact $::mim_nets $bottom] - 2)}]
+            stack $xb $yb 2 3
+            dict lappend bottoms $bottom $xb
+        }
+        dict for {net xs} $tops {
+            set yd [expr {$base + 1.0 + 2.0 * [lsearch -exact $::mim_nets $net]}]
+            lappend ::tracks [list $net $yd 4 $x0 [tcl::mathfunc::max {*}$xs]]
+        }
+        dict for {net xs} $bottoms {
+            set yb [expr {$y + 1.2 * ([lsearch -exact $::mim_nets $net] - 2)}]
+            lappend ::tracks [list $net $yb 2 $x0 [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    set ::row_base [expr {$::row_base + $count_y * $pitch_y + $::row_gap}]
+}
+
+# =============================================================================
+# Floorplan
+# =============================================================================
+
+load glemira_integrator -silent
+drc off
+snap internal
+
+# Transconductor parts: n is the finger count of each device, r and rs the
+# degeneration and sink resistor lengths. Each is listed with its inputs and
+# outputs as glemira_integrator connects it.
+set otas {
+    gci {n 28 r 17.536 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
+    gcq {n 28 r 17.536 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
+    gxi {n 3  r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
+    gxq {n 3  r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
+}
+proc ota {name key} { dict get [dict get $::otas $name] $key }
+
+# ------------------------------------------------------------------ sinks
+new_row
+foreach slice {a b} {
+    foreach name {gci gcq gxq gxi} {
+        set n [ota $name n]
+        mos ${name}_msp$slice nfet_01v8 1 1 $n [ota $name outp] vbn_$slice ${name}_ssp$slice vss
+        mos ${name}_msn$slice nfet_01v8 1 1 $n [ota $name outn] vbn_$slice ${name}_ssn$slice vss
+    }
+}
+close_row
+
+# ------------------------------------------------------------------ sink resistors
+# The cancelling parts' 379 um sink resistors are folded into four strips.
+new_row
+foreach slice {a b} {
+    foreach name {gci gcq} {
+        res ${name}_rsp$slice res_high_po_2p85 2.85 [ota $name rs] vss ${name}_ssp$slice
+        res ${name}_rsn$slice res_high_po_2p85 2.85 [ota $name rs] vss ${name}_ssn$slice
+    }
+    foreach name {gxi gxq} {
+        set l [expr {[ota $name rs] / 4.0}]
+        chain ${name}_rsp$slice res_high_po_2p85 2.85 $l 4 vss ${name}_ssp$slice
+        chain ${name}_rsn$slice res_high_po_2p85 2.85 $l 4 vss ${name}_ssn$slice
+    }
+}
+close_row
+
+# ------------------------------------------------------------------ degeneration resistors
+# Each resistor is two series halves, placed I p, I n, Q p, Q n and mirrored,
+# so that p and n and I and Q share one centroid.
+new_row
+foreach slice {a b} {
+    foreach pair {{gci gcq} {gxi gxq}} {
+        lassign $pair first second
+        set order [list $first p 1 $first n 1 $second p 1 $second n 1 \
+                        $second n 2 $second p 2 $first n 2 $first p 2]
+        foreach {name side half} $order {
+            set l [expr {[ota $name r] / 2.0}]
+            set mid ${name}_r$side${slice}_mid
+            if {$half == 1} {
+                res ${name}_r$side${slice}_1 res_high_po_2p85 2.85 $l ${name}_tail$slice $mid
+            } else {
+                res ${name}_r$side${slice}_2 res_high_po_2p85 2.85 $l $mid ${name}_s$side$slice
+            }
+        }
+    }
+}
+close_row
+
+# ------------------------------------------------------------------ input pairs
+# Gc pairs in halves of 14 fingers, in the same mirrored order as their
+# resistors. The cancelling pairs have three fingers, so they are mirrored
+# whole.
+foreach slice {a b} {
+    new_row
+    foreach {name side half} {gci p 1 gci n 1 gcq p 1 gcq n 1 gcq n 2 gcq p 2 gci n 2 gci p 2} {
+        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
+        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
+        mos ${name}_m$side${slice}_$half pfet_01v8_lvt 2.22 1 14 $drain $gate ${name}_s$side$slice ${name}_tail$slice
+    }
+    foreach {name side} {gxi p gxq n gxq p gxi n} {
+        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
+        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
+        mos ${name}_m$side$slice pfet_01v8_lvt 2.22 1 3 $drain $gate ${name}_s$side$slice ${name}_tail$slice
+    }
+    close_row
+}
+
+# ------------------------------------------------------------------ tails
+foreach slice {a b} {
+    new_row
+    foreach {name half} {gci 1 gcq 1 gcq 2 gci 2} {
+        mos ${name}_mt${slice}_$half pfet_01v8 8 4 14 ${name}_tail$slice vbp_$slice vdd vdd
+    }
+    foreach name {gxi gxq} {
+        mos ${name}_mt$slice pfet_01v8 8 4 3 ${name}_tail$slice vbp_$slice vdd vdd
+    }
+    close_row
+}
+
+# ------------------------------------------------------------------ cascode NMOS
+# M5 and M4 are split into single fingers and placed I p, I n, Q p, Q n,
+# mirrored.
+set cascodes {
+    ci {sump si_p sumn si_n outp i_p outn i_n vcmfb cmctl_i}
+    cq {sump sq_p sumn sq_n outp q_p outn q_n vcmfb cmctl_q}
+}
+proc casc {name key} { dict get [dict get $::cascodes $name] $key }
+
+new_row
+set mirrored {ci p 1 ci n 1 cq p 1 cq n 1 cq n 2 cq p 2 ci n 2 ci p 2}
+foreach slice {a b} {
+    foreach {name side half} $mirrored {
+        mos ${name}_m5$slice${side}_$half nfet_01v8 4 0.26 1 [casc $name out$side] vnc_$slice [casc $name sum$side] vss
+    }
+}
+foreach slice {a b} {
+    foreach {name side half} $mirrored {
+        set g [expr {$slice eq "a" ? [casc $name vcmfb] : "${name}_g4b"}]
+        mos ${name}_m4$slice${side}_$half nfet_01v8 4 1 1 [casc $name sum$side] $g ${name}_s4$slice$side vss
+    }
+}
+foreach name {ci cq} {
+    foreach side {p n} {
+        mos ${name}_mc$side nfet_01v8 2 0.75 1 [casc $name sum$side] rbn [casc $name sum$side] vss
+    }
+    mos ${name}_msn nfet_01v8 1 0.15 1 [casc $name vcmfb] rb ${name}_g4b vss
+    mos ${name}_msd nfet_01v8 1 0.5 1 ${name}_g4b rbn vss vss
+}
+close_row
+
+# ------------------------------------------------------------------ cascode resistors
+new_row
+foreach name {ci cq} {
+    foreach side {p n} {
+        foreach slice {a b} {
+            res ${name}_r4$slice$side res_high_po_1p41 1.41 46.254 vss ${name}_s4$slice$side
+        }
+    }
+}
+foreach name {ci cq} {
+    foreach side {p n} {
+        foreach slice {a b} {
+            res ${name}_r7$slice$side res_high_po_1p41 1.41 89.638 vdd ${name}_s7$slice$side
+        }
+    }
+}
+close_row
+
+# ------------------------------------------------------------------ cascode PMOS
+new_row
+foreach name {ci cq} {
+    foreach side {p n} {
+        mos ${name}_m7a$side pfet_01v8_lvt 8 4 6 ${name}_x$side vbm_a ${name}_s7a$side vdd
+        mos ${name}_m7b$side pfet_01v8_lvt 2 1 6 ${name}_x$side vbm_b ${name}_s7b$side vdd
+        mos ${name}_m6$side pfet_01v8_lvt 4 0.6 6 [casc $name out$side] vpc ${name}_x$side vdd
+    }
+    mos ${name}_msp pfet_01v8_lvt 2 0.35 1 ${name}_g4b rbn [casc $name vcmfb] vdd
+}
+close_row
+
+# ------------------------------------------------------------------ CMFB error amplifiers
+# MA (four fingers) and MB (five) are single fingers in the order B A B A B
+# A B A B, one centroid for both.
+set cmfbs {
+    mi {outp i_p outn i_n vcmfb cmfb_i}
+    mq {outp q_p outn q_n vcmfb cmfb_q}
+}
+proc cmfb {name key} { dict get [dict get $::cmfbs $name] $key }
+
+new_row
+foreach name {mi mq} {
+    mos ${name}_mt pfet_01v8 8 4 3 ${name}_tp vbp_a vdd vdd
+    set index 0
+    foreach unit {b a b a b a b a b} {
+        set gate [expr {$unit eq "a" ? "${name}_vs" : "vcm"}]
+        mos ${name}_m${unit}_[incr index] pfet_01v8_lvt 2 1 1 [cmfb $name vcmfb] $gate ${name}_tp ${name}_tp
+    }
+    mos ${name}_mx pfet_01v8_lvt 2 1 1 vss ${name}_vs ${name}_tp ${name}_tp
+    mos ${name}_mai pfet_01v8_lvt 4 8 1 ${name}_q ${name}_vs ${name}_tp ${name}_tp
+    mos ${name}_mbi pfet_01v8_lvt 4 8 1 ${name}_n1 vcm ${name}_tp ${name}_tp
+}
+close_row
+
+new_row
+foreach name {mi mq} {
+    mos ${name}_md nfet_01v8 2.4 1 1 [cmfb $name vcmfb] [cmfb $name vcmfb] ${name}_sd vss
+    mos ${name}_mn1 nfet_01v8 0.84 16 1 ${name}_n1 ${name}_n1 vss vss
+    mos ${name}_mn2 nfet_01v8 0.84 16 1 ${name}_q ${name}_n1 vss vss
+    mos ${name}_m3 nfet_01v8 0.84 16 6 [cmfb $name vcmfb] ${name}_q vss vss
+}
+close_row
+
+# ------------------------------------------------------------------ CMFB capacitors
+new_row
+foreach name {mi mq} {
+    mim ${name}_cbp 11.3 ${name}_vs [cmfb $name outp]
+    mim ${name}_cbn 11.3 ${name}_vs [cmfb $name outn]
+    mim ${name}_ci 20 ${name}_q vss
+}
+close_row
+
+# ------------------------------------------------------------------ CMFB sense strings
+# 4.0 MOhm a side as forty 100 um strips; the replica resistor RD as two.
+new_row
+foreach name {mi mq} {
+    sense ${name}_rs 100 40 [cmfb $name outp] [cmfb $name outn] ${name}_vs
+    chain ${name}_rd res_high_po_1p41 1.41 79.55 2 ${name}_sd vss
+}
+close_row
+
+# ------------------------------------------------------------------ MIM array
+new_row
+mim_array $mim_side
+
+# =============================================================================
+# Tracks, spines and ports
+# =============================================================================
+
+set reach_low  {}
+set reach_high {}
+set uses       {}
+foreach t $tracks {
+    lassign $t net y
+    dict incr uses $net
+    if {![dict exists $reach_low $net] || $y < [dict get $reach_low $net]} { dict set reach_low $net $y }
+    if {![dict exists $reach_high $net] || $y > [dict get $reach_high $net]} { dict set reach_high $net $y }
+}
+
+# Spines whose spans do not overlap share a column.
+set spine_x  {}
+set columns  {}
+set global   [lsort -command {apply {{a b} {
+    expr {[dict get $::reach_low $a] < [dict get $::reach_low $b] ? -1 : 1}
+}}} [dict keys $uses]]
+foreach net $global {
+    if {[dict get $uses $net] < 2 && [lsearch -exact $ports $net] < 0} continue
+    set low [dict get $reach_low $net]
+    set column 0
+    while {$column < [llength $columns] && [lindex $columns $column] > $low - 2.0} { incr column }
+    if {$column == [llength $columns]} { lappend columns 0 }
+    lset columns $column [dict get $reach_high $net]
+    dict set spine_x $net [expr {-2.0 - $column * $spine_pitch}]
+}
+
+foreach t $tracks {
+    lassign $t net y layer low high
+    if {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        if {$layer == 2} {
+            rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+            stack $x $y 2 3
+        } else {
+            rect metal4 [expr {$x - 0.25}] [expr {$y - 0.6}] $high [expr {$y + 0.6}]
+            stack $x $y 3 4
+        }
+    } else {
+        rect metal2 [expr {$low - 0.25}] [expr {$y - 0.2}] [expr {$high + 0.25}] [expr {$y + 0.2}]
+    }
+}
+
+dict for {net x} $spine_x {
+    rect metal3 [expr {$x - 0.2}] [dict get $reach_low $net] [expr {$x + 0.2}] [dict get $reach_high $net]
+}
+
+foreach net $ports {
+    set x [dict get $spine_x $net]
+    set y [dict get $reach_low $net]
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $y] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.4}]]
+    label $net c metal3
+    port make
+}
+
+file mkdir [file dirname $out]
+gds write $out
+puts "glemira_integrator: [llength [dict keys $spine_x]] spines, [llength $tracks] tracks, written to $out"
+quit -noprompt
