@@ -5,7 +5,7 @@
 # terminal rises on metal3 to a metal2 track of its net, and nets that leave
 # the row run on metal3 spines at the left edge.
 
-set mim_side    10.67
+set mim_side    9.935
 set track_pitch 1.0
 set row_gap     2.0
 set spine_pitch 1.2
@@ -385,17 +385,6 @@ set otas {
 }
 proc ota {name key} { dict get [dict get $::otas $name] $key }
 
-# ------------------------------------------------------------------ sinks
-new_row
-foreach slice {a b} {
-    foreach name {gci gcq gxq gxi} {
-        set n [ota $name n]
-        mos ${name}_msp$slice nfet_01v8 1 1 $n [ota $name outp] vbn_$slice ${name}_ssp$slice vss
-        mos ${name}_msn$slice nfet_01v8 1 1 $n [ota $name outn] vbn_$slice ${name}_ssn$slice vss
-    }
-}
-close_row
-
 # ------------------------------------------------------------------ sink resistors
 # The cancelling parts' 379 um sink resistors are folded into four strips.
 new_row
@@ -412,55 +401,14 @@ foreach slice {a b} {
 }
 close_row
 
-# ------------------------------------------------------------------ degeneration resistors
-# Each resistor is two series halves, placed I p, I n, Q p, Q n and mirrored,
-# so that p and n and I and Q share one centroid.
-new_row
-foreach slice {a b} {
-    foreach pair {{gci gcq} {gxi gxq}} {
-        lassign $pair first second
-        set order [list $first p 1 $first n 1 $second p 1 $second n 1 \
-                        $second n 2 $second p 2 $first n 2 $first p 2]
-        foreach {name side half} $order {
-            set l [expr {[ota $name r] / 2.0}]
-            set mid ${name}_r$side${slice}_mid
-            if {$half == 1} {
-                res ${name}_r$side${slice}_1 res_high_po_2p85 2.85 $l ${name}_tail$slice $mid
-            } else {
-                res ${name}_r$side${slice}_2 res_high_po_2p85 2.85 $l $mid ${name}_s$side$slice
-            }
-        }
-    }
-}
-close_row
-
-# ------------------------------------------------------------------ input pairs
-# Gc pairs in halves of 14 fingers, in the same mirrored order as their
-# resistors. The cancelling pairs have three fingers, so they are mirrored
-# whole.
+# ------------------------------------------------------------------ sinks
+# One row a slice, the I node's sinks nearest the spines.
 foreach slice {a b} {
     new_row
-    foreach {name side half} {gci p 1 gci n 1 gcq p 1 gcq n 1 gcq n 2 gcq p 2 gci n 2 gci p 2} {
-        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
-        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
-        mos ${name}_m$side${slice}_$half pfet_01v8_lvt 2.22 1 14 $drain $gate ${name}_s$side$slice ${name}_tail$slice
-    }
-    foreach {name side} {gxi p gxq n gxq p gxi n} {
-        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
-        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
-        mos ${name}_m$side$slice pfet_01v8_lvt 2.22 1 3 $drain $gate ${name}_s$side$slice ${name}_tail$slice
-    }
-    close_row
-}
-
-# ------------------------------------------------------------------ tails
-foreach slice {a b} {
-    new_row
-    foreach {name half} {gci 1 gcq 1 gcq 2 gci 2} {
-        mos ${name}_mt${slice}_$half pfet_01v8 8 4 14 ${name}_tail$slice vbp_$slice vdd vdd
-    }
-    foreach name {gxi gxq} {
-        mos ${name}_mt$slice pfet_01v8 8 4 3 ${name}_tail$slice vbp_$slice vdd vdd
+    foreach name {gci gxi gcq gxq} {
+        set n [ota $name n]
+        mos ${name}_msp$slice nfet_01v8 1 1 $n [ota $name outp] vbn_$slice ${name}_ssp$slice vss
+        mos ${name}_msn$slice nfet_01v8 1 1 $n [ota $name outn] vbn_$slice ${name}_ssn$slice vss
     }
     close_row
 }
@@ -495,6 +443,59 @@ foreach name {ci cq} {
     mos ${name}_msd nfet_01v8 1 0.5 1 ${name}_g4b rbn vss vss
 }
 close_row
+
+# ------------------------------------------------------------------ input pairs
+# Gc pairs in halves of 14 fingers, in the same mirrored order as their
+# resistors. The cancelling pairs have three fingers, so they are mirrored
+# whole.
+foreach slice {a b} {
+    new_row
+    foreach {name side half} {gci p 1 gci n 1 gcq p 1 gcq n 1 gcq n 2 gcq p 2 gci n 2 gci p 2} {
+        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
+        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
+        mos ${name}_m$side${slice}_$half pfet_01v8_lvt 2.22 1 14 $drain $gate ${name}_s$side$slice ${name}_tail$slice
+    }
+    foreach {name side} {gxi p gxq n gxq p gxi n} {
+        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
+        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
+        mos ${name}_m$side$slice pfet_01v8_lvt 2.22 1 3 $drain $gate ${name}_s$side$slice ${name}_tail$slice
+    }
+    close_row
+}
+
+# ------------------------------------------------------------------ degeneration resistors
+# Each resistor is two series halves, placed I p, I n, Q p, Q n and mirrored,
+# so that p and n and I and Q share one centroid.
+new_row
+foreach slice {a b} {
+    foreach pair {{gci gcq} {gxi gxq}} {
+        lassign $pair first second
+        set order [list $first p 1 $first n 1 $second p 1 $second n 1 \
+                        $second n 2 $second p 2 $first n 2 $first p 2]
+        foreach {name side half} $order {
+            set l [expr {[ota $name r] / 2.0}]
+            set mid ${name}_r$side${slice}_mid
+            if {$half == 1} {
+                res ${name}_r$side${slice}_1 res_high_po_2p85 2.85 $l ${name}_tail$slice $mid
+            } else {
+                res ${name}_r$side${slice}_2 res_high_po_2p85 2.85 $l $mid ${name}_s$side$slice
+            }
+        }
+    }
+}
+close_row
+
+# ------------------------------------------------------------------ tails
+foreach slice {a b} {
+    new_row
+    foreach {name half} {gci 1 gcq 1 gcq 2 gci 2} {
+        mos ${name}_mt${slice}_$half pfet_01v8 8 4 14 ${name}_tail$slice vbp_$slice vdd vdd
+    }
+    foreach name {gxi gxq} {
+        mos ${name}_mt$slice pfet_01v8 8 4 3 ${name}_tail$slice vbp_$slice vdd vdd
+    }
+    close_row
+}
 
 # ------------------------------------------------------------------ cascode resistors
 new_row
