@@ -44,7 +44,7 @@ proc stack {x y from to} {
             1 { square metal1 $x $y 0.13 0.175; square metal2 $x $y 0.175 0.13; square via1 $x $y 0.13 }
             2 { square metal2 $x $y 0.2 0.25; square metal3 $x $y 0.25; square via2 $x $y 0.2 }
             3 { square metal3 $x $y 0.25; square metal4 $x $y 0.25; square via3 $x $y 0.2 }
-            4 { square metal4 $x $y 0.8; square metal5 $x $y 1.0; square via4 $x $y 0.8 }
+            4 { square metal4 $x $y 0.6; square metal5 $x $y 1.0; square via4 $x $y 0.6 }
         }
     }
 }
@@ -74,6 +74,16 @@ set row_top  0.0
 set row_pins {}
 set tracks   {}
 
+# Nets whose tracks and spines are drawn to one length
+set matched {{i_p i_n q_p q_n} {si_p si_n sq_p sq_n} {cmfb_i cmfb_q} {cmctl_i cmctl_q}}
+
+proc partners {net} {
+    foreach group $::matched {
+        if {[lsearch -exact $group $net] >= 0} { return $group }
+    }
+    return [list $net]
+}
+
 proc pin {net x y} {
     lappend ::row_pins [list $net $x $y]
 }
@@ -88,27 +98,62 @@ proc new_row {} {
     set ::row_top  $::row_base
 }
 
-# One metal2 track a net above the row, every pin joined to it on metal3
+# One metal2 track a net above the row, every pin joined to it on metal3.
+# Matched nets come last, each between two vss tracks and drawn out to the
+# farthest pin of its group. A group's order is reversed in every other row
+# that holds it, which evens out the lengths of the metal3 rises.
+set group_rows {}
+
 proc close_row {} {
-    set nets {}
+    set plain {}
+    set groups {}
     foreach p $::row_pins {
         set net [lindex $p 0]
-        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+        set group [partners $net]
+        if {[llength $group] > 1} {
+            if {[lsearch -exact $groups $group] < 0} { lappend groups $group }
+        } elseif {[lsearch -exact $plain $net] < 0} {
+            lappend plain $net
+        }
     }
+    set order $plain
+    set owner [lmap net $plain {list}]
+    foreach group $groups {
+        dict incr ::group_rows $group
+        if {[dict get $::group_rows $group] % 2 == 0} { set group [lreverse $group] }
+        lappend order vss
+        lappend owner $group
+        foreach net $group {
+            lappend order $net vss
+            lappend owner $group $group
+        }
+    }
+
+    set far {}
+    foreach p $::row_pins {
+        lassign $p name x
+        foreach net [partners $name] {
+            if {![dict exists $far $net] || $x > [dict get $far $net]} { dict set far $net $x }
+        }
+    }
+
     set y0 [expr {$::row_top + 1.5}]
-    foreach net $nets {
-        set y [expr {$y0 + [lsearch -exact $nets $net] * $::track_pitch}]
-        set xs {}
-        foreach p $::row_pins {
-            lassign $p name x py
-            if {$name ne $net} continue
-            rect metal3 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $y
-            stack $x $y 2 3
-            lappend xs $x
+    foreach p $::row_pins {
+        lassign $p net x py
+        set y [expr {$y0 + [lsearch -exact $order $net] * $::track_pitch}]
+        rect metal3 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $y
+        stack $x $y 2 3
+    }
+    foreach net $order group $owner index [lsearch -all $order *] {
+        set y [expr {$y0 + $index * $::track_pitch}]
+        set xs [lmap p $::row_pins {expr {[lindex $p 0] eq $net ? [lindex $p 1] : [continue]}}]
+        if {[llength $group] > 0} {
+            if {$net eq "vss"} { set xs {} }
+            lappend xs [dict get $far [lindex $group 0]]
         }
         lappend ::tracks [list $net $y 2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set ::row_base [expr {$y0 + [llength $nets] * $::track_pitch + $::row_gap}]
+    set ::row_base [expr {$y0 + [llength $order] * $::track_pitch + $::row_gap}]
 }
 
 # =============================================================================
@@ -309,7 +354,11 @@ set mim_plates {
     a {q_p q_n}  b {q_n q_p}  c {q_p vss}  d {q_n vss}
     x {vss vss}
 }
-set mim_nets {vss i_p i_n q_p q_n}
+# Track order under and between the unit rows: every node's track runs
+# between two vss tracks, so that the four nodes see the same neighbours.
+# Odd rows take the order reversed, so that the metal5 drops of every node
+# cross the same number of tracks over the array.
+set mim_tracks {vss i_p vss i_n vss q_p vss q_n vss}
 
 # Top plates join metal4 tracks in the channel under each unit row through a
 # metal5 drop beside the unit; bottom plates join metal2 tracks under the
@@ -319,16 +368,18 @@ proc mim_array {side} {
     set rows [lreverse $::mim_map]
     set count_x [expr {[string length [lindex $rows 0]] + 2}]
     set count_y [expr {[llength $rows] + 2}]
+    set count_t [llength $::mim_tracks]
     set half_x [expr {$side / 2.0 + 0.93}]
     set pitch_x [expr {2 * $half_x + 3.2}]
-    set pitch_y [expr {$side + 11.4}]
+    set channel [expr {1.6 * $count_t + 1.0}]
+    set pitch_y [expr {$side + $channel + 1.0}]
     set x0 [expr {$::cursor + 3.5}]
+    set x1 [expr {$x0 + $count_x * $pitch_x}]
 
     for {set r 0} {$r < $count_y} {incr r} {
         set base [expr {$::row_base + $r * $pitch_y}]
-        set y [expr {$base + 10.6 + $side / 2.0}]
-        set tops {}
-        set bottoms {}
+        set y [expr {$base + $channel + 0.8 + $side / 2.0}]
+        set order [expr {$r % 2 ? [lreverse $::mim_tracks] : $::mim_tracks}]
         for {set c 0} {$c < $count_x} {incr c} {
             if {$r == 0 || $c == 0 || $r == $count_y - 1 || $c == $count_x - 1} {
                 set group x
@@ -342,25 +393,20 @@ proc mim_array {side} {
             set edge [expr {$x - 0.73 - $side / 2.0}]
             set xt [expr {$edge - 2.0}]
             set yt [expr {$y - $side / 2.0 + 1.2}]
-            set yd [expr {$base + 1.0 + 2.0 * [lsearch -exact $::mim_nets $top]}]
+            set yd [expr {$base + 1.0 + 1.6 * [lsearch -exact $order $top]}]
             rect metal4 $xt [expr {$yt - 0.3}] [expr {$edge + 0.6}] [expr {$yt + 0.3}]
             stack $xt $yt 4 5
             rect metal5 [expr {$xt - 1.0}] $yd [expr {$xt + 1.0}] $yt
             stack $xt $yd 4 5
-            dict lappend tops $top $xt
 
             set xb [expr {$x - 0.73 + $side / 2.0 + 0.6}]
-            set yb [expr {$y + 1.2 * ([lsearch -exact $::mim_nets $bottom] - 2)}]
+            set yb [expr {$y + 1.1 * ([lsearch -exact $order $bottom] - ($count_t - 1) / 2.0)}]
             stack $xb $yb 2 3
-            dict lappend bottoms $bottom $xb
         }
-        dict for {net xs} $tops {
-            set yd [expr {$base + 1.0 + 2.0 * [lsearch -exact $::mim_nets $net]}]
-            lappend ::tracks [list $net $yd 4 $x0 [tcl::mathfunc::max {*}$xs]]
-        }
-        dict for {net xs} $bottoms {
-            set yb [expr {$y + 1.2 * ([lsearch -exact $::mim_nets $net] - 2)}]
-            lappend ::tracks [list $net $yb 2 $x0 [tcl::mathfunc::max {*}$xs]]
+        for {set t 0} {$t < $count_t} {incr t} {
+            set net [lindex $order $t]
+            lappend ::tracks [list $net [expr {$base + 1.0 + 1.6 * $t}] 4 $x0 $x1]
+            lappend ::tracks [list $net [expr {$y + 1.1 * ($t - ($count_t - 1) / 2.0)}] 2 $x0 $x1]
         }
     }
     set ::row_base [expr {$::row_base + $count_y * $pitch_y + $::row_gap}]
@@ -595,40 +641,81 @@ foreach t $tracks {
     if {![dict exists $reach_high $net] || $y > [dict get $reach_high $net]} { dict set reach_high $net $y }
 }
 
-# Spines whose spans do not overlap share a column.
+foreach group $matched {
+    set low  [tcl::mathfunc::min {*}[lmap net $group {dict get $reach_low $net}]]
+    set high [tcl::mathfunc::max {*}[lmap net $group {dict get $reach_high $net}]]
+    foreach net $group {
+        dict set reach_low $net $low
+        dict set reach_high $net $high
+    }
+}
+
+# The node and summing-node spines take the columns next to the rows, each
+# between two vss lines (- below), so that matched nets see the same
+# neighbours. The other spines share columns where their spans do not overlap.
+set reserved {- sq_n - sq_p - si_n - si_p - q_n - q_p - i_n - i_p vss}
 set spine_x  {}
+set shields  {}
+foreach net $reserved column [lsearch -all $reserved *] {
+    set x [expr {-2.0 - $column * $spine_pitch}]
+    if {$net ne "-"} {
+        dict set spine_x $net $x
+        continue
+    }
+    set span {}
+    foreach side {-1 1} {
+        set other [lindex $reserved [expr {$column + $side}]]
+        if {$other ne "" && $other ne "-" && $other ne "vss"} {
+            lappend span [dict get $reach_low $other] [dict get $reach_high $other]
+        }
+    }
+    lappend shields [list $x [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
+}
+
 set columns  {}
 set global   [lsort -command {apply {{a b} {
     expr {[dict get $::reach_low $a] < [dict get $::reach_low $b] ? -1 : 1}
 }}} [dict keys $uses]]
 foreach net $global {
+    if {[dict exists $spine_x $net]} continue
     if {[dict get $uses $net] < 2 && [lsearch -exact $ports $net] < 0} continue
     set low [dict get $reach_low $net]
     set column 0
     while {$column < [llength $columns] && [lindex $columns $column] > $low - 2.0} { incr column }
     if {$column == [llength $columns]} { lappend columns 0 }
     lset columns $column [dict get $reach_high $net]
-    dict set spine_x $net [expr {-2.0 - $column * $spine_pitch}]
+    dict set spine_x $net [expr {-2.0 - ([llength $reserved] + $column) * $spine_pitch}]
 }
 
 foreach t $tracks {
     lassign $t net y layer low high
     if {[dict exists $spine_x $net]} {
         set x [dict get $spine_x $net]
+        set start [tcl::mathfunc::min {*}[lmap other [partners $net] {dict get $spine_x $other}]]
         if {$layer == 2} {
-            rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+            rect metal2 [expr {$start - 0.25}] [expr {$y - 0.2}] $high [expr {$y + 0.2}]
             stack $x $y 2 3
         } else {
-            rect metal4 [expr {$x - 0.25}] [expr {$y - 0.6}] $high [expr {$y + 0.6}]
+            rect metal4 [expr {$start - 0.25}] [expr {$y - 0.6}] $high [expr {$y + 0.6}]
             stack $x $y 3 4
         }
     } else {
         rect metal2 [expr {$low - 0.25}] [expr {$y - 0.2}] [expr {$high + 0.25}] [expr {$y + 0.2}]
     }
+    if {$net ne "vss"} continue
+    foreach shield $shields {
+        lassign $shield x bottom top
+        if {$y < $bottom || $y > $top} continue
+        stack $x $y [expr {$layer == 2 ? 2 : 3}] [expr {$layer == 2 ? 3 : 4}]
+    }
 }
 
 dict for {net x} $spine_x {
     rect metal3 [expr {$x - 0.2}] [dict get $reach_low $net] [expr {$x + 0.2}] [dict get $reach_high $net]
+}
+foreach shield $shields {
+    lassign $shield x bottom top
+    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
 }
 
 foreach net $ports {
