@@ -5,7 +5,7 @@
 # terminal rises on metal3 to a metal2 track of its net, and nets that leave
 # the row run on metal3 spines at the left edge.
 
-set mim_side    9.935
+set mim_side    9.72
 set track_pitch 1.0
 set row_gap     2.0
 set spine_pitch 1.2
@@ -99,8 +99,9 @@ proc new_row {} {
 }
 
 # One metal2 track a net above the row, every pin joined to it on metal3.
-# Matched nets come last, each between two vss tracks and drawn out to the
-# farthest pin of its group. A group's order is reversed in every other row
+# Matched nets come last, drawn out to the farthest pin of their group, and
+# the nodes and summing nodes each between two vss tracks, two pitches off to
+# keep their capacitance down. A group's order is reversed in every other row
 # that holds it, which evens out the lengths of the metal3 rises.
 set group_rows {}
 
@@ -121,11 +122,18 @@ proc close_row {} {
     foreach group $groups {
         dict incr ::group_rows $group
         if {[dict get $::group_rows $group] % 2 == 0} { set group [lreverse $group] }
-        lappend order vss
-        lappend owner $group
+        set shielded [expr {[llength $group] == 4}]
+        if {$shielded} {
+            lappend order vss
+            lappend owner $group
+        }
         foreach net $group {
-            lappend order $net vss
-            lappend owner $group $group
+            lappend order $net
+            lappend owner $group
+            if {$shielded} {
+                lappend order vss
+                lappend owner $group
+            }
         }
     }
 
@@ -137,15 +145,22 @@ proc close_row {} {
         }
     }
 
-    set y0 [expr {$::row_top + 1.5}]
+    # shielded tracks sit two pitches apart
+    set ys {}
+    set y [expr {$::row_top + 1.5}]
+    foreach group $owner {
+        if {[llength $group] == 4 && [llength $ys] > 0} { set y [expr {$y + $::track_pitch}] }
+        lappend ys $y
+        set y [expr {$y + $::track_pitch}]
+    }
     foreach p $::row_pins {
         lassign $p net x py
-        set y [expr {$y0 + [lsearch -exact $order $net] * $::track_pitch}]
+        set y [lindex $ys [lsearch -exact $order $net]]
         rect metal3 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $y
         stack $x $y 2 3
     }
     foreach net $order group $owner index [lsearch -all $order *] {
-        set y [expr {$y0 + $index * $::track_pitch}]
+        set y [lindex $ys $index]
         set xs [lmap p $::row_pins {expr {[lindex $p 0] eq $net ? [lindex $p 1] : [continue]}}]
         if {[llength $group] > 0} {
             if {$net eq "vss"} { set xs {} }
@@ -153,7 +168,7 @@ proc close_row {} {
         }
         lappend ::tracks [list $net $y 2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set ::row_base [expr {$y0 + [llength $order] * $::track_pitch + $::row_gap}]
+    set ::row_base [expr {$y + $::row_gap}]
 }
 
 # =============================================================================
@@ -650,14 +665,14 @@ foreach group $matched {
     }
 }
 
-# The node and summing-node spines take the columns next to the rows, each
-# between two vss lines (- below), so that matched nets see the same
+# The node and summing-node spines take every other column next to the rows,
+# each between two vss lines (- below), so that matched nets see the same
 # neighbours. The other spines share columns where their spans do not overlap.
 set reserved {- sq_n - sq_p - si_n - si_p - q_n - q_p - i_n - i_p vss}
 set spine_x  {}
 set shields  {}
 foreach net $reserved column [lsearch -all $reserved *] {
-    set x [expr {-2.0 - $column * $spine_pitch}]
+    set x [expr {-2.0 - 2 * $column * $spine_pitch}]
     if {$net ne "-"} {
         dict set spine_x $net $x
         continue
@@ -684,7 +699,7 @@ foreach net $global {
     while {$column < [llength $columns] && [lindex $columns $column] > $low - 2.0} { incr column }
     if {$column == [llength $columns]} { lappend columns 0 }
     lset columns $column [dict get $reach_high $net]
-    dict set spine_x $net [expr {-2.0 - ([llength $reserved] + $column) * $spine_pitch}]
+    dict set spine_x $net [expr {-2.0 - (2 * [llength $reserved] + $column) * $spine_pitch}]
 }
 
 foreach t $tracks {
