@@ -368,3 +368,226 @@ their output is committed.
   switching change on a copy of the tree (r3: range_step at three corners;
   g1: ac, noise, cmloop and ratios; g2: im3 and startup; g3: offset with 30
   samples; b2: the tree before the change).
+
+6. Layout
+=========
+
+The drawn core is one glemira_integrator pair, written as the Magic Tcl script
+``layout/glemira_integrator.tcl`` and built by ``make core``, which also runs
+DRC and LVS through the sign-off. Every device is a kit generator cell
+(``magic::gencell``), placed and strapped by explicit coordinates. The
+extracted pair replaces all four integrator instances of the filter in every
+testbench of ``signoff/glemira.toml``. A plot of the cell, made from the GDS by
+``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_e20363a.png``.
+
+6.1 Floorplan
+-------------
+
+The devices stand in rows, and each row has a routing channel above it. Every
+terminal rises on metal3 to a metal2 track of its net in the channel, and nets
+that leave a row run on vertical metal3 spines at the left edge, where the
+ports are labelled. The rows are listed below from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - Transconductor sink resistors; the 379 um sinks of the cancelling
+       parts folded into four strips each
+   * - 2, 3
+     - Transconductor sinks, one row a slice
+   * - 4
+     - Cascode NMOS: M5 and M4 of both slices, MC, MSN, MSD
+   * - 5, 6
+     - Gc and cancelling input pairs, one row a slice
+   * - 7
+     - Degeneration resistors
+   * - 8, 9
+     - Transconductor tails, one row a slice
+   * - 10
+     - Cascode resistors R4 and R7
+   * - 11
+     - Cascode PMOS: M7A, M7B, M6, MSP
+   * - 12 to 15
+     - The two CMFBs: error amplifiers, replica and integrator NMOS, bypass
+       and integrator MIM, sense strings with the replica resistor RD
+   * - 16
+     - MIM array
+
+The summing-node rows (2 to 6) are adjacent, so that the summing-node spines
+are about 200 um long. The CMFB rows form one region between the cascodes and
+the MIM array, so that a redesigned CMFB can replace them without moving the
+rest. The cell measures 391.2 x 1043.8 um (408,300 um2).
+
+6.2 Matching
+------------
+
+The common-centroid groups are given in the next table. I and Q mean the two
+nodes of the pair, p and n the two sides of a node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Gc input pairs
+     - Each 28-finger device in two halves of 14, in the order I p, I n, Q p,
+       Q n, Q n, Q p, I n, I p: one centroid for all four, one row a slice
+   * - Cancelling Gc pairs
+     - Three fingers each, so whole devices in the order I p, Q n, Q p, I n
+   * - Degeneration resistors
+     - Each resistor in two series halves, in the order of the input pairs
+   * - Cascode M5 and M4
+     - Single fingers in the order of the input pairs, for each slice
+   * - Gc tails
+     - Halves of 14 fingers in the order I, Q, Q, I
+   * - CMFB error pair
+     - MA (four fingers) and MB (five) as single fingers B A B A B A B A B
+   * - CMFB sense strings
+     - Forty 100 um strips a side, p and n interleaved, a shorted dummy strip
+       at each end
+   * - MIM array
+     - 48 units of 9.72 um in a 6 x 8 array inside a ring of 32 dummy units;
+       every group point-symmetric about the centre, I and Q alternating as
+       on a chequerboard
+
+Each floating capacitor half is ten units and each grounded capacitor two
+units (0.39 pF a side). The unit lines of ``spice/glemira_integrator.spice``
+are typed out from the array map by ``scripts/mim_units.py``, and a unit test
+checks that they agree and that every group shares the centre. Dummy MIM units
+and dummy strips have both terminals on vss, so LVS drops them as shorted
+dummies. The MOS devices have no dummy fingers: each generator cell carries
+its own guard ring.
+
+The nodes (i_p, i_n, q_p, q_n) and the summing nodes (si_p, si_n, sq_p, sq_n)
+are wired as matched groups. Their tracks are drawn to the farthest pin of the
+group and start at the group's outermost spine, each track and spine runs
+between two vss lines two pitches away, and a group's track order is reversed
+in every other row. In the MIM array every node track runs between two vss
+tracks, and the track order is reversed in alternate unit rows so that the
+metal5 drops of every node cross the same number of tracks. The extracted
+capacitances of the matched nets at commit e20363a
+(``signoff extract signoff/glemira_integrator.toml glemira_integrator``) are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+   * - i_p, i_n, q_p, q_n
+     - 1321.6, 1321.3, 1321.3, 1325.4
+     - 919.6, 917.0, 919.3, 923.3
+   * - si_p, si_n, sq_p, sq_n
+     - 272.7, 275.3, 282.7, 286.8
+     - 166.9, 169.9, 170.4, 171.9
+
+The coupling of each node to each node of the other path is 36 to 39 fF, and
+of p to n within a node 217 fF.
+
+6.3 Results
+-----------
+
+The drawn pair passes DRC with no error, matches its LVS reference, and the
+planted layout fault (one unit of the array map typed as an I unit where a Q
+unit belongs) is caught by LVS (``signoff run signoff/glemira_integrator.toml``
+at commit d84ba8d, verdict SIGNOFF OPEN, the pair's margin row waiting for
+its testbench). The LVS reference is the pair and its leaves with every ideal
+wire-load capacitor removed (``build/lvs``). The extracted wiring totals
+12.45 pF.
+
+With the extracted pair in all four positions the filter gives the figures
+below (``signoff sim signoff/glemira.toml ac --samples 0`` at commit e20363a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - fc_a (MHz)
+     - 1.929
+     - 2.403
+   * - bw_a (MHz)
+     - 0.913
+     - 0.519
+   * - gain_a (dB)
+     - 1.40
+     - 3.54
+   * - gain_b (dB)
+     - 1.72
+     - 4.91
+   * - irr_a (dB), no mismatch
+     - 71.7
+     - 69.7
+   * - fc_ratio
+     - 2.014
+     - 2.050
+
+At ff_hot the gain rows of both ranges (at most 2 dB) are missed, and bw_a
+falls to half its schematic value: see section 6.4.1. The ratios testbench
+and the cmloop testbench probe devices and nets inside the pair, which the
+flat extracted netlist does not hold, so neither runs on the extracted pair
+as committed. On a copy of commit e20363a whose ratios deck reads a fixed
+12.3 uA for the M5 current, ``signoff sim signoff/glemira.toml ratios --corner
+tt`` gave node_ct 0.08% (A) and 0.21% (B), so pad1 and pad2 stay as they are,
+and epsilon 0.084 (A and B) with phf 95.5 MHz at node 1 of section 1. On a
+copy whose cmloop deck reads the extracted net xcmfb_i_vs, ``signoff sim
+signoff/glemira.toml cmloop --corner tt`` gave 47.1 degrees (A) and 65.0
+degrees (B) of common-mode margin and an I-to-Q coupling of 0.42 in range B.
+
+6.4 Design failures
+-------------------
+
+6.4.1 Summing-node capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The summing nodes carry 273 to 287 fF of wiring (section 6.2) against the 5 fF
+estimated in the schematic, because each summing net reaches five rows of
+about 200 um. Epsilon at tt rose from 0.037 to 0.084 and phf fell from 214 to
+96 MHz (ratios runs of section 6.3), and at ff_hot the raised Q gives 3.54 dB
+(A) and 4.91 dB (B) of passband gain (ac run of section 6.3). Spacing the
+shields two pitches away cut the summing-node wiring from 306 to 273 fF and
+the ff_hot gain of range A from 4.04 to 3.54 dB (ac at ff_hot on the tree of
+commit f418972 with the 9.72 um unit, and at commit e20363a). The fix still open is either a summing-node floorplan that
+keeps the four nets within one compact group of rows, or the series lead
+resistor with the MIM that the architecture allows for the residual phase.
+
+6.4.2 Lost via cuts
+~~~~~~~~~~~~~~~~~~~
+
+The first extraction left 16 ends of the folded sink resistors open. Their
+via stacks sat at half-grid centres, Magic rounded each 0.26 um via1 square
+to 0.255 um, and a square under the minimum size writes no cut. Every
+coordinate is now snapped to the 5 nm grid before painting, and LVS matched
+(``signoff extract`` at commit b18551e).
+
+6.4.3 DRC of the MIM devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DRC run found the top-plate via of each CMFB MIM 0.55 um from its
+bottom plate (capm.2b_a and capm.11 need 1.2 and 1.34 um), 0.26 um metal3
+jumpers in the sense strings (0.3 um minimum), and a via4 on every array unit
+that Magic read as an undersized MIM contact. The via is now 1.6 um out, the
+jumpers 0.4 um, and the via4 beside the unit on a metal4 tab. DRC has been
+clean since commit b18551e (``make core``).
+
+6.4.4 Asymmetric node wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With plain tracks, the array's i_n and q_p tracks ran side by side and coupled
+by 129 fF against 35 to 43 fF for the other I-to-Q pairs, i_p carried 71 fF
+more to vss than i_n, and the image rejection without mismatch read 52.4 dB
+(ac at tt, commit c7a55a4). The shields, equal track lengths and mirrored
+track orders of section 6.2 bring the node capacitances within 0.3% of each
+other and the rejection to 71.7 dB (ac at tt, commit e20363a).
+
+6.4.5 Size reader
+~~~~~~~~~~~~~~~~~
+
+The sign-off's LVS size reader has no nint(), which the transconductor leaf
+uses for its finger count. The LVS netlists replace it by floor(0.5 + x),
+which is equal for positive arguments; the simulated leaf is unchanged.
