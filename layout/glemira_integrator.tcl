@@ -1,10 +1,9 @@
 # =============================================================================
 # glemira_integrator.tcl: drawn complex integrator pair
 # =============================================================================
-# Coordinates are in um. Each device row has a routing channel above it: every
-# terminal rises on metal3 to a metal2 track of its net, and nets that leave
-# the row run on metal3 spines at the left edge.
 
+# ------------------------------------------------------------------ settings
+# Coordinates are in um. The unit MIM side sets the typical centre frequency.
 set mim_side    9.72
 set track_pitch 1.0
 set row_gap     2.0
@@ -67,6 +66,9 @@ proc place {device name x y params} {
 # =============================================================================
 # Rows, channels and spines
 # =============================================================================
+# Each device row has a routing channel above it. Every terminal rises on
+# metal3 to a metal2 track of its net, and nets that leave the row run on
+# metal3 spines at the left edge.
 
 set cursor   0.0
 set row_base 0.0
