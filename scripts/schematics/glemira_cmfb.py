@@ -17,6 +17,14 @@ PAIR = (4, 1, 2)
 DIODE = (2.1, 1, 1)
 MIRROR = (2, 1, 1)
 MD = (4, 1, 1)
+TAIL_SMALL = (0.42, 20, 1)
+INT_PAIR = (2, 2, 1)
+INT_LOAD = (1, 4, 1)
+INT_STAGE = (2, 4, 2)
+TRIM_PAIR = (4, 1, 1)
+TRIM_DIODE = (1, 1, 1)
+TRIM_MIRROR = (4, 1, 4)
+CI = (7, 7)
 
 
 def draw(folder):
@@ -57,15 +65,47 @@ def draw(folder):
         sheet.res(f"RD{index}", 1660 + 260 * index, 340, top, bottom, 1.41, R4_LENGTH,
                   "four R4 in series, 0.13 V at 3 uA" if index == 0 else None)
     sheet.text("MD carries the 4 uA of MP less the MNM current, 3 uA at balance, so each M4A\n"
-               "takes 12 uA with the node at vcm. The span of MD, 2 to 4 uA, is the whole\n"
-               "authority of the loop. The cell holds no integrator, so nothing in it can\n"
-               "wind up while a node is held at a rail.", 1600, 560)
+               "takes 12 uA with the node at vcm. The span of MD, 2 to 4 uA, is the authority\n"
+               "of the proportional path. The trim below moves at most 0.33 uA, so that\n"
+               "path can always bring the node back, whatever the integrator holds.", 1600, 560)
 
-    sheet.title("Wire loads", 2800, -400)
+    sheet.title("Integrator", 1000, 1000)
+    sheet.fet("MTI0", "pfet_01v8", 1040, 1200, "tis", "vbp_a", "vdd", "vdd", *TAIL_SMALL,
+              "two 0.42 x 20 um in series, 32 nA at tt:\nnarrow fingers carry twice their share")
+    sheet.fet("MTI1", "pfet_01v8", 1040, 1380, "ti", "vbp_a", "tis", "vdd", *TAIL_SMALL, "saturated half of the stack")
+    sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "ti", *INT_PAIR,
+              "weak inversion at 16 nA, 4 um2 of gate")
+    sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "ti", *INT_PAIR, "matches MIA, gate on vs")
+    sheet.fet("MNIA", "nfet_01v8", 1040, 1740, "ia", "ia", "vss", "vss", *INT_LOAD,
+              "small gates keep the pole at ib\nabove 1 MHz")
+    sheet.fet("MNIB", "nfet_01v8", 1440, 1740, "ib", "ia", "vss", "vss", *INT_LOAD)
+    sheet.fet("MPS0", "pfet_01v8", 1040, 1920, "pss", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "as MTI0 and MTI1")
+    sheet.fet("MPS1", "pfet_01v8", 1040, 2100, "q", "vbp_a", "pss", "vdd", *TAIL_SMALL)
+    sheet.fet("MNS", "nfet_01v8", 1440, 2100, "q", "ib", "vss", "vss", *INT_STAGE,
+              "two MNIA fingers at twice the current:\nib rests at ia, so the stages add no offset")
+    sheet.mim("CI", 1840, 1200, "ib", "q", *CI,
+              "0.1 pF Miller, bottom plate on q: the\nintegral path meets the proportional one\n"
+              "near 180 kHz at tt, ten times under\nthe crossover")
+
+    sheet.title("Trim", 2200, 1000)
+    sheet.fet("MTQ", "pfet_01v8", 2240, 1200, "tq", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "65 nA at tt")
+    sheet.fet("MQA", "pfet_01v8_lvt", 2240, 1380, "ta", "q", "tq", "tq", *TRIM_PAIR,
+              "weak inversion: full steering within\n0.1 V of vcm")
+    sheet.fet("MQB", "pfet_01v8_lvt", 2240, 1560, "tb", "vcm", "tq", "tq", *TRIM_PAIR)
+    sheet.fet("MNTA", "nfet_01v8_lvt", 2240, 1740, "ta", "ta", "vss", "vss", *TRIM_DIODE,
+              "lvt diodes keep MQA and MQB\nsaturated at x_ff_lowv")
+    sheet.fet("MNTB", "nfet_01v8_lvt", 2240, 1920, "tb", "tb", "vss", "vss", *TRIM_DIODE)
+    sheet.fet("MNTM", "nfet_01v8_lvt", 2640, 1740, "vcmfb", "ta", "vss", "vss", *TRIM_MIRROR,
+              "four diode fingers: up to 4 I(MTQ)\nout of vcmfb")
+    sheet.fet("MNTD", "nfet_01v8_lvt", 2640, 1920, "da", "tb", "vss", "vss", *TRIM_MIRROR,
+              "takes up to 4 I(MTQ) from MNA, so MNM\nsinks less: the trim is centred on zero")
+
+    sheet.title("Wire loads", 3200, -400)
     internal = ["vs", "tp", "da", "db", "md", "sd1", "sd2", "sd3", "sd4"]
     internal += [f"r{side}{index}" for side in "pn" for index in range(1, SENSE_SEGMENTS)]
+    internal += ["tis", "ti", "ia", "ib", "pss", "q", "tq", "ta", "tb"]
     for index, net in enumerate(internal):
-        sheet.wire_load(f"CW{index}", 2840 + 260 * (index // 7), -200 + 140 * (index % 7), net)
+        sheet.wire_load(f"CW{index}", 3240 + 260 * (index // 7), -200 + 140 * (index % 7), net)
     sheet.write(folder, PINS)
 
 
