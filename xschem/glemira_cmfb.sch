@@ -411,15 +411,15 @@ N 1460 2100 1480 2100 {lab=vss}
 C {devices/lab_pin.sym} 1480 2100 0 1 {name=l150 lab=vss}
 T {two MNIA fingers at twice the current:
 ib rests at ia, so the stages add no offset} 1530 2080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1200 0 0 {name=CI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1200 0 0 {name=CI model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 N 1840 1170 1840 1150 {lab=ib}
 C {devices/lab_pin.sym} 1840 1150 0 1 {name=l151 lab=ib}
 N 1840 1230 1840 1250 {lab=q}
 C {devices/lab_pin.sym} 1840 1250 0 1 {name=l152 lab=q}
-T {0.1 pF Miller, bottom plate on q: the
+T {0.15 pF Miller, bottom plate on q: the
 integral path meets the proportional one
-near 180 kHz at tt, ten times under
-the crossover} 1900 1180 0 0 0.25 0.25 {}
+near 140 kHz at tt, over eight times
+under the crossover at every corner} 1900 1180 0 0 0.25 0.25 {}
 T {--------------------------------------------
 Trim
 --------------------------------------------} 2200 1000 0 0 0.4 0.4 {}

@@ -24,7 +24,7 @@ INT_STAGE = (2, 4, 2)
 TRIM_PAIR = (4, 1, 1)
 TRIM_DIODE = (1, 1, 1)
 TRIM_MIRROR = (4, 1, 4)
-CI = (7, 7)
+CI = (8.5, 8.5)
 
 
 def draw(folder):
@@ -84,8 +84,8 @@ def draw(folder):
     sheet.fet("MNS", "nfet_01v8", 1440, 2100, "q", "ib", "vss", "vss", *INT_STAGE,
               "two MNIA fingers at twice the current:\nib rests at ia, so the stages add no offset")
     sheet.mim("CI", 1840, 1200, "ib", "q", *CI,
-              "0.1 pF Miller, bottom plate on q: the\nintegral path meets the proportional one\n"
-              "near 180 kHz at tt, ten times under\nthe crossover")
+              "0.15 pF Miller, bottom plate on q: the\nintegral path meets the proportional one\n"
+              "near 140 kHz at tt, over eight times\nunder the crossover at every corner")
 
     sheet.title("Trim", 2200, 1000)
     sheet.fet("MTQ", "pfet_01v8", 2240, 1200, "tq", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "65 nA at tt")
