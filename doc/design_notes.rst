@@ -246,11 +246,17 @@ smaller sink and pair finger.
 2.13 Common-mode feedback, second design
 ----------------------------------------
 
-The CMFB of sections 2.6 and 2.12 is replaced by a proportional loop with no
-integrating path. Its DC accuracy comes from a replica of M4A that holds the
-balance point over the corners, and from the loop gain. The port list
-(outp, outn, vcm, vcmfb, vbp_a, vdd, vss) and the supply current of 6 uA a
-cell are unchanged. The runs named here are listed in 2.13.9.
+The CMFB of sections 2.6 and 2.12 is replaced by a proportional loop with a
+bounded integrating trim. The proportional path alone sets the loop's
+crossover and margin, and a replica of M4A holds its balance point over the
+corners. A slow integrator steers at most 0.26 uA into or out of vcmfb, a
+quarter of the proportional path's span, so it removes the static error
+without being able to wind the loop beyond what the proportional path
+corrects (2.13.10). The port list (outp, outn, vcm, vcmfb, vbp_a, vdd, vss)
+is unchanged, and the supply current of a cell rises from 6.0 to 6.2 uA.
+Subsections 2.13.2 to 2.13.7 give the proportional loop as first built and
+its runs (listed in 2.13.9); 2.13.10 gives the trim and the figures of the
+cell as now built.
 
 2.13.1 Limit cycle of the first design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,13 +526,9 @@ non-dominant pole.
      - 4.2 to 6.8, 89.4
      - 160
 
-The project's cmloop bench reads the loop from the response of vs to a test
-current into vcm. Its rows give at least 80.1 degrees (A) and 74.4 degrees
-(B) over the same eight corners, and the I-to-Q coupling cm_cross_b reaches
-0.31 at x_ss_lowrc and 0.27 at ss_cold (runs main and crossings). Its
-margins read lower than those of the cut loop. Note that its test current
-also moves vbn_a through the bias cell's pair at vcm, so its response is not
-that of the CMFB loop alone.
+With the proportional path alone the DC gain of 30 to 47 dB misses the
+project's rows cm_gain_a and cm_gain_b (60 dB). The trim of 2.13.10 closes
+them.
 
 2.13.6 Start-up and settled error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -598,7 +600,8 @@ in 2.7 to 3.9 us (run long).
 2.13.7 Why no latched or oscillating state exists
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The cell holds no integrator. Its nets are diode or source nodes, far
+- The proportional path holds no integrator (the bounded trim of 2.13.10
+  does not change this argument). Its nets are diode or source nodes, far
   faster than the loop, except vs. From CB, CF and the gate of MA, vs is
   estimated to take about 0.8 of a node step at once and the rest within
   about 1 us through the strings. That state is passive and stays between
@@ -693,6 +696,96 @@ node position in CI.
 The ratios and ac benches of run main show the filter unchanged by the new
 cell: alpha is at least 49.6 (A) and 58.8 (B) at ff_hot against 48.6 and
 58.4 before, and the typical centre of range A is 1.929 MHz.
+
+2.13.10 Integrating trim
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim is a two-stage Miller integrator of vs against vcm followed by a
+steering pair. The first stage (MIA, MIB, with the mirror MNIA and MNIB) runs
+on 32 nA in weak inversion, the second (MNS) drives the integrating node q,
+and CI (0.15 pF, bottom plate on q) closes the Miller loop. The steering pair
+MQA and MQB compares q with vcm and splits a 65 nA tail. Four-finger lvt
+mirrors take up to 0.26 uA out of vcmfb (MNTM) or out of the proportional
+path's diode MNA (MNTD), so the trim is centred on zero and bounded both
+ways by the steering tail, whatever voltage q holds.
+
+The reasons this adds no windup state are the following.
+
+- The trim's authority, 0.26 uA at tt, is a quarter of the 1 uA span of the
+  proportional path (2.13.3). With q at either rail the proportional loop
+  still reaches balance, with a static error of the trim current over its
+  transconductance, and no node is left at a rail.
+- q can run to a rail while a node is held at one, but then the steering
+  pair is simply fully switched. On release the node recovers through the
+  proportional path within microseconds, and q unwinds afterwards at the
+  integrator's slow rate, monotonically, because the proportional loop keeps
+  the node within millivolts of vcm all the while.
+- The integral path crosses the proportional one near 140 kHz at tt, more
+  than eight times under the loop's crossover at every corner, so the
+  margin is the proportional loop's.
+
+The cut-loop figures of the cmloop bench, least over the four I-path node
+positions, are below (``signoff sim signoff/glemira.toml cmloop --corner C``
+at 9feac21, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain A, B (dB)
+     - margin A, B (deg)
+     - cm_cross A, B
+   * - tt
+     - 111.4, 110.8
+     - 98.7, 84.2
+     - 0.063, 0.195
+   * - ss_cold
+     - 112.5, 112.1
+     - 100.0, 82.9
+     - 0.105, 0.280
+   * - ff_hot
+     - 105.4, 105.4
+     - 98.1, 84.9
+     - 0.051, 0.186
+
+The startup bench (10 us and 200 us ramps and the kick, both ranges) gives
+the worst settled node common-mode error and the recovery after the kick
+below (``signoff sim signoff/glemira.toml startup --corner C`` and
+``signoff sim records/crossings.toml startup --corner C`` at 9feac21). The
+error is the largest distance of any node from vcm in the settled windows,
+so it also bounds any residue of the kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm_err A, B (mV)
+     - recovery A, B (us)
+     - idd A, B (mA)
+   * - tt
+     - 0.003, 0.002
+     - 8.4, 6.4
+     - 0.949, 1.886
+   * - ss_cold
+     - 0.023, 0.027
+     - 7.2, 7.0
+     - 0.904, 1.796
+   * - ff_hot
+     - 0.023, 0.031
+     - 11.0, 8.2
+     - 0.982, 1.949
+   * - x_ff_lowv
+     - 0.059, 0.058
+     - 12.5, 11.1
+     - 0.947, 1.881
+   * - x_ss_lowrc
+     - 0.025, 0.029
+     - 6.0, 6.2
+     - 0.909, 1.805
+
+The recovery is longer than with the proportional path alone (2.7 to
+5.9 us), because the last millivolts follow the trim's unwinding; the
+5 mV window of the recovery figure is reached within 12.5 us everywhere.
 
 3. First-cut ratios
 ===================
