@@ -20,7 +20,8 @@ def draw(folder):
     sheet.text("Every device on a shared line copies the finger of the devices that it biases.", -700, -820, 0.3)
     sheet.text("Slice B lines have references of their own, so that a range change moves no charge on the\n"
                "slice A lines. The vbn_b column and the MLA lead current follow vbp_b, so the B sinks come on\n"
-               "with the B tails and never behind them, because the common-mode loop takes up little excess current.",
+               "with the B tails and never behind them, because the common-mode loop takes up little excess current.\n"
+               "Every switched line is driven to a rail in range A, so no line drifts after a change.",
                3600, -860, 0.3)
 
     sheet.title("Reference input", 0, -400)
@@ -33,26 +34,30 @@ def draw(folder):
     sheet.fet("MPR", "pfet_01v8", 600, -200, "pr_d", "vbp_a", "vdd", "vdd", 32, 4, 4, f"four {SOURCE}")
     sheet.fet("MPRC", "pfet_01v8_lvt", 600, 20, "vbp_a", "vpc", "pr_d", "vdd", 8, 0.6, 2,
               "M6 finger at 1 uA/um: holds MPR\nat the M7 drain voltage")
-    sheet.res("RPC", 620, 240, "vdd", "pc_top", 1, 211, "68.8 kOhm: 0.55 V at 8 uA, so M7\nkeeps 0.30 V under its 0.25 V R7")
+    sheet.res("RPC", 620, 240, "vdd", "pc_top", 1, res_length(0.57 / 8e-6, 1),
+              "71.3 kOhm: 0.57 V at 8 uA, so M7B keeps\n50 mV over V_DSAT at ff_hot in range B")
     sheet.fet("MPC", "pfet_01v8_lvt", 600, 460, "vpc", "vpc", "pc_top", "vdd", 8, 0.6, 2, "M6 replica diode, lvt, 1 uA/um")
 
     sheet.title("M7 line", 600, 700)
     sheet.res("RMR", 620, 900, "vdd", "mr_s", 1.41, 134.8, "31.3 kOhm: 0.25 V at 8 uA, as R7")
-    sheet.fet("MMR", "pfet_01v8_lvt", 600, 1120, "mr_d", "vbm_a", "mr_s", "vdd", 32, 4, 4, "four M7 fingers, 8 uA")
-    sheet.fet("MMRC", "pfet_01v8_lvt", 600, 1340, "vbm_a", "vpc", "mr_d", "vdd", 8, 0.6, 2, "as MPRC")
+    sheet.fet("MMR", "pfet_01v8_lvt", 600, 1120, "vbm_a", "vbm_a", "mr_s", "vdd", 32, 4, 4,
+              "four M7 fingers, 8 uA, plain diode: a cascode\nleaves one of the pair in triode at ff, 1.62 V")
 
     sheet.title("Summing-node lines", 1200, -400)
-    sheet.fet("MPN", "pfet_01v8", 1200, -200, "pn_d", "vbp_a", "vdd", "vdd", 48, 4, 6, "six source fingers, 12 uA")
-    sheet.fet("MPNC", "pfet_01v8_lvt", 1200, 20, "vnc_a", "vpc", "pn_d", "vdd", 12, 0.6, 3, "cascode, as MPRC")
-    sheet.fet("MNC", "nfet_01v8", 1200, 240, "vnc_a", "vnc_a", "nsum", "vss", 8, 0.26, 2,
-              "M5 replica diode at the M5 size and current")
-    sheet.res("RSUM", 1220, 460, "nsum", "vss", 1, 87,
-              "28 kOhm: V_SUM 0.335 V at 12 uA,\ntracks the M4 source resistors")
+    sheet.text("V_SUM is the R4 drop plus the V_GS of MNX over that of M5 (0.16 to 0.21 V, rising with\n"
+               "temperature as the V_DSAT of M4 does), so M4 and M5 share the room under V_CM at every corner.",
+               1200, -300, 0.25)
+    sheet.fet("MPN", "pfet_01v8", 1200, -200, "vnc_a", "vbp_a", "vdd", "vdd", 48, 4, 6,
+              "six source fingers, 12 uA, no cascode:\nvnc_a sits too high for one")
+    sheet.fet("MNX", "nfet_01v8", 1200, 20, "vnc_a", "vnc_a", "nsum", "vss", 1, 1, 1,
+              "one 1/1 um finger at 12 uA")
+    sheet.res("RSUM", 1220, 240, "nsum", "vss", 1.41, res_length(0.125 / 12e-6, 1.41), "10.4 kOhm: 0.125 V at 12 uA, as R4")
 
     sheet.title("Sink line: one transconductor column", 1800, -400)
     sheet.fet("MPB", "pfet_01v8", 1800, -200, "tn", "vbp_a", "vdd", "vdd", 48, 4, 6, "six tail fingers, 12 uA")
-    sheet.fet("MPP", "pfet_01v8_lvt", 1800, 20, "vbn_a", "vcm", "tn", "tn", 26.64, 1, 12,
-              "pair fingers at vcm: the tail\nsits at its own V_SD")
+    sheet.fet("MPP", "pfet_01v8_lvt", 1800, 20, "vbn_a", "vt6", "tn", "tn", 26.64, 1, 12,
+              "pair fingers at 0.4 vdd, one divider unit\nover vcm: MPP stays saturated at ff\n"
+              "and MPB sits at the V_SD of a Gc tail")
     sheet.fet("MNB5", "nfet_01v8", 1800, 240, "vbn_a", "vnc_a", "xsum", "vss", 8, 0.26, 2,
               "M5 replica: holds MNB drain at V_SUM")
     sheet.fet("MNB", "nfet_01v8", 1800, 460, "xsum", "vbn_a", "sb", "vss", 12, 1, 12, "twelve sink fingers of 1/1 um")
@@ -102,37 +107,49 @@ def draw(folder):
     sheet.fet("MDNB", "nfet_01v8", 4200, 900, "vbn_b", "rbn", "vss", "vss", 1, 8, 1,
               "L 8: B sinks fall with the B tails")
     sheet.fet("MLT", "pfet_01v8", 4200, 1120, "tl", "vbp_a", "vdd", "vdd", 8, 4, 1, "lead pair, 2 uA")
-    sheet.fet("MLA", "pfet_01v8_lvt", 4200, 1340, "vbn_b", "vbp_a", "tl", "tl", 2.22, 1, 1)
+    sheet.fet("MLA", "pfet_01v8_lvt", 4200, 1340, "xsumb", "vbp_a", "tl", "tl", 2.22, 1, 1,
+              "into xsumb, which lifts vbn_b as well\nand leaves MLA saturated at ff")
+    sheet.fet("MDNX", "nfet_01v8", 4200, 1780, "xsumb", "rbn", "vss", "vss", 1, 0.5, 1,
+              "takes the lead current in range A,\nso the B column carries none")
     sheet.fet("MLB", "pfet_01v8_lvt", 4200, 1560, "vss", "vbp_b", "tl", "tl", 22.2, 1, 10, "ten MLA fingers")
 
     sheet.title("vbm_b reference and vnc_b column", 5800, -400)
     sheet.fet("MN3B", "nfet_01v8", 5800, -200, "n3b", "iref", "vss", "vss", 16, 2, 8, "8 uA into the M7B reference")
     sheet.fet("MSB3", "nfet_01v8", 5800, 20, "vbm_b", "rb", "n3b", "vss", 4, 0.15, 1)
     sheet.res("RMRB", 5820, 240, "vdd", "mr_sb", 1.41, 134.8, "as RMR")
-    sheet.fet("MMRB", "pfet_01v8_lvt", 5800, 460, "mr_db", "vbm_b", "mr_sb", "vdd", 8, 1, 4, "four M7B fingers, 8 uA")
-    sheet.fet("MMRCB", "pfet_01v8_lvt", 5800, 680, "vbm_b", "vpc", "mr_db", "vdd", 8, 0.6, 2, "as MPRC")
+    sheet.fet("MMRB", "pfet_01v8_lvt", 5800, 460, "vbm_b", "vbm_b", "mr_sb", "vdd", 8, 1, 4,
+              "four M7B fingers, 8 uA, diode as MMR")
     sheet.fet("MUMB", "pfet_01v8", 5800, 900, "vbm_b", "rb", "vdd", "vdd", 4, 0.5, 1, "M7B off in range A")
     sheet.fet("MBMP", "pfet_01v8_lvt", 5800, 1120, "zbm", "vbm_a", "vbm_b", "vdd", 8, 0.5, 2, "boost, as MBPP")
     sheet.fet("MBMN", "nfet_01v8", 5800, 1340, "zbm", "rb", "vss", "vss", 2, 1, 1)
-    sheet.res("RNM", 6420, -200, "vdd", "pn_sb", 1.41, res_length(0.25 / 6e-6, 1.41), "0.25 V at 6 uA, as R7")
-    sheet.fet("MPNB", "pfet_01v8_lvt", 6400, 20, "pn_db", "vbm_b", "pn_sb", "vdd", 6, 1, 3, "three M7B fingers, 6 uA")
-    sheet.fet("MPNCB", "pfet_01v8_lvt", 6400, 240, "vnc_b", "vpc", "pn_db", "vdd", 8, 0.6, 2, "cascode, M6 fingers")
-    sheet.fet("MNCB", "nfet_01v8", 6400, 460, "vnc_b", "vnc_b", "nsumb", "vss", 4, 0.26, 1, "one M5 finger")
-    sheet.res("RSUMB", 6420, 680, "nsumb", "vss", 1, 174.6, "twice RSUM")
+    sheet.fet("MPNB", "pfet_01v8", 6400, -200, "vnc_b", "vbp_b", "vdd", "vdd", 24, 4, 3, "three tail fingers, 6 uA")
+    sheet.fet("MNXB", "nfet_01v8", 6400, 20, "vnc_b", "vnc_b", "nsumb", "vss", 0.5, 1, 1,
+              "MNX at half width and current:\nwithin 6 mV of it at every corner")
+    sheet.res("RSUMB", 6420, 240, "nsumb", "vss", 1.41, res_length(0.125 / 6e-6, 1.41), "twice RSUM")
+    sheet.fet("MDNC", "nfet_01v8", 6400, 460, "vnc_b", "rbn", "vss", "vss", 1, 0.5, 1,
+              "holds M5B off in range A; a diode\nalone leaves vnc_b drifting for tens of us")
 
     sheet.title("Range select", 7000, -400)
-    sheet.fet("MI1N", "nfet_01v8", 7000, -200, "rbn", "range_b", "vss", "vss", 1, 0.15, 1, "input inverter")
-    sheet.fet("MI1P", "pfet_01v8", 7300, -200, "rbn", "range_b", "vdd", "vdd", 2, 0.15, 1)
-    sheet.fet("MI2N", "nfet_01v8", 7000, 20, "rb", "rbn", "vss", "vss", 1, 0.15, 1, "drives every range switch")
-    sheet.fet("MI2P", "pfet_01v8", 7300, 20, "rb", "rbn", "vdd", "vdd", 2, 0.15, 1)
+    sheet.text("Each inverter is starved by a source from vbp_a and a sink from iref, so no level\n"
+               "of range_b draws more than their current. An open pin reads range A.", 7000, -300, 0.25)
+    sheet.res("RPD", 7020, -200, "range_b", "vss", 0.35, res_length(500e3, 0.35), "500 kOhm pull-down")
+    stages = (("1", "range_b", "rs", (2, 4, 1), (1, 2, 1), "input stage, 0.5 uA"),
+              ("2", "rs", "rb", (8, 4, 1), (4, 2, 2), "2 uA: rb and rbn swing in about 0.2 us"),
+              ("3", "rb", "rbn", (8, 4, 1), (4, 2, 2), None))
+    for column, (stage, source, out, upper, lower, note) in enumerate(stages):
+        x = 7300 + 600 * column
+        sheet.fet(f"MI{stage}S", "pfet_01v8", x, -200, f"ip{stage}", "vbp_a", "vdd", "vdd", *upper, note)
+        sheet.fet(f"MI{stage}P", "pfet_01v8", x, 20, out, source, f"ip{stage}", "vdd", 1, 0.15, 1)
+        sheet.fet(f"MI{stage}N", "nfet_01v8", x, 240, out, source, f"in{stage}", "vss", 0.5, 0.15, 1)
+        sheet.fet(f"MI{stage}K", "nfet_01v8", x, 460, f"in{stage}", "iref", "vss", "vss", *lower)
 
-    sheet.title("Wire loads", 7600, -400)
-    internal = ["iref", "pr_d", "pc_top", "pn_d", "nsum", "tn", "xsum", "sb", "mr_s", "mr_d",
+    sheet.title("Wire loads", 9100, -400)
+    internal = ["iref", "pr_d", "pc_top", "nsum", "tn", "xsum", "sb", "mr_s",
                 "vt1", "vt2", "vt3", "vt4", "vt5", "vt6", "vb1", "vb2",
-                "n1b", "pr_db", "zbp", "tnb", "xsumb", "sbb", "tl", "n3b", "mr_sb", "mr_db", "zbm", "pn_sb", "pn_db",
-                "nsumb"]
+                "n1b", "pr_db", "zbp", "tnb", "xsumb", "sbb", "tl", "n3b", "mr_sb", "zbm",
+                "nsumb", "rs", "ip1", "in1", "ip2", "in2", "ip3", "in3"]
     for index, net in enumerate(internal):
-        sheet.wire_load(f"CW{index}", 7640 + 260 * (index // 7), -200 + 140 * (index % 7), net,
+        sheet.wire_load(f"CW{index}", 9140 + 260 * (index // 7), -200 + 140 * (index % 7), net,
                         "5f" if net.startswith("v") or net == "iref" else "2f")
     sheet.write(folder, {pin: PINS[pin] for pin in PORT_ORDER})
 
