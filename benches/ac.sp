@@ -22,6 +22,18 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 * range A
+op
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata op_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 
 alter @vsq_p[acphase] = -90
 alter @vsq_n[acphase] = 90
@@ -40,6 +52,19 @@ wrdata ac_a_neg.txt hi hq
 * range B
 alterparam range=1
 reset
+
+op
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata op_b.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 
 alter @vsq_p[acphase] = -90
 alter @vsq_n[acphase] = 90

@@ -19,6 +19,21 @@ vrange range_b 0 dc 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* operating point
+op
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(xdut.xsec1.n1_i_p) + v(xdut.xsec1.n1_i_n)) / 2
+let cm_1 = (v(xdut.xsec1.n1_q_p) + v(xdut.xsec1.n1_q_n)) / 2
+let cm_2 = (v(xdut.mid_i_p) + v(xdut.mid_i_n)) / 2
+let cm_3 = (v(xdut.mid_q_p) + v(xdut.mid_q_n)) / 2
+let cm_4 = (v(xdut.xsec2.n1_i_p) + v(xdut.xsec2.n1_i_n)) / 2
+let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
+let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
+let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
+wrdata op_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
+
 ac lin 1600 5k 8meg
 let hi = v(out_i_p) - v(out_i_n)
 let hq = v(out_q_p) - v(out_q_n)

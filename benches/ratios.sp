@@ -160,6 +160,17 @@ let m5_n2_1 = @m.xn2_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_1.xca
 let m5_n1_2 = @m.xn1_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
 let m5_n2_2 = @m.xn2_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
 wrdata ratios_a_op.txt m5_n1_1 m5_n2_1 m5_n1_2 m5_n2_2
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(n1_1_i_p) + v(n1_1_i_n)) / 2
+let cm_1 = (v(n1_1_q_p) + v(n1_1_q_n)) / 2
+let cm_2 = (v(n2_1_i_p) + v(n2_1_i_n)) / 2
+let cm_3 = (v(n2_1_q_p) + v(n2_1_q_n)) / 2
+let cm_4 = (v(n1_2_i_p) + v(n1_2_i_n)) / 2
+let cm_5 = (v(n1_2_q_p) + v(n1_2_q_n)) / 2
+let cm_6 = (v(n2_2_i_p) + v(n2_2_i_n)) / 2
+let cm_7 = (v(n2_2_q_p) + v(n2_2_q_n)) / 2
+wrdata op_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 alter @inode_n1_1_ip[acmag] = 1u
 alter @inode_n1_1_in[acmag] = 1u
 alter @inode_n1_1_in[acphase] = 180
@@ -362,6 +373,17 @@ let m5_n2_1 = @m.xn2_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_1.xca
 let m5_n1_2 = @m.xn1_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
 let m5_n2_2 = @m.xn2_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
 wrdata ratios_b_op.txt m5_n1_1 m5_n2_1 m5_n1_2 m5_n2_2
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(n1_1_i_p) + v(n1_1_i_n)) / 2
+let cm_1 = (v(n1_1_q_p) + v(n1_1_q_n)) / 2
+let cm_2 = (v(n2_1_i_p) + v(n2_1_i_n)) / 2
+let cm_3 = (v(n2_1_q_p) + v(n2_1_q_n)) / 2
+let cm_4 = (v(n1_2_i_p) + v(n1_2_i_n)) / 2
+let cm_5 = (v(n1_2_q_p) + v(n1_2_q_n)) / 2
+let cm_6 = (v(n2_2_i_p) + v(n2_2_i_n)) / 2
+let cm_7 = (v(n2_2_q_p) + v(n2_2_q_n)) / 2
+wrdata op_b.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 alter @inode_n1_1_ip[acmag] = 1u
 alter @inode_n1_1_in[acmag] = 1u
 alter @inode_n1_1_in[acphase] = 180

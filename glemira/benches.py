@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import headroom as saturation
 from . import loop, noise, response, spectrum, transient
 from .data import MeasurementError, column, figure, read_table
 
@@ -25,12 +26,42 @@ IM3_WINDOW = (10e-6, 20e-6)     # start, length
 OFFSET_WINDOWS = {"a": (11e-6, 14e-6), "b": (26e-6, 29e-6)}
 STARTUP_WINDOW = (40e-6, 50e-6)
 STEP_EVENTS = {"ab": 20e-6, "ba": 40e-6}
-STEP_END = 60e-6
+STEP_END = 100e-6
 STEP_TAIL = 2e-6                # averaged for the final value
 STEP_TOLERANCE = 0.01           # of the input tone's amplitude
 STEP_AMPLITUDE = 0.05           # input tone, peak differential
 STEP_CM_TOLERANCE = 2e-3        # output common mode, volts
+STEP_RELATIVE = 0.01            # of the final envelope
 NODES = ("n1_1", "n2_1", "n1_2", "n2_2")
+FILTER_NODES = 8                # integrator nodes whose common mode an operating point reports
+FALLBACK = "Transient op started"
+
+
+# ------------------------------------------------------------------ operating points
+def fallbacks(folder):
+    """How many operating points of the run converged only through ngspice's transient fallback."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if "Doing analysis" not in text:
+        raise MeasurementError(f"{path}: ngspice ran no analysis")
+    return {"op_fallbacks": float(text.count(FALLBACK))}
+
+
+def operating_point(folder, keys, nodes=FILTER_NODES):
+    """Supply current and largest node common-mode error of each op_KEY.txt, and the fallbacks."""
+    figures = {}
+    for key in keys:
+        path = folder / f"op_{key}.txt"
+        table = read_table(path, rows=1)
+        reference = float(column(table, "vref", path)[0])
+        errors = [abs(float(values[0]) - reference) for name, values in table.items() if name.startswith("cm_")]
+        if len(errors) != nodes:
+            raise MeasurementError(f"{path}: {len(errors)} node common modes, not {nodes}")
+        figures[f"op_idd_{key}_ma"] = float(column(table, "idd", path)[0]) * 1e3
+        figures[f"op_cm_err_{key}_mv"] = max(errors) * 1e3
+    return figures | fallbacks(folder)
 
 
 def _ac(folder, name):
@@ -61,6 +92,10 @@ def ac(folder):
     return figures
 
 
+def ac_bench(folder):
+    return ac(folder) | operating_point(folder, RANGES)
+
+
 def noise_bench(folder):
     freq, wanted_i, _ = _ac(folder, "noise_gain.txt")
     band = response.passband(freq, wanted_i)
@@ -70,7 +105,7 @@ def noise_bench(folder):
     density = column(table, "onoise_spectrum", path)
     total = noise.input_referred(table["frequency"], density, *NOISE_BAND, gain)
     return {"vn_a_uvrms": total * 1e6, "gain_q_db": band["gain_db"],
-            "vout_a_uvrms": noise.band_rms(table["frequency"], density, *NOISE_BAND) * 1e6}
+            "vout_a_uvrms": noise.band_rms(table["frequency"], density, *NOISE_BAND) * 1e6} | operating_point(folder, ("a",))
 
 
 def im3(folder):
@@ -85,7 +120,7 @@ def im3(folder):
         raise MeasurementError(f"{path}: no M5 currents")
     least = {name: float(np.min(values[time >= IM3_WINDOW[0]])) for name, values in currents.items()}
     figures["m5_min_ua"] = min(least.values()) * 1e6
-    return figures
+    return figures | operating_point(folder, ("a",))
 
 
 def offset(folder):
@@ -96,7 +131,7 @@ def offset(folder):
         for side in ("i", "q"):
             value = transient.average(table["time"], column(table, f"v{side}", path), *window)
             figures[f"vos_{side}_{key}_mv"] = value * 1e3
-    return figures
+    return figures | operating_point(folder, ("a",))
 
 
 def startup(folder):
@@ -160,8 +195,11 @@ def range_step(folder):
             level = transient.average(time, values, end - STEP_TAIL, end)
             times.append(transient.settle_time(time[inside], values[inside], event, level, STEP_CM_TOLERANCE))
         figures[f"settle_{key}_us"] = max(times) * 1e6
+        relative = transient.settle_time(time[inside], envelope[inside], event, final, STEP_RELATIVE * final)
+        figures[f"settle_1pct_{key}_us"] = relative * 1e6
     figures["settle_us"] = max(figures["settle_ab_us"], figures["settle_ba_us"])
-    return figures
+    figures["settle_1pct_us"] = max(figures["settle_1pct_ab_us"], figures["settle_1pct_ba_us"])
+    return figures | operating_point(folder, ("a",))
 
 
 OTA_SIZES = {"gc": 4.0, "unit": 1.0, "fed": 1.0, "q1": 1.848, "q2": 0.765}
@@ -208,7 +246,7 @@ def ota(folder):
     for size, units in OTA_SIZES.items():
         figures[f"gm_ratio_{size}"] = gm[(size, "b")] / gm[(size, "a")]
         figures[f"gm_error_{size}_pct"] = (gm[(size, "a")] / (units * GU) - 1) * 100
-    return figures
+    return figures | fallbacks(folder)
 
 
 PROTOTYPE = {"a": 0.5e6, "b": 1e6}   # f_p of each range
@@ -260,11 +298,56 @@ def ratios(folder):
         figures[f"eps_max_{key}"] = max(epsilons)
         figures[f"gamma_max_{key}"] = max(gammas)
     figures["eps_match_pct"] = max(abs(figures[f"eps_{node}_b"] / figures[f"eps_{node}_a"] - 1) for node in NODES) * 100
+    return figures | operating_point(folder, RANGES)
+
+
+def headroom(folder):
+    """Least V_DS - V_DSAT of each leaf in both ranges, with the device that sets it."""
+    try:
+        texts = [(folder / name).read_text() for name in ("cells.spice", "run.sp")]
+    except OSError as error:
+        raise MeasurementError(f"{folder}: {error.strerror}: {error.filename}") from None
+    cells, top = saturation.read_netlist(*texts)
+    figures, notes, per_leaf = {}, [], {}
+    for key in RANGES:
+        least, skipped = saturation.margins(folder / f"headroom_{key}.txt", cells, top)
+        for leaf, (margin, device, vds, vdsat) in sorted(least.items()):
+            label = saturation.leaf_label(leaf)
+            figures[f"hr_{label}_{key}_mv"] = margin * 1e3
+            per_leaf[label] = min(per_leaf.get(label, margin), margin)
+            notes.append(f"{leaf} range {key.upper()}: least margin {margin * 1e3:.1f} mV at {device} "
+                         f"(V_DS {vds:.3f} V, V_DSAT {vdsat:.3f} V)")
+        for reason, devices in skipped.items():
+            notes.append(f"left out in range {key.upper()}, {reason}: {' '.join(devices)}")
+    for label, margin in per_leaf.items():
+        figures[f"hr_{label}_mv"] = margin * 1e3
+    figures["hr_min_mv"] = min(per_leaf.values()) * 1e3
+    path = folder / "sweep.txt"
+    table = read_table(path)
+    current = column(table, "idd", path)
+    if len(current) < 20:
+        raise MeasurementError(f"{path}: {len(current)} points, too few for a sweep")
+    figures["crowbar_ua"] = float(np.max(current) - max(current[0], current[-1])) * 1e6
+    return figures | operating_point(folder, RANGES, nodes=1), notes
+
+
+def rangepin(folder):
+    """Range A with range_b open against range A driven."""
+    figures, centres = {}, {}
+    for case in ("open", "driven"):
+        path = folder / f"rangepin_{case}.txt"
+        table = read_table(path, complex_data=True)
+        centres[case] = response.passband(table["frequency"], column(table, "hi", path))["fc"]
+        figures[f"fc_{case}_mhz"] = centres[case] / 1e6
+    figures |= operating_point(folder, ("open", "driven"))
+    figures["fc_open_err_pct"] = (centres["open"] / centres["driven"] - 1) * 100
+    figures["idd_open_err_ua"] = (figures["op_idd_open_ma"] - figures["op_idd_driven_ma"]) * 1e3
     return figures
 
 
-BENCHES = {"ratios": ratios, "ota": ota, "ac": ac, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
-           "cmloop": cmloop, "range_step": range_step}
+BENCHES = {"ratios": ratios, "ota": ota, "ac": ac_bench, "noise": noise_bench, "im3": im3, "offset": offset, "startup": startup,
+           "cmloop": cmloop, "range_step": range_step,
+           "headroom": headroom, "rangepin": rangepin}
 
 
 def main(argv):
@@ -273,7 +356,10 @@ def main(argv):
         return 2
     try:
         figures = BENCHES[argv[1]](Path(argv[2]))
-        lines = [figure(name, value) for name, value in figures.items()]
+        notes = []
+        if isinstance(figures, tuple):
+            figures, notes = figures
+        lines = notes + [figure(name, value) for name, value in figures.items()]
     except MeasurementError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,17 @@ def butterworth_band(freq, centre, half_width, order=4, gain=1.0):
     return gain / np.sqrt(1 + offset ** (2 * order))
 
 
+def write_operating_point(folder, keys=("a", "b"), errors=(1e-3, -2e-3), nodes=8, supply=0.95e-3, fallbacks=0):
+    """op_KEY.txt tables as the decks write them after op, and a run.log with that many transient fallbacks."""
+    for key in keys:
+        columns = {"idd": [supply], "vref": [0.54]}
+        columns |= {f"cm_{index}": [0.54 + (errors[index] if index < len(errors) else 0.0)] for index in range(nodes)}
+        write_table(Path(folder) / f"op_{key}.txt", "vdd", [1.8], columns)
+    log = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    log += ["Note: Transient op started", "Note: Transient op finished successfully"] * fallbacks
+    (Path(folder) / "run.log").write_text("\n".join(log) + "\n")
+
+
 @pytest.fixture
 def table_writer():
     return write_table

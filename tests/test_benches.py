@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import butterworth_band, write_table
+from conftest import butterworth_band, write_operating_point, write_table
 from glemira import benches, loop
 from glemira.data import MeasurementError, read_table
 
@@ -27,6 +27,7 @@ def write_ac(folder, leaks):
         parts = positive_response(FREQ, centre, centre / 4, leak_i, leak_q)
         for sign, columns in parts.items():
             write_table(folder / f"ac_{key}_{sign}.txt", "frequency", FREQ, columns, complex_data=True)
+    write_operating_point(folder)
 
 
 def test_ac_figures(tmp_path):
@@ -77,6 +78,7 @@ def test_noise_uses_the_quadrature_gain(tmp_path):
                 complex_data=True)
     band = np.linspace(1e6, 3e6, 401)
     write_table(tmp_path / "noise_a.txt", "frequency", band, {"onoise_spectrum": np.full(band.shape, 100e-9)})
+    write_operating_point(tmp_path, ("a",))
     figures = benches.noise_bench(tmp_path)
     assert figures["gain_q_db"] == pytest.approx(20 * np.log10(0.5), abs=0.05)
     assert figures["vout_a_uvrms"] == pytest.approx(100.0, rel=1e-3)
@@ -88,6 +90,7 @@ def test_noise_with_the_q_phase_swapped_reads_far_higher(tmp_path):
     band = np.linspace(1e6, 3e6, 401)
     write_table(tmp_path / "noise_a.txt", "frequency", band, {"onoise_spectrum": np.full(band.shape, 100e-9)})
     write_table(tmp_path / "noise_gain.txt", "frequency", FREQ, parts["neg"], complex_data=True)
+    write_operating_point(tmp_path, ("a",))
     try:
         figures = benches.noise_bench(tmp_path)
     except MeasurementError:
@@ -107,6 +110,7 @@ def write_im3(folder, q_sign=1):
     in_phase, quadrature = transient_two_tone(time, q_sign)
     columns = {"vi": in_phase, "vq": quadrature, "m5_a": 12e-6 + 4e-6 * np.sin(2e6 * time), "m5_b": 11e-6 + 0 * time}
     write_table(folder / "im3.txt", "time", time, columns)
+    write_operating_point(folder, ("a",))
 
 
 def test_im3_of_known_tones(tmp_path):
@@ -131,6 +135,7 @@ def test_offset_windows(tmp_path):
     values_i = np.where(time < 15e-6, 2e-3, -3e-3) + 1e-3 * np.exp(-time / 1e-6)
     values_q = np.where(time < 15e-6, -1e-3, 4e-3)
     write_table(tmp_path / "offset.txt", "time", time, {"vi": values_i, "vq": values_q})
+    write_operating_point(tmp_path, ("a",))
     figures = benches.offset(tmp_path)
     assert figures["vos_i_a_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["vos_q_a_mv"] == pytest.approx(-1.0, abs=1e-3)
@@ -141,6 +146,7 @@ def test_offset_windows(tmp_path):
 def test_offset_short_transient_fails(tmp_path):
     time = np.linspace(0, 20e-6, 201)
     write_table(tmp_path / "offset.txt", "time", time, {"vi": 0 * time, "vq": 0 * time})
+    write_operating_point(tmp_path, ("a",))
     with pytest.raises(MeasurementError):
         benches.offset(tmp_path)
 
@@ -211,27 +217,48 @@ def write_cross(folder, key, freq, peaks):
         write_table(folder / f"cross_{key}_{node}.txt", "frequency", freq, columns, complex_data=True)
 
 
-def test_range_step_settling(tmp_path):
-    time = np.linspace(0, 60e-6, 60001)
-    tau_ab, tau_ba = 0.4e-6, 0.8e-6
+def write_range_step(folder, tail=0.0):
+    """Envelope steps with time constants of 0.4 us (to range B) and 0.8 us (back to range A).
+
+    tail adds a slow part after the change to range B, 5 us long, of that many volts.
+    """
+    time = np.linspace(0, 100e-6, 100001)
     level_a, level_b = 0.05, 0.02
+    after_ab, after_ba = time - 20e-6, time - 40e-6
     envelope = np.where(time < 20e-6, level_a,
-                        np.where(time < 40e-6, level_b + (level_a - level_b) * np.exp(-(time - 20e-6) / tau_ab),
-                                 level_a + (level_b - level_a) * np.exp(-(time - 40e-6) / tau_ba)))
+                        np.where(time < 40e-6,
+                                 level_b + (level_a - level_b) * np.exp(-after_ab / 0.4e-6) + tail * np.exp(-after_ab / 5e-6),
+                                 level_a + (level_b - level_a) * np.exp(-after_ba / 0.8e-6)))
     phase = 2 * np.pi * 2.5e6 * time
     columns = {"vi": envelope * np.cos(phase), "vq": envelope * np.sin(phase), "cmi": 0 * time + 0.52,
                "cmq": 0 * time + 0.52, "vref": 0 * time + 0.52}
-    write_table(tmp_path / "range_step.txt", "time", time, columns)
+    write_table(folder / "range_step.txt", "time", time, columns)
+    write_operating_point(folder, ("a",))
+
+
+def test_range_step_settling(tmp_path):
+    write_range_step(tmp_path)
     figures = benches.range_step(tmp_path)
     tolerance = benches.STEP_TOLERANCE * benches.STEP_AMPLITUDE
-    assert figures["settle_ab_us"] == pytest.approx(tau_ab * np.log(0.03 / tolerance) * 1e6, rel=0.01)
-    assert figures["settle_ba_us"] == pytest.approx(tau_ba * np.log(0.03 / tolerance) * 1e6, rel=0.01)
+    assert figures["settle_ab_us"] == pytest.approx(0.4 * np.log(0.03 / tolerance), rel=0.01)
+    assert figures["settle_ba_us"] == pytest.approx(0.8 * np.log(0.03 / tolerance), rel=0.01)
     assert figures["settle_us"] == figures["settle_ba_us"]
+    assert figures["settle_1pct_ab_us"] == pytest.approx(0.4 * np.log(0.03 / (0.01 * 0.02)), rel=0.01)
+    assert figures["settle_1pct_ba_us"] == pytest.approx(0.8 * np.log(0.03 / (0.01 * 0.05)), rel=0.01)
+    assert figures["settle_1pct_us"] == figures["settle_1pct_ba_us"]
+
+
+def test_range_step_relative_figure_sees_a_slow_tail(tmp_path):
+    write_range_step(tmp_path, tail=0.4e-3)
+    figures = benches.range_step(tmp_path)
+    assert figures["settle_ab_us"] < 3
+    assert figures["settle_1pct_ab_us"] == pytest.approx(5 * np.log(2), rel=0.05)
+    assert figures["settle_1pct_us"] == figures["settle_1pct_ab_us"]
 
 
 def test_range_step_unsettled_fails(tmp_path):
-    time = np.linspace(0, 60e-6, 6001)
-    ramp = 0.05 * time / 60e-6
+    time = np.linspace(0, 100e-6, 10001)
+    ramp = 0.05 * time / 100e-6
     columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vref": 0 * time}
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
@@ -268,6 +295,7 @@ def write_ota(folder, scale=1.0):
         write_table(folder / f"ota_{key}_dc.txt", "v-sweep", sweep, dc)
         write_table(folder / f"ota_{key}_in.txt", "frequency", freq, drive, complex_data=True)
         write_table(folder / f"ota_{key}_out.txt", "frequency", freq, load, complex_data=True)
+    write_operating_point(folder, ())
 
 
 def test_ota_figures(tmp_path):
@@ -314,6 +342,7 @@ def write_ratios(folder, losses, capacitances, poles, gammas, gc=70e-6):
                             {"vd": node_voltage}, complex_data=True)
                 write_table(folder / f"ratios_{key}_{node}_sum_{rotation}.txt", "frequency", freq,
                             {"vd": node_voltage * transfer}, complex_data=True)
+    write_operating_point(folder)
 
 
 @pytest.mark.parametrize("order", [1, -1])

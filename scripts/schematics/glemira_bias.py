@@ -44,14 +44,16 @@ def draw(folder):
               "four M7 fingers, 8 uA, plain diode: a cascode\nleaves one of the pair in triode at ff, 1.62 V")
 
     sheet.title("Summing-node lines", 1200, -400)
-    sheet.text("V_SUM is the R4 drop plus the V_GS of MNX over that of M5 (0.16 to 0.21 V, rising with\n"
-               "temperature as the V_DSAT of M4 does), so M4 and M5 share the room under V_CM at every corner.",
-               1200, -300, 0.25)
+    sheet.text("V_SUM is the drop of RSUM plus the V_GS of the MNX, MNXG pair over that of M5. The thin-oxide\n"
+               "MNX alone rises with temperature and the thick-oxide MNXG falls with it and with process,\n"
+               "so together they hold V_SUM near 0.35 V at ss_cold and under it at ff, 85 C, high passives.",
+               1200, -320, 0.25)
     sheet.fet("MPN", "pfet_01v8", 1200, -200, "vnc_a", "vbp_a", "vdd", "vdd", 48, 4, 6,
               "six source fingers, 12 uA, no cascode:\nvnc_a sits too high for one")
-    sheet.fet("MNX", "nfet_01v8", 1200, 20, "vnc_a", "vnc_a", "nsum", "vss", 1, 1, 1,
-              "one 1/1 um finger at 12 uA")
-    sheet.res("RSUM", 1220, 240, "nsum", "vss", 1.41, res_length(0.125 / 12e-6, 1.41), "10.4 kOhm: 0.125 V at 12 uA, as R4")
+    sheet.fet("MNX", "nfet_01v8", 1200, 20, "vnc_a", "vnc_a", "nsum", "vss", 0.75, 1, 1)
+    sheet.fet("MNXG", "nfet_g5v0d10v5", 1500, 20, "vnc_a", "vnc_a", "nsum", "vss", 1, 0.5, 1,
+              "12 uA between the two")
+    sheet.res("RSUM", 1220, 240, "nsum", "vss", 1.41, res_length(0.155 / 12e-6, 1.41), "12.9 kOhm: 0.155 V at 12 uA")
 
     sheet.title("Sink line: one transconductor column", 1800, -400)
     sheet.fet("MPB", "pfet_01v8", 1800, -200, "tn", "vbp_a", "vdd", "vdd", 48, 4, 6, "six tail fingers, 12 uA")
@@ -122,10 +124,10 @@ def draw(folder):
     sheet.fet("MUMB", "pfet_01v8", 5800, 900, "vbm_b", "rb", "vdd", "vdd", 4, 0.5, 1, "M7B off in range A")
     sheet.fet("MBMP", "pfet_01v8_lvt", 5800, 1120, "zbm", "vbm_a", "vbm_b", "vdd", 8, 0.5, 2, "boost, as MBPP")
     sheet.fet("MBMN", "nfet_01v8", 5800, 1340, "zbm", "rb", "vss", "vss", 2, 1, 1)
-    sheet.fet("MPNB", "pfet_01v8", 6400, -200, "vnc_b", "vbp_b", "vdd", "vdd", 24, 4, 3, "three tail fingers, 6 uA")
-    sheet.fet("MNXB", "nfet_01v8", 6400, 20, "vnc_b", "vnc_b", "nsumb", "vss", 0.5, 1, 1,
-              "MNX at half width and current:\nwithin 6 mV of it at every corner")
-    sheet.res("RSUMB", 6420, 240, "nsumb", "vss", 1.41, res_length(0.125 / 6e-6, 1.41), "twice RSUM")
+    sheet.fet("MPNB", "pfet_01v8", 6400, -200, "vnc_b", "vbp_b", "vdd", "vdd", 48, 4, 6, "copy of the vnc_a column, 12 uA")
+    sheet.fet("MNXB", "nfet_01v8", 6400, 20, "vnc_b", "vnc_b", "nsumb", "vss", 0.75, 1, 1)
+    sheet.fet("MNXGB", "nfet_g5v0d10v5", 6700, 20, "vnc_b", "vnc_b", "nsumb", "vss", 1, 0.5, 1)
+    sheet.res("RSUMB", 6420, 240, "nsumb", "vss", 1.41, res_length(0.155 / 12e-6, 1.41))
     sheet.fet("MDNC", "nfet_01v8", 6400, 460, "vnc_b", "rbn", "vss", "vss", 1, 0.5, 1,
               "holds M5B off in range A; a diode\nalone leaves vnc_b drifting for tens of us")
 
@@ -139,8 +141,9 @@ def draw(folder):
     for column, (stage, source, out, upper, lower, note) in enumerate(stages):
         x = 7300 + 600 * column
         sheet.fet(f"MI{stage}S", "pfet_01v8", x, -200, f"ip{stage}", "vbp_a", "vdd", "vdd", *upper, note)
-        sheet.fet(f"MI{stage}P", "pfet_01v8", x, 20, out, source, f"ip{stage}", "vdd", 1, 0.15, 1)
-        sheet.fet(f"MI{stage}N", "nfet_01v8", x, 240, out, source, f"in{stage}", "vss", 0.5, 0.15, 1)
+        sheet.fet(f"MI{stage}P", "pfet_01v8", x, 20, out, source, f"ip{stage}", "vdd", 1, 0.5, 1,
+                  "L 0.5: leakage at ff, 85 C" if stage == "1" else None)
+        sheet.fet(f"MI{stage}N", "nfet_01v8", x, 240, out, source, f"in{stage}", "vss", 0.5, 0.5, 1)
         sheet.fet(f"MI{stage}K", "nfet_01v8", x, 460, f"in{stage}", "iref", "vss", "vss", *lower)
 
     sheet.title("Wire loads", 9100, -400)
