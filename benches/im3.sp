@@ -42,42 +42,30 @@ let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
 wrdata op_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 
 save out_i_p out_i_n out_q_p out_q_n
-* M5 drain currents of every node, slice A
-save @m.xdut.xsec1.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec1.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xsec2.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
+* M5 drain to source of every node, from the integrator ports
+save xdut.xsec1.n1_i_p xdut.xsec1.s1_i_p xdut.xsec1.n1_i_n xdut.xsec1.s1_i_n xdut.xsec1.n1_q_p xdut.xsec1.s1_q_p xdut.xsec1.n1_q_n xdut.xsec1.s1_q_n
+save xdut.mid_i_p xdut.xsec1.s2_i_p xdut.mid_i_n xdut.xsec1.s2_i_n xdut.mid_q_p xdut.xsec1.s2_q_p xdut.mid_q_n xdut.xsec1.s2_q_n
+save xdut.xsec2.n1_i_p xdut.xsec2.s1_i_p xdut.xsec2.n1_i_n xdut.xsec2.s1_i_n xdut.xsec2.n1_q_p xdut.xsec2.s1_q_p xdut.xsec2.n1_q_n xdut.xsec2.s1_q_n
+save out_i_p xdut.xsec2.s2_i_p out_i_n xdut.xsec2.s2_i_n out_q_p xdut.xsec2.s2_q_p out_q_n xdut.xsec2.s2_q_n
 tran 5n 30u 0 5n
 let vi = v(out_i_p) - v(out_i_n)
 let vq = v(out_q_p) - v(out_q_n)
-let m5_11ip = @m.xdut.xsec1.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_11in = @m.xdut.xsec1.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_11qp = @m.xdut.xsec1.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_11qn = @m.xdut.xsec1.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_12ip = @m.xdut.xsec1.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_12in = @m.xdut.xsec1.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_12qp = @m.xdut.xsec1.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_12qn = @m.xdut.xsec1.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_21ip = @m.xdut.xsec2.xint1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_21in = @m.xdut.xsec2.xint1.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_21qp = @m.xdut.xsec2.xint1.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_21qn = @m.xdut.xsec2.xint1.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_22ip = @m.xdut.xsec2.xint2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_22in = @m.xdut.xsec2.xint2.xcasc_i.xm5an.msky130_fd_pr__nfet_01v8[id]
-let m5_22qp = @m.xdut.xsec2.xint2.xcasc_q.xm5ap.msky130_fd_pr__nfet_01v8[id]
-let m5_22qn = @m.xdut.xsec2.xint2.xcasc_q.xm5an.msky130_fd_pr__nfet_01v8[id]
-wrdata im3.txt vi vq m5_11ip m5_11in m5_11qp m5_11qn m5_12ip m5_12in m5_12qp m5_12qn m5_21ip m5_21in m5_21qp m5_21qn m5_22ip m5_22in m5_22qp m5_22qn
+let vds5_0 = v(xdut.xsec1.n1_i_p) - v(xdut.xsec1.s1_i_p)
+let vds5_1 = v(xdut.xsec1.n1_i_n) - v(xdut.xsec1.s1_i_n)
+let vds5_2 = v(xdut.xsec1.n1_q_p) - v(xdut.xsec1.s1_q_p)
+let vds5_3 = v(xdut.xsec1.n1_q_n) - v(xdut.xsec1.s1_q_n)
+let vds5_4 = v(xdut.mid_i_p) - v(xdut.xsec1.s2_i_p)
+let vds5_5 = v(xdut.mid_i_n) - v(xdut.xsec1.s2_i_n)
+let vds5_6 = v(xdut.mid_q_p) - v(xdut.xsec1.s2_q_p)
+let vds5_7 = v(xdut.mid_q_n) - v(xdut.xsec1.s2_q_n)
+let vds5_8 = v(xdut.xsec2.n1_i_p) - v(xdut.xsec2.s1_i_p)
+let vds5_9 = v(xdut.xsec2.n1_i_n) - v(xdut.xsec2.s1_i_n)
+let vds5_10 = v(xdut.xsec2.n1_q_p) - v(xdut.xsec2.s1_q_p)
+let vds5_11 = v(xdut.xsec2.n1_q_n) - v(xdut.xsec2.s1_q_n)
+let vds5_12 = v(out_i_p) - v(xdut.xsec2.s2_i_p)
+let vds5_13 = v(out_i_n) - v(xdut.xsec2.s2_i_n)
+let vds5_14 = v(out_q_p) - v(xdut.xsec2.s2_q_p)
+let vds5_15 = v(out_q_n) - v(xdut.xsec2.s2_q_n)
+wrdata im3.txt vi vq vds5_0 vds5_1 vds5_2 vds5_3 vds5_4 vds5_5 vds5_6 vds5_7 vds5_8 vds5_9 vds5_10 vds5_11 vds5_12 vds5_13 vds5_14 vds5_15
 .endc
 .end

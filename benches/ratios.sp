@@ -155,11 +155,11 @@ set wr_vecnames
 set wr_singlescale
 * range A
 op
-let m5_n1_1 = @m.xn1_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_1.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n2_1 = @m.xn2_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_1.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n1_2 = @m.xn1_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n2_2 = @m.xn2_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-wrdata ratios_a_op.txt m5_n1_1 m5_n2_1 m5_n1_2 m5_n2_2
+let vds5_n1_1 = v(n1_1_i_p) - v(n1_1_si_p)
+let vds5_n2_1 = v(n2_1_i_p) - v(n2_1_si_p)
+let vds5_n1_2 = v(n1_2_i_p) - v(n1_2_si_p)
+let vds5_n2_2 = v(n2_2_i_p) - v(n2_2_si_p)
+wrdata ratios_a_op.txt vds5_n1_1 vds5_n2_1 vds5_n1_2 vds5_n2_2
 let idd = -i(vsup)
 let vref = v(vcm)
 let cm_0 = (v(n1_1_i_p) + v(n1_1_i_n)) / 2
@@ -368,11 +368,11 @@ alter @isum_n2_2_qn[acmag] = 0
 alterparam range=1
 reset
 op
-let m5_n1_1 = @m.xn1_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_1.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n2_1 = @m.xn2_1.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_1.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n1_2 = @m.xn1_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn1_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-let m5_n2_2 = @m.xn2_2.xcasc_i.xm5ap.msky130_fd_pr__nfet_01v8[id] + @m.xn2_2.xcasc_i.xm5bp.msky130_fd_pr__nfet_01v8[id]
-wrdata ratios_b_op.txt m5_n1_1 m5_n2_1 m5_n1_2 m5_n2_2
+let vds5_n1_1 = v(n1_1_i_p) - v(n1_1_si_p)
+let vds5_n2_1 = v(n2_1_i_p) - v(n2_1_si_p)
+let vds5_n1_2 = v(n1_2_i_p) - v(n1_2_si_p)
+let vds5_n2_2 = v(n2_2_i_p) - v(n2_2_si_p)
+wrdata ratios_b_op.txt vds5_n1_1 vds5_n2_1 vds5_n1_2 vds5_n2_2
 let idd = -i(vsup)
 let vref = v(vcm)
 let cm_0 = (v(n1_1_i_p) + v(n1_1_i_n)) / 2

@@ -115,11 +115,10 @@ def im3(folder):
     level, carriers, _ = spectrum.im3(time, column(table, "vi", path), column(table, "vq", path),
                                       *IM3_TONES, *IM3_WINDOW)
     figures = {"im3_a_dbc": level, "tone_a_mv": min(carriers) * 1e3}
-    currents = {name: values for name, values in table.items() if name.startswith("m5_")}
-    if not currents:
-        raise MeasurementError(f"{path}: no M5 currents")
-    least = {name: float(np.min(values[time >= IM3_WINDOW[0]])) for name, values in currents.items()}
-    figures["m5_min_ua"] = min(least.values()) * 1e6
+    drops = [values for name, values in table.items() if name.startswith("vds5_")]
+    if len(drops) != 2 * FILTER_NODES:
+        raise MeasurementError(f"{path}: {len(drops)} M5 drain-source voltages, not {2 * FILTER_NODES}")
+    figures["m5_vds_min_mv"] = min(float(np.min(values[time >= IM3_WINDOW[0]])) for values in drops) * 1e3
     return figures | operating_point(folder, ("a",))
 
 
@@ -288,7 +287,7 @@ def ratios(folder):
             figures[f"eps_{node}_{key}"] = epsilon
             figures[f"phf_{node}_{key}_mhz"] = f_if / np.tan(lag) / 1e6
             figures[f"gamma_{node}_{key}"] = gamma
-            figures[f"m5_{node}_{key}_ua"] = abs(float(column(currents, f"m5_{node}")[0])) * 1e6
+            figures[f"vds5_{node}_{key}_mv"] = float(column(currents, f"vds5_{node}")[0]) * 1e3
             capacitances.append(capacitance)
             alphas.append(alpha)
             epsilons.append(epsilon)

@@ -105,20 +105,23 @@ def transient_two_tone(time, q_sign=1):
     return signal.real, q_sign * signal.imag
 
 
-def write_im3(folder, q_sign=1):
+def write_im3(folder, q_sign=1, order=1):
     time = np.sort(np.concatenate((np.linspace(0, 30e-6, 9000), np.random.default_rng(1).uniform(0, 30e-6, 3000))))
     in_phase, quadrature = transient_two_tone(time, q_sign)
-    columns = {"vi": in_phase, "vq": quadrature, "m5_a": 12e-6 + 4e-6 * np.sin(2e6 * time), "m5_b": 11e-6 + 0 * time}
+    columns = {"vi": in_phase, "vq": quadrature}
+    columns |= {f"vds5_{index}": 0.2 - 0.001 * (index if order > 0 else 15 - index) + 0.03 * np.sin(2e6 * time)
+                for index in range(16)}
     write_table(folder / "im3.txt", "time", time, columns)
     write_operating_point(folder, ("a",))
 
 
-def test_im3_of_known_tones(tmp_path):
-    write_im3(tmp_path)
+@pytest.mark.parametrize("order", [1, -1])
+def test_im3_of_known_tones(tmp_path, order):
+    write_im3(tmp_path, order=order)
     figures = benches.im3(tmp_path)
     assert figures["im3_a_dbc"] == pytest.approx(-40.0, abs=0.05)
     assert figures["tone_a_mv"] == pytest.approx(50.0, rel=1e-3)
-    assert figures["m5_min_ua"] == pytest.approx(8.0, rel=1e-2)
+    assert figures["m5_vds_min_mv"] == pytest.approx(200 - 15 - 30, rel=1e-2)
 
 
 def test_im3_with_the_q_sign_swapped_fails_or_moves(tmp_path):
@@ -332,7 +335,7 @@ def write_ratios(folder, losses, capacitances, poles, gammas, gc=70e-6):
     for key in ("a", "b"):
         scale = 1 if key == "a" else 2
         write_table(folder / f"ratios_{key}_op.txt", "frequency", [0.0],
-                    {f"m5_{node}": [-12e-6 * scale] for node in benches.NODES})
+                    {f"vds5_{node}": [0.2 * scale] for node in benches.NODES})
         for node, loss, capacitance, pole, gamma in zip(benches.NODES, losses, capacitances, poles, gammas):
             own = loss * scale + s * capacitance
             for rotation, sign in (("pos", 1), ("neg", -1)):
@@ -364,7 +367,7 @@ def test_ratios_of_known_nodes(tmp_path, order):
     assert figures["gamma_max_b"] == pytest.approx(0.04 / 0.96, rel=1e-3)
     assert figures["ct_spread_a_pct"] == pytest.approx(0.06 / 5.6225 * 100, rel=1e-2)
     assert figures["eps_match_pct"] == pytest.approx(0.0, abs=0.05)
-    assert figures[f"m5_{first}_b_ua"] == pytest.approx(24.0)
+    assert figures[f"vds5_{first}_b_mv"] == pytest.approx(400.0)
 
 
 def test_ratios_missing_rotation_fails(tmp_path):
