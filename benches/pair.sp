@@ -53,6 +53,12 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 * range A
+op
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(i_p) + v(i_n)) / 2
+let cm_1 = (v(q_p) + v(q_n)) / 2
+wrdata op_a.txt idd vref cm_0 cm_1
 alter @vp_i[acmag] = 1
 ac dec 40 1 2g
 let vfb = v(fb_i)
@@ -79,6 +85,12 @@ alter @ip_q[acmag] = 0
 * range B
 alterparam range=1
 reset
+op
+let idd = -i(vsup)
+let vref = v(vcm)
+let cm_0 = (v(i_p) + v(i_n)) / 2
+let cm_1 = (v(q_p) + v(q_n)) / 2
+wrdata op_b.txt idd vref cm_0 cm_1
 alter @vp_i[acmag] = 1
 ac dec 40 1 2g
 let vfb = v(fb_i)

@@ -103,6 +103,8 @@ def open_fixture(lines):
             if words[-1] != "glemira":
                 raise SystemExit("open_loops: the fixture's xdut is not a glemira")
             line = " ".join(words[:-1] + position_nets(1) + position_nets(2) + ["glemira_open"])
+        # the joined CMFB nets of the filter are top-level nets here
+        line = re.sub(r"xdut\.xsec(\d)\.fb(\d)_([iq])", lambda match: f"fb_n{match[2]}_{match[1]}_{match[3]}", line)
         out.append(line)
     return out
 
