@@ -7,6 +7,8 @@ DRAWN   := glemira_ota glemira_cascode glemira_cmfb
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 LVS     := $(DRAWN:%=build/lvs/%.spice) build/lvs/glemira_integrator.spice
 GDS     := build/gds/glemira_integrator.gds
+PEX     := build/extracted/glemira_integrator.merged.spice
+WIRED   := build/sch/glemira_integrator.spice
 CONFIG  := signoff/glemira.toml
 CORE    := signoff/glemira_integrator.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,10 +25,17 @@ SHELL   := bash
 all: netlist
 
 # ---------------------------------------------------------------- netlists
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(WIRED)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	scripts/netlist_leaf.sh $* $@
+
+# The pair as a schematic with its estimated wire loads, for a schematic run
+# of the filter. Its leaves are renamed, because ngspice misreads a second
+# copy of a subcircuit with parameters when the filter lists the same leaves.
+$(WIRED): spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice)
+	mkdir -p build/sch
+	sed -E 's/\b(glemira_(ota|cascode|cmfb))\b/\1_wired/g' $^ > $@
 
 # The drawn pair's LVS reference: its leaves and itself without wire loads.
 # The schematic-only instances of the same leaves keep theirs.
@@ -46,8 +55,14 @@ $(GDS): layout/glemira_integrator.tcl
 	$(MAGIC) $< > build/gds/glemira_integrator.log 2>&1 || { tail -20 build/gds/glemira_integrator.log >&2; exit 1; }
 	grep -q 'written to' build/gds/glemira_integrator.log || { tail -20 build/gds/glemira_integrator.log >&2; exit 1; }
 
+# The netlist that every bench simulates: Magic's extraction with the
+# parallel fingers merged, made with the configuration's own netlist unset.
+$(PEX): $(GDS) $(LVS) scripts/merge_fingers.py
+	signoff extract -D pair_extracted= $(CORE) glemira_integrator
+	$(PYTHON) scripts/merge_fingers.py build/extracted/glemira_integrator.spice $@
+
 # make core: the drawn pair through DRC and LVS
-core: netlist layout
+core: netlist layout $(PEX)
 	signoff run $(CORE) --only drc,lvs -j $(JOBS) | tee build/core.log
 
 # The leaf schematics are typed out by scripts/schematics; tests/test_schematics.py
@@ -84,7 +99,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout $(PEX)
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
 
