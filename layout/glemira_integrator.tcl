@@ -77,7 +77,23 @@ set row_pins {}
 set tracks   {}
 
 # Nets whose tracks and spines are drawn to one length
-set matched {{i_p i_n q_p q_n} {si_p si_n sq_p sq_n} {cmfb_i cmfb_q} {cmctl_i cmctl_q}}
+set matched {{i_p i_n q_p q_n} {cmfb_i cmfb_q} {cmctl_i cmctl_q}}
+
+# Summing nodes never reach the channels or the left spines. Each is a metal4
+# comb inside its own column of the summing rows: one short strip a row just
+# over the devices, joined by a vertical spine at the column's left edge.
+set summing     {si_p si_n sq_n sq_p}
+set column_w    60.0
+set column_x0   0.0
+set sum_strips  {}
+set sum_spine_x {}
+
+proc column {index} {
+    set x [expr {$::column_x0 + $index * $::column_w}]
+    if {$::cursor > $x + 0.05} { error "summing column $index overflows by [expr {$::cursor - $x}] um" }
+    if {$index < [llength $::summing]} { dict set ::sum_spine_x [lindex $::summing $index] [expr {$x + 0.6}] }
+    set ::cursor [expr {$x + 1.2}]
+}
 
 proc partners {net} {
     foreach group $::matched {
@@ -108,6 +124,27 @@ proc new_row {} {
 set group_rows {}
 
 proc close_row {} {
+    set ysum [expr {$::row_top + 0.8}]
+    set kept {}
+    set sum_xs {}
+    foreach p $::row_pins {
+        lassign $p net x py
+        if {[lsearch -exact $::summing $net] < 0} {
+            lappend kept $p
+            continue
+        }
+        rect metal3 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $ysum
+        stack $x $ysum 3 4
+        dict lappend sum_xs $net $x
+    }
+    set ::row_pins $kept
+    dict for {net xs} $sum_xs {
+        lappend xs [dict get $::sum_spine_x $net]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ysum - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ysum + 0.2}]
+        lappend ::sum_strips [list $net $ysum]
+    }
+
     set plain {}
     set groups {}
     foreach p $::row_pins {
@@ -232,6 +269,13 @@ proc mos {name model w l nf d g s b} {
     pin $b $xb $middle
 
     set ::cursor [expr {$xd + 0.45 + 0.6}]
+}
+
+# Dummy at the end of a matched row: drain, gate, source and body on one
+# supply, so LVS drops it as a shorted dummy.
+proc dummy {name model w l nf} {
+    set rail [expr {[string match pfet* $model] ? "vdd" : "vss"}]
+    mos $name $model $w $l $nf $rail $rail $rail $rail
 }
 
 # res_high_po strip, end a at the top and end b at the bottom
@@ -464,66 +508,97 @@ foreach slice {a b} {
 }
 close_row
 
-# ------------------------------------------------------------------ sinks
-# One row a slice, the I node's sinks nearest the spines.
-foreach slice {a b} {
-    new_row
-    foreach name {gci gxi gcq gxq} {
-        set n [ota $name n]
-        mos ${name}_msp$slice nfet_01v8 1 1 $n [ota $name outp] vbn_$slice ${name}_ssp$slice vss
-        mos ${name}_msn$slice nfet_01v8 1 1 $n [ota $name outn] vbn_$slice ${name}_ssn$slice vss
-    }
-    close_row
-}
-
-# ------------------------------------------------------------------ cascode NMOS
-# M5 and M4 are split into single fingers and placed I p, I n, Q p, Q n,
-# mirrored.
+# ------------------------------------------------------------------ summing rows
+# Every device with a terminal on a summing node stands in that node's column,
+# and the columns line up through the sink, cascode and input-pair rows. Each
+# column holds the main Gc and the cancelling Gc devices that drive its node
+# and the cascode's M5, M4 and MC on it.
 set cascodes {
     ci {sump si_p sumn si_n outp i_p outn i_n vcmfb cmctl_i}
     cq {sump sq_p sumn sq_n outp q_p outn q_n vcmfb cmctl_q}
 }
 proc casc {name key} { dict get [dict get $::cascodes $name] $key }
 
-new_row
-set mirrored {ci p 1 ci n 1 cq p 1 cq n 1 cq n 2 cq p 2 ci n 2 ci p 2}
-foreach slice {a b} {
-    foreach {name side half} $mirrored {
-        mos ${name}_m5$slice${side}_$half nfet_01v8 4 0.26 1 [casc $name out$side] vnc_$slice [casc $name sum$side] vss
+# The path and the side of every Gc and cascode device that drains into a net
+proc drivers {net} {
+    set path [expr {[string index $net 1] eq "i" ? "i" : "q"}]
+    set found {}
+    foreach name [list gc$path gx$path] {
+        foreach side {p n} {
+            if {[ota $name out$side] eq $net} { lappend found $name $side }
+        }
     }
-}
-foreach slice {a b} {
-    foreach {name side half} $mirrored {
-        set g [expr {$slice eq "a" ? [casc $name vcmfb] : "${name}_g4b"}]
-        mos ${name}_m4$slice${side}_$half nfet_01v8 4 1 1 [casc $name sum$side] $g ${name}_s4$slice$side vss
-    }
-}
-foreach name {ci cq} {
     foreach side {p n} {
-        mos ${name}_mc$side nfet_01v8 2 0.75 1 [casc $name sum$side] rbn [casc $name sum$side] vss
+        if {[casc c$path sum$side] eq $net} { lappend found c$path $side }
     }
-    mos ${name}_msn nfet_01v8 1 0.15 1 [casc $name vcmfb] rb ${name}_g4b vss
-    mos ${name}_msd nfet_01v8 1 0.5 1 ${name}_g4b rbn vss vss
+    return $found
 }
-close_row
+
+proc summing_row {body {left {}} {right {}}} {
+    new_row
+    foreach device $left { mos {*}$device }
+    set ::cursor [expr {max($::cursor, $::column_x0 - 8.0)}]
+    dummy {*}[lindex $::row_ends 0]
+    foreach net $::summing index {0 1 2 3} {
+        column $index
+        uplevel 1 [list set net $net]
+        uplevel 1 $body
+    }
+    column 4
+    set ::cursor [expr {$::cursor - 1.2}]
+    dummy {*}[lindex $::row_ends 1]
+    foreach device $right { mos {*}$device }
+    close_row
+}
+
+# ------------------------------------------------------------------ sinks
+# Sink rows, one a slice: the main sink, then the cancelling one.
+set column_x0 30.0
+foreach slice {a b} {
+    set row_ends [list [list sink_dl$slice nfet_01v8 1 1 2] [list sink_dr$slice nfet_01v8 1 1 2]]
+    summing_row {
+        foreach {name side} [drivers $net] {
+            if {[string match c* $name]} continue
+            mos ${name}_ms$side$slice nfet_01v8 1 1 [ota $name n] $net vbn_$slice ${name}_ss$side$slice vss
+        }
+    }
+}
+
+# ------------------------------------------------------------------ cascode NMOS
+# M5 and M4 of both slices and MC; the M4B gate switches of each path stand
+# outside the columns, I at the left and Q at the right.
+set row_ends {{casc_dl nfet_01v8 4 1 1} {casc_dr nfet_01v8 4 1 1}}
+set switches {}
+foreach name {ci cq} {
+    dict set switches $name [list \
+        [list ${name}_msn nfet_01v8 1 0.15 1 [casc $name vcmfb] rb ${name}_g4b vss] \
+        [list ${name}_msd nfet_01v8 1 0.5 1 ${name}_g4b rbn vss vss]]
+}
+summing_row {
+    foreach {name side} [drivers $net] {
+        if {![string match c* $name]} continue
+        set node [casc $name out$side]
+        mos ${name}_m5a$side nfet_01v8 4 0.26 2 $node vnc_a $net vss
+        mos ${name}_m5b$side nfet_01v8 4 0.26 2 $node vnc_b $net vss
+        mos ${name}_m4a$side nfet_01v8 4 1 2 $net [casc $name vcmfb] ${name}_s4a$side vss
+        mos ${name}_m4b$side nfet_01v8 4 1 2 $net ${name}_g4b ${name}_s4b$side vss
+        mos ${name}_mc$side nfet_01v8 2 0.75 1 $net rbn $net vss
+    }
+} [dict get $switches ci] [dict get $switches cq]
 
 # ------------------------------------------------------------------ input pairs
-# Gc pairs in halves of 14 fingers, in the same mirrored order as their
-# resistors. The cancelling pairs have three fingers, so they are mirrored
-# whole.
+# Input-pair rows, one a slice: the main Gc device, then the cancelling one.
+# The device that drains into outp is the one whose gate is inn.
 foreach slice {a b} {
-    new_row
-    foreach {name side half} {gci p 1 gci n 1 gcq p 1 gcq n 1 gcq n 2 gcq p 2 gci n 2 gci p 2} {
-        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
-        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
-        mos ${name}_m$side${slice}_$half pfet_01v8_lvt 2.22 1 14 $drain $gate ${name}_s$side$slice ${name}_tail$slice
+    set row_ends [list [list pair_dl$slice pfet_01v8_lvt 2.22 1 2] [list pair_dr$slice pfet_01v8_lvt 2.22 1 2]]
+    summing_row {
+        foreach {name side} [drivers $net] {
+            if {[string match c* $name]} continue
+            set input [expr {$side eq "p" ? "n" : "p"}]
+            mos ${name}_m$input$slice pfet_01v8_lvt 2.22 1 [ota $name n] $net [ota $name in$input] \
+                ${name}_s$input$slice ${name}_tail$slice
+        }
     }
-    foreach {name side} {gxi p gxq n gxq p gxi n} {
-        set gate [expr {$side eq "p" ? [ota $name inp] : [ota $name inn]}]
-        set drain [expr {$side eq "p" ? [ota $name outn] : [ota $name outp]}]
-        mos ${name}_m$side$slice pfet_01v8_lvt 2.22 1 3 $drain $gate ${name}_s$side$slice ${name}_tail$slice
-    }
-    close_row
 }
 
 # ------------------------------------------------------------------ degeneration resistors
@@ -551,9 +626,11 @@ close_row
 # ------------------------------------------------------------------ tails
 foreach slice {a b} {
     new_row
+    dummy tail_dl$slice pfet_01v8 8 4 2
     foreach {name half} {gci 1 gcq 1 gcq 2 gci 2} {
         mos ${name}_mt${slice}_$half pfet_01v8 8 4 14 ${name}_tail$slice vbp_$slice vdd vdd
     }
+    dummy tail_dr$slice pfet_01v8 8 4 2
     foreach name {gxi gxq} {
         mos ${name}_mt$slice pfet_01v8 8 4 3 ${name}_tail$slice vbp_$slice vdd vdd
     }
@@ -590,9 +667,9 @@ foreach name {ci cq} {
 }
 close_row
 
-# ------------------------------------------------------------------ CMFB error amplifiers
-# MA (four fingers) and MB (five) are single fingers in the order B A B A B
-# A B A B, one centroid for both.
+# ------------------------------------------------------------------ CMFB amplifiers
+# The error pair stands as single fingers A B B A, and the integrator and
+# steering pairs side by side, each group between two dummies.
 set cmfbs {
     mi {outp i_p outn i_n vcmfb cmfb_i}
     mq {outp q_p outn q_n vcmfb cmfb_q}
@@ -601,24 +678,59 @@ proc cmfb {name key} { dict get [dict get $::cmfbs $name] $key }
 
 new_row
 foreach name {mi mq} {
-    mos ${name}_mt pfet_01v8 8 4 3 ${name}_tp vbp_a vdd vdd
-    set index 0
-    foreach unit {b a b a b a b a b} {
-        set gate [expr {$unit eq "a" ? "${name}_vs" : "vcm"}]
-        mos ${name}_m${unit}_[incr index] pfet_01v8_lvt 2 1 1 [cmfb $name vcmfb] $gate ${name}_tp ${name}_tp
+    set fb [cmfb $name vcmfb]
+    dummy ${name}_dl pfet_01v8_lvt 2 1 1
+    foreach unit {a b b a} index {1 1 2 2} {
+        if {$unit eq "a"} {
+            mos ${name}_ma$index pfet_01v8_lvt 2 1 1 ${name}_da ${name}_vs ${name}_tp ${name}_tp
+        } else {
+            mos ${name}_mb$index pfet_01v8_lvt 2 1 1 ${name}_db vcm ${name}_tp ${name}_tp
+        }
     }
-    mos ${name}_mx pfet_01v8_lvt 2 1 1 vss ${name}_vs ${name}_tp ${name}_tp
-    mos ${name}_mai pfet_01v8_lvt 4 8 1 ${name}_q ${name}_vs ${name}_tp ${name}_tp
-    mos ${name}_mbi pfet_01v8_lvt 4 8 1 ${name}_n1 vcm ${name}_tp ${name}_tp
+    dummy ${name}_dr pfet_01v8_lvt 2 1 1
+    mos ${name}_mt pfet_01v8 8 4 1 ${name}_tp vbp_a vdd vdd
+    mos ${name}_mp pfet_01v8 8 4 2 $fb vbp_a vdd vdd
+    dummy ${name}_dil pfet_01v8_lvt 2 2 1
+    mos ${name}_mia pfet_01v8_lvt 2 2 1 ${name}_ia vcm ${name}_ti ${name}_ti
+    mos ${name}_mib pfet_01v8_lvt 2 2 1 ${name}_ib ${name}_vs ${name}_ti ${name}_ti
+    dummy ${name}_dir pfet_01v8_lvt 2 2 1
+    dummy ${name}_dql pfet_01v8_lvt 4 1 1
+    mos ${name}_mqa pfet_01v8_lvt 4 1 1 ${name}_ta ${name}_q ${name}_tq ${name}_tq
+    mos ${name}_mqb pfet_01v8_lvt 4 1 1 ${name}_tb vcm ${name}_tq ${name}_tq
+    dummy ${name}_dqr pfet_01v8_lvt 4 1 1
 }
 close_row
 
+# The 20 um long sources of the integrator and the trim
 new_row
 foreach name {mi mq} {
-    mos ${name}_md nfet_01v8 2.4 1 1 [cmfb $name vcmfb] [cmfb $name vcmfb] ${name}_sd vss
-    mos ${name}_mn1 nfet_01v8 0.84 16 1 ${name}_n1 ${name}_n1 vss vss
-    mos ${name}_mn2 nfet_01v8 0.84 16 1 ${name}_q ${name}_n1 vss vss
-    mos ${name}_m3 nfet_01v8 0.84 16 6 [cmfb $name vcmfb] ${name}_q vss vss
+    mos ${name}_mti0 pfet_01v8 0.42 20 1 ${name}_tis vbp_a vdd vdd
+    mos ${name}_mti1 pfet_01v8 0.42 20 1 ${name}_ti vbp_a ${name}_tis vdd
+    mos ${name}_mps0 pfet_01v8 0.42 20 1 ${name}_pss vbp_a vdd vdd
+    mos ${name}_mps1 pfet_01v8 0.42 20 1 ${name}_q vbp_a ${name}_pss vdd
+    mos ${name}_mtq pfet_01v8 0.42 20 1 ${name}_tq vbp_a vdd vdd
+}
+close_row
+
+# Diodes and mirror of the error pair between dummies, then the M4A replica,
+# the integrator's NMOS and the trim mirrors
+new_row
+foreach name {mi mq} {
+    set fb [cmfb $name vcmfb]
+    dummy ${name}_dnl nfet_01v8 2.1 1 1
+    mos ${name}_mna nfet_01v8 2.1 1 1 ${name}_da ${name}_da vss vss
+    mos ${name}_mnm nfet_01v8 2 1 1 $fb ${name}_da vss vss
+    mos ${name}_mnb nfet_01v8 2.1 1 1 ${name}_db ${name}_db vss vss
+    dummy ${name}_dnr nfet_01v8 2.1 1 1
+    mos ${name}_mda nfet_01v8 4 1 1 $fb $fb ${name}_md vss
+    mos ${name}_mdb nfet_01v8 4 1 1 ${name}_md $fb ${name}_sd vss
+    mos ${name}_mnia nfet_01v8 1 4 1 ${name}_ia ${name}_ia vss vss
+    mos ${name}_mnib nfet_01v8 1 4 1 ${name}_ib ${name}_ia vss vss
+    mos ${name}_mns nfet_01v8 1 4 2 ${name}_q ${name}_ib vss vss
+    mos ${name}_mnta nfet_01v8_lvt 1 1 1 ${name}_ta ${name}_ta vss vss
+    mos ${name}_mntb nfet_01v8_lvt 1 1 1 ${name}_tb ${name}_tb vss vss
+    mos ${name}_mntm nfet_01v8_lvt 1 1 4 $fb ${name}_ta vss vss
+    mos ${name}_mntd nfet_01v8_lvt 1 1 4 ${name}_da ${name}_tb vss vss
 }
 close_row
 
@@ -627,16 +739,17 @@ new_row
 foreach name {mi mq} {
     mim ${name}_cbp 11.3 ${name}_vs [cmfb $name outp]
     mim ${name}_cbn 11.3 ${name}_vs [cmfb $name outn]
-    mim ${name}_ci 20 ${name}_q vss
+    mim ${name}_cf 6.5 ${name}_vs [cmfb $name vcmfb]
+    mim ${name}_ci 8.5 ${name}_ib ${name}_q
 }
 close_row
 
 # ------------------------------------------------------------------ CMFB sense strings
-# 4.0 MOhm a side as forty 100 um strips; the replica resistor RD as two.
+# 3.7 MOhm a side as ten 400 um strips; the replica resistor RD as four R4.
 new_row
 foreach name {mi mq} {
-    sense ${name}_rs 100 40 [cmfb $name outp] [cmfb $name outn] ${name}_vs
-    chain ${name}_rd res_high_po_1p41 1.41 79.55 2 ${name}_sd vss
+    sense ${name}_rs 400 10 [cmfb $name outp] [cmfb $name outn] ${name}_vs
+    chain ${name}_rd res_high_po_1p41 1.41 46.25 4 ${name}_sd vss
 }
 close_row
 
@@ -670,7 +783,7 @@ foreach group $matched {
 # The node and summing-node spines take every other column next to the rows,
 # each between two vss lines (- below), so that matched nets see the same
 # neighbours. The other spines share columns where their spans do not overlap.
-set reserved {- sq_n - sq_p - si_n - si_p - q_n - q_p - i_n - i_p vss}
+set reserved {- q_n - q_p - i_n - i_p vss}
 set spine_x  {}
 set shields  {}
 foreach net $reserved column [lsearch -all $reserved *] {
@@ -735,7 +848,20 @@ foreach shield $shields {
     rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
 }
 
+# summing-node spines, labelled at their foot
+foreach net $summing {
+    set ys [lmap strip $sum_strips {expr {[lindex $strip 0] eq $net ? [lindex $strip 1] : [continue]}}]
+    set x [dict get $sum_spine_x $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    rect metal4 [expr {$x - 0.25}] [expr {$low - 0.2}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    box [format %.3fum [expr {$x - 0.25}]] [format %.3fum [expr {$low - 0.2}]] \
+        [format %.3fum [expr {$x + 0.25}]] [format %.3fum [expr {$low + 0.2}]]
+    label $net c metal4
+    port make
+}
+
 foreach net $ports {
+    if {[lsearch -exact $summing $net] >= 0} continue
     set x [dict get $spine_x $net]
     set y [dict get $reach_low $net]
     box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $y] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.4}]]
