@@ -85,9 +85,9 @@ def read_show(path):
     return devices
 
 
-def transistors(cells, top):
-    """Every MOS of the deck: {show name: (leaf, local name, {d, g, s, b: deck net}, model)}."""
-    found = {}
+def primitives(cells, top):
+    """Every kit device of the deck: (leaf, instance path, local name, [deck nets], kit cell)."""
+    found = []
 
     def walk(path, cell, nets):
         ports, instances = cells[cell]
@@ -98,11 +98,8 @@ def transistors(cells, top):
             return local.get(net, f"{prefix}.{net}")
 
         for name, connections, inner in instances:
-            if inner.startswith(PRIMITIVE) and "fet" in inner:
-                if len(connections) != 4:
-                    raise MeasurementError(f"{prefix}.{name}: {len(connections)} terminals, not 4")
-                terminals = dict(zip("dgsb", map(resolve, connections)))
-                found[f"m.{prefix}.{name}.m{inner}"] = (cell, name, terminals, inner[len(PRIMITIVE):])
+            if inner.startswith(PRIMITIVE):
+                found.append((cell, prefix, name, [resolve(net) for net in connections], inner))
             elif inner in cells:
                 walk(path + [name], inner, [resolve(net) for net in connections])
 
@@ -112,8 +109,44 @@ def transistors(cells, top):
     return found
 
 
-def left_out(terminals, values):
+def transistors(cells, top):
+    """Every MOS of the deck: {show name: (leaf, local name, {d, g, s, b: deck net}, model)}."""
+    found = {}
+    for cell, prefix, name, nets, inner in primitives(cells, top):
+        if "fet" not in inner:
+            continue
+        if len(nets) != 4:
+            raise MeasurementError(f"{prefix}.{name}: {len(nets)} terminals, not 4")
+        found[f"m.{prefix}.{name}.m{inner}"] = (cell, name, dict(zip("dgsb", nets)), inner[len(PRIMITIVE):])
+    return found
+
+
+def stack_lowers(cells, top, found):
+    """The lower devices of series stacks that act as one long transistor.
+
+    A stack is two devices of one model with gate and bulk in common, the
+    lower's drain being the upper's source and touching nothing else. The
+    lower one works in triode by design; the stack is judged by its upper
+    device's own margin, which leaves out the lower device's drop and so
+    errs low.
+    """
+    degree = {}
+    for *_, nets, inner in primitives(cells, top):
+        for net in nets[:3] if "fet" in inner else nets[:2]:
+            degree[net] = degree.get(net, 0) + 1
+    lowers = set()
+    for lower, (_, _, low, model) in found.items():
+        for upper, (_, _, high, other) in found.items():
+            if (upper != lower and other == model and high["s"] == low["d"] and high["g"] == low["g"]
+                    and high["b"] == low["b"] and degree.get(low["d"]) == 2):
+                lowers.add(lower)
+    return lowers
+
+
+def left_out(terminals, values, stacked=False):
     """The reason a device is not judged, or None."""
+    if stacked:
+        return "lower half of a series stack (judged by its upper half)"
     if terminals["g"] in RANGE_NETS:
         return "gate on the range select (switch or logic)"
     if terminals["d"] == terminals["s"]:
@@ -132,6 +165,7 @@ def margins(show_path, cells, top):
     missing = sorted(set(expected) - set(devices))
     if missing:
         raise MeasurementError(f"{show_path}: {len(missing)} transistors not listed, for example {missing[0]}")
+    lowers = stack_lowers(cells, top, expected)
     least, skipped = {}, {}
     for name, (leaf, _, terminals, model) in sorted(expected.items()):
         values = devices[name]
@@ -139,7 +173,7 @@ def margins(show_path, cells, top):
             if key not in values:
                 raise MeasurementError(f"{show_path}: {name} has no {key}")
         short = name[2:name.rindex(".m")]
-        reason = left_out(terminals, values)
+        reason = left_out(terminals, values, name in lowers)
         if reason:
             skipped.setdefault(reason, []).append(short)
             continue

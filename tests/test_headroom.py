@@ -115,3 +115,29 @@ def test_missing_netlist_fails(tmp_path):
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasurementError):
         benches.headroom(tmp_path)
+
+
+STACK = f"""* a long current source drawn as two devices in series
+.subckt glemira_stack vdd vss out g
+XMT0 mid g vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 {JUNCTION}
+XMT1 out g mid vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 {JUNCTION}
+XMX tap g vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 {JUNCTION}
+XMY out g tap vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 {JUNCTION}
+XR1 tap vss vss sky130_fd_pr__res_high_po W=1 L=10 mult=1 m=1
+.ends
+"""
+STACK_DEVICES = {
+    "xs.xmt0": ("pfet_01v8", -1e-6, 0.05, 0.20),
+    "xs.xmt1": ("pfet_01v8", -1e-6, 0.40, 0.20),
+    "xs.xmx": ("pfet_01v8", -1e-6, 0.06, 0.20),
+    "xs.xmy": ("pfet_01v8", -1e-6, 0.40, 0.20),
+}
+
+
+def test_lower_half_of_a_stack_is_judged_by_its_upper_half(tmp_path):
+    (tmp_path / "headroom_a.txt").write_text(show_text(STACK_DEVICES))
+    cells, top = headroom.read_netlist(STACK, "xs vdd 0 out g glemira_stack\n")
+    least, skipped = headroom.margins(tmp_path / "headroom_a.txt", cells, top)
+    assert skipped == {"lower half of a series stack (judged by its upper half)": ["xs.xmt0"]}
+    # the tap has a resistor on it, so that pair is no stack and its triode device counts
+    assert least["glemira_stack"][:2] == (pytest.approx(-0.14), "xs.xmx")
