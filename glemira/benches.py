@@ -20,6 +20,8 @@ from . import loop, noise, response, spectrum, transient
 from .data import MeasurementError, column, figure, read_table
 
 RANGES = {"a": 2e6, "b": 4e6}   # f_IF of range A and range B
+PASSBAND = {"a": 1e6, "b": 2e6}
+RIPPLE_SHARE = 0.8              # of the passband, centred on the measured centre
 NOISE_BAND = (1.5e6, 2.5e6)
 IM3_TONES = (1.95e6, 2.05e6)
 IM3_WINDOW = (10e-6, 20e-6)     # start, length
@@ -84,7 +86,8 @@ def ac(folder):
         freq_image, image_i, image_q = _ac(folder, f"ac_{key}_neg.txt")
         # signed() also holds both sweeps to one frequency axis, which the
         # image rejection below relies on.
-        band = response.passband(*response.signed(freq, wanted_i, image_i, freq_image))
+        axis, values = response.signed(freq, wanted_i, image_i, freq_image)
+        band = response.passband(axis, values)
         irr_i = response.image_rejection(freq, wanted_i, image_i, f_if)
         irr_q = response.image_rejection(freq, wanted_q, image_q, f_if)
         centres[key] = band["fc"]
@@ -92,6 +95,7 @@ def ac(folder):
         figures[f"bw_{key}_mhz"] = band["bw"] / 1e6
         figures[f"gain_{key}_db"] = band["gain_db"]
         figures[f"peak_{key}_db"] = band["peak_over_centre_db"]
+        figures[f"ripple_{key}_db"] = response.ripple(axis, values, band["fc"], RIPPLE_SHARE * PASSBAND[key])
         figures[f"irr_i_{key}_db"] = irr_i
         figures[f"irr_q_{key}_db"] = irr_q
         figures[f"irr_{key}_db"] = min(irr_i, irr_q)

@@ -81,6 +81,19 @@ def passband(freq, response):
     }
 
 
+def ripple(freq, response, centre, width):
+    """Largest less smallest gain in dB over centre +- width/2."""
+    freq = np.asarray(freq, dtype=float)
+    low, high = centre - width / 2, centre + width / 2
+    if low < freq[0] or high > freq[-1]:
+        raise MeasurementError(f"the ripple band {low:g} to {high:g} Hz lies outside the sweep")
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 5:
+        raise MeasurementError(f"under 5 points in the ripple band {low:g} to {high:g} Hz")
+    level = decibels(np.asarray(response)[inside])
+    return float(np.max(level) - np.min(level))
+
+
 def image_rejection(freq, wanted, image, f_if):
     """|H(+f_IF)| over |H(-f_IF)| in dB, from the responses to the two quadrature inputs."""
     return float(decibels(at(freq, wanted, f_if)) - decibels(at(freq, image, f_if)))

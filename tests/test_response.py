@@ -87,3 +87,20 @@ def test_signed_axis_refuses_a_garbled_sweep():
         response.signed(FREQ, FREQ + 0j, FREQ + 0j, FREQ * 1.001)
     with pytest.raises(MeasurementError):
         response.signed(FREQ, FREQ + 0j, FREQ[:-1] + 0j, FREQ)
+
+
+def test_ripple_of_a_flat_band_is_its_roll_off():
+    band = butterworth_band(FREQ, 2e6, 0.5e6)
+    flat = response.ripple(FREQ, band, 2e6, 0.2e6)
+    assert 0 <= flat < 0.05
+    assert response.ripple(FREQ, band, 2e6, 0.8e6) > flat
+
+
+def test_ripple_sees_a_peak():
+    shaped = butterworth_band(FREQ, 2e6, 0.5e6) * (1 + 0.25 * np.exp(-((FREQ - 2.3e6) / 0.05e6) ** 2))
+    assert response.ripple(FREQ, shaped, 2e6, 0.8e6) > 1.9
+
+
+def test_ripple_band_outside_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        response.ripple(FREQ, butterworth_band(FREQ, 2e6, 0.5e6), 7.8e6, 1e6)
