@@ -31,11 +31,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	scripts/netlist_leaf.sh $* $@
 
 # The pair as a schematic with its estimated wire loads, for a schematic run
-# of the filter. Its leaves are renamed, because ngspice misreads a second
-# copy of a subcircuit with parameters when the filter lists the same leaves.
-$(WIRED): spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice)
-	mkdir -p build/sch
-	sed -E 's/\b(glemira_(ota|cascode|cmfb))\b/\1_wired/g' $^ > $@
+# of the filter (scripts/wired_pair.py gives the reasons for its form).
+$(WIRED): spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice) scripts/wired_pair.py
+	$(PYTHON) scripts/wired_pair.py $@ spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice)
 
 # The drawn pair's LVS reference: its leaves and itself without wire loads.
 # The schematic-only instances of the same leaves keep theirs.

@@ -33,3 +33,6 @@ cl_q_n out_q_n 0 0.5p
 .nodeset v(xdut.xsec2.s2_i_p)=0.31 v(xdut.xsec2.s2_i_n)=0.31 v(xdut.xsec2.s2_q_p)=0.31 v(xdut.xsec2.s2_q_n)=0.31
 .nodeset v(xdut.xsec1.fb1_i)=0.85 v(xdut.xsec1.fb1_q)=0.85 v(xdut.xsec1.fb2_i)=0.85 v(xdut.xsec1.fb2_q)=0.85
 .nodeset v(xdut.xsec2.fb1_i)=0.85 v(xdut.xsec2.fb1_q)=0.85 v(xdut.xsec2.fb2_i)=0.85 v(xdut.xsec2.fb2_q)=0.85
+
+* trim integrators near balance
+.include trim_nodesets.spice

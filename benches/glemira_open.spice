@@ -120,3 +120,6 @@ cl_q_n out_q_n 0 0.5p
 + v(xdut.xsec2.s2_q_n)=0.31
 .nodeset v(fb_n1_1_i)=0.85 v(fb_n1_1_q)=0.85 v(fb_n2_1_i)=0.85 v(fb_n2_1_q)=0.85
 .nodeset v(fb_n1_2_i)=0.85 v(fb_n1_2_q)=0.85 v(fb_n2_2_i)=0.85 v(fb_n2_2_q)=0.85
+
+* trim integrators near balance
+.include trim_nodesets.spice

@@ -26,6 +26,9 @@ xgm4 node_p node_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 t
 
 .control
 set num_threads=1
+* a fallback operating point must outlast the CMFB trim, which settles in
+* tens of us; ngspice's own fallback stops after 10 us
+optran 1 1 1 1u 1m 0
 set wr_vecnames
 set wr_singlescale
 set altshow

@@ -24,6 +24,9 @@ vrange range_b 0 dc 0
 
 .control
 set num_threads=1
+* a fallback operating point must outlast the CMFB trim, which settles in
+* tens of us; ngspice's own fallback stops after 10 us
+optran 1 1 1 1u 1m 0
 set wr_vecnames
 set wr_singlescale
 

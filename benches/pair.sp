@@ -50,6 +50,9 @@ ip_q 0 ctl_q dc 0 ac 0
 
 .control
 set num_threads=1
+* a fallback operating point must outlast the CMFB trim, which settles in
+* tens of us; ngspice's own fallback stops after 10 us
+optran 1 1 1 1u 1m 0
 set wr_vecnames
 set wr_singlescale
 * range A

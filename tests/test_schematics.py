@@ -31,3 +31,24 @@ def test_opened_filter_differs_only_at_the_loop_breaks():
     body = opened[opened.index(".subckt glemira_biquad_open"):opened.index(".ends glemira_biquad_open")]
     assert devices(body) == devices(closed)
     assert "ctl1_i" in body and "ctl2_q" in body
+
+
+
+def test_trim_nodesets_are_what_their_script_writes():
+    written = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_nodesets.py")],
+                             capture_output=True, text=True, check=True).stdout
+    assert written == (ROOT / "benches" / "trim_nodesets.spice").read_text()
+
+
+def test_wired_pair_writes_each_cmfb_flat(tmp_path):
+    leaves = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("glemira_ota", "glemira_cascode", "glemira_cmfb")]
+    if not all(path.is_file() for path in leaves):
+        pytest.fail("make netlist first: the leaf netlists are missing")
+    target = tmp_path / "pair.spice"
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "wired_pair.py"), str(target),
+                    str(ROOT / "spice" / "glemira_integrator.spice"), *map(str, leaves)], check=True)
+    names = [line.split()[0] for line in target.read_text().splitlines() if line.strip() and line[0] in "XC"]
+    devices = [line for line in leaves[2].read_text().splitlines() if line[:1] in "XC"]
+    for instance in ("xcmfb_i", "xcmfb_q"):
+        assert sum(name.endswith("_" + instance) for name in names) == len(devices)
+    assert " glemira_cmfb_wired" not in target.read_text().split(".ends")[0]
