@@ -42,6 +42,9 @@ ikick_n 0 i_n pwl(0 0 {t_kick} 0 {t_kick+t_edge} {i_kick} {t_kick+t_kick_len} {i
 
 .control
 set num_threads=1
+* a fallback operating point must outlast the CMFB trim, which settles in
+* tens of us; ngspice's own fallback stops after 10 us
+optran 1 1 1 1u 1m 0
 * range A, operating point
 save vcm vcmfb i_p i_n vdd xcmfb.tp xcmfb.da xcmfb.q xgc.tail_a @m.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vds]
 + @m.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xcmfb.xma.msky130_fd_pr__pfet_01v8_lvt[vds]

@@ -34,6 +34,9 @@ ikick_n 0 xdut.xsec1.n1_i_n pwl(0 0 {t_kick} 0 {t_kick+t_edge} {i_kick} {t_kick+
 
 .control
 set num_threads=1
+* a fallback operating point must outlast the CMFB trim, which settles in
+* tens of us; ngspice's own fallback stops after 10 us
+optran 1 1 1 1u 1m 0
 set wr_vecnames
 set wr_singlescale
 save vsup#branch vcm vdd xdut.xsec1.n1_i_p xdut.xsec1.n1_i_n xdut.xsec1.n1_q_p
