@@ -81,7 +81,7 @@ sim: netlist
 	grep -q ',$(CORNER),' build/sim/spec/values.csv || { echo "make sim: the ac run at $(CORNER) gave no figures" >&2; exit 1; }
 	$(PYTHON) scripts/response_plot.py build/sim/spec/ac/$(CORNER) \
 	  $(RANGE) build/plots/response_$(CORNER)_$(RANGE)_$(REVISION).png \
-	  "Glemira range $(RANGE), $(CORNER), schematic, make sim at $(REVISION)"
+	  "Glemira range $(RANGE), $(CORNER), extracted pair, make sim at $(REVISION)"
 
 # make mc RANGE=B: image rejection of each fixed-seed mismatch sample
 mc: netlist

@@ -9,9 +9,11 @@ The plan of the filter was reviewed before design work, and a second set of
 cases was read against it later. Each finding was worked as a concrete case.
 The table below gives the project's answer to each: the failing case in short,
 its severity, what was done, and the testbench or run that now covers it.
-Figures quoted here come from ``signoff run`` at 7b11d16, the whole run of the
-schematic netlists described in the design notes (section 5), at the
-typical corner unless a row says otherwise.
+Figures of sections 2 and 3 come from ``signoff run`` at 7b11d16, the whole
+run of the schematic netlists described in the design notes (section 5), at
+the typical corner unless a row says otherwise. Sections 4 and 5 quote
+``signoff run signoff/glemira.toml`` at 230b72f, which simulates the extracted
+pair in all four positions, unless a row names another run.
 
 2. Findings of the plan review
 ==============================
@@ -181,3 +183,194 @@ The four cases read later against the plan are listed below.
        baseband holds each new range_req until range_b equals it and ready
        is high. Listed in ``signoff/pending``.
      - none yet
+
+4. Repairs from the review of the first filter
+==============================================
+
+The review of 068f1a4 read the netlists and benches, ran the filter at four
+crossings and in six cases outside the project's benches, and asked for the
+eleven repairs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R13
+     - A 100 us supply ramp at ss_cold leaves every pair in a rail-to-rail
+       common-mode oscillation (2.46 us period); ramps of 70 us and slower
+       oscillate.
+     - serious
+     - The CMFB is redesigned (design notes, section 2.13): the error pair's
+       drains sit at diode voltages, the proportional path alone sets the
+       crossover, and a bounded integrating trim removes the static error
+       without winding the loop past it. The startup rows take the worst of
+       a 10 us and a 200 us ramp and a common-mode kick in both ranges at
+       every corner: largest settled error 0.09 to 0.55 mV against 50 mV, recovery from the kick 10.1 to 13.6 us. The CMFB design review (section 5)
+       found no latch or oscillation with 200 us and 1 ms ramps at ss, tt
+       and ff, and a slower kick recovery than the notes gave (C1).
+     - ``benches/startup.sp`` (startup, ``cm_err_a_mv``, ``cm_err_b_mv``);
+       ``records/startup_long.sp`` (1 us and 1 ms ramps)
+   * - R14
+     - At ff, 1.62 V, 85 C the CMFB error pair is in triode and the CM loop's
+       DC gain falls to 10 to 17; XMPNC and XMPP of the bias cell are in
+       triode there.
+     - serious
+     - The error pair's drains moved to diode voltages (2.13.2) and the bias
+       lines were re-derived (2.14). The headroom bench judges every leaf
+       transistor meant to be saturated at every corner, a series stack by
+       its upper device, with a 50 mV row per leaf: least margins over tt, ss_cold and ff_hot of 76 mV (bias), 56 mV (cascode), 212 mV (cmfb), 71 mV (ota).
+     - ``benches/headroom.sp`` (headroom, ``hr_*_mv``)
+   * - R15
+     - The cmloop bench derives T = H/(1 - H) from an injection at vcm, which
+       reaches vs by other paths, so T turns negative at low frequency and a
+       phase wrapped to 449 degrees.
+     - serious
+     - Each CMFB output is cut in turn, with the other loops closed, and
+       measured by Middlebrook's double injection at every node position in
+       both ranges; the bench prints the DC loop gain, the unity-gain
+       frequency and the margin, and rows cm_gain_a and cm_gain_b hold the
+       DC gain to 60 dB: DC gain at least 106.0 dB, margin at least 81.1 (A) and 63.2 degrees (B). ``glemira/loop.py`` has tests of
+       a known two-pole loop, a wrapped phase and a loop that never
+       crosses 1.
+     - ``benches/cmloop.sp`` (cmloop); ``tests/test_loop.py``
+   * - R16
+     - The ac deck's operating point converged only through ngspice's
+       transient fallback in 29 of 30 samples, the offset deck's in 26.
+     - serious
+     - Nodesets hold the integrator ports and the CMFB trim nodes
+       (``benches/trim_nodesets.spice``), and a fallback, where one still
+       happens, runs 1 ms so that the trim settles. Every deck that starts
+       from an operating point prints the supply current, the largest node
+       common-mode error and its fallback count, each held by a row. In the
+       run at 230b72f none of the 30 ac and 30 offset samples fell back (against 29 and 26 at 068f1a4), and of the nominal decks only im3 at ss_cold did, in the operating point of its transient after the explicit one had converged; listed open. The default 10 us fallback had
+       left the trim unsettled, and the run at 5e9e884 read 25 to 107 mV of
+       common-mode error that the settled point does not have (design notes,
+       section 2.15). The settled error of a mismatch sample is
+       8.9 to 24.4 mV against the project's 10 mV row, from the trim
+       integrator's input offset; listed open.
+     - every bench (``op_fallbacks_*``, ``op_cm_*``, ``op_idd_*``)
+   * - R17
+     - range_b left floating lands in range B with 27 uA of crowbar at tt,
+       and at ff_hot the filter is unbiased or latched.
+     - serious
+     - A 500 kOhm pull-down reads an open pin as range A, and the range input
+       is a starved inverter chain whose current no input level can exceed
+       (2.14). With range_b open the filter gives range A's centre frequency
+       and supply current at every corner (the centre frequency and supply current of the open pin equal the driven pin's within the printed digits at tt, ss_cold and ff_hot), and the crowbar
+       over a sweep of range_b is at most 0.57 uA (ff_hot).
+     - ``benches/rangepin.sp`` (rangepin); ``benches/headroom.sp``
+       (``crowbar_ua``)
+   * - R18
+     - After a change to range A the envelope settles to 1% only after 9 to
+       40 us, following vnc_b; range_settle meets 5 us only with a 0.5 mV
+       absolute tolerance.
+     - moderate
+     - Every switched bias line is driven to a rail in the state where it is
+       unused (MDNC, MDNX, MUPB, MUMB), and range_step prints the time to 1%
+       of the final envelope beside the absolute figure: 4.1 to 6.1 us.
+       The absolute figure, range_settle, meets 5 us on the schematic pair
+       (3.84 to 4.82 us) and reads 9.7 to 12.4 us with the drawn pair, whose
+       higher node Q rings longer (design notes, section 2.16); listed
+       open.
+     - ``benches/range_step.sp`` (range_step, ``settle_us``,
+       ``settle_1pct_us``)
+   * - R19
+     - M5 leaves saturation for 18% of the range A two-tone at ff, 1.62 V,
+       85 C with high passives.
+     - moderate
+     - V_SUM comes from a thin- and a thick-oxide diode pair whose
+       temperature and process drifts cancel (2.14), and the im3 bench
+       prints M5's least drain-source voltage over the window:
+       111 mV at that crossing.
+     - ``benches/im3.sp`` (im3, ``m5_vds_min_mv``); crossing runs
+       (design notes, section 7)
+   * - R20
+     - Thin margins at the crossings and at tt: fc_a 2.538 and 1.493 MHz, IM3
+       -35.6 dBc, noise 286 uVrms, offset_i_a 9.74 mV.
+     - moderate
+     - Recorded with the reason where 10% (1 dB for IM3) is not reached:
+       fc_a reads 2.531 MHz at x_ss_lowrc (limit 2.6) and 1.485 MHz at x_ff_highrc (limit 1.4), under 10% from the limits, because the untuned spread of Gm over C across the crossings is about 1.7 to 1 and the centre is held at 1.92 MHz at tt by fc_a_typ; IM3 misses -35 dBc at x_ff_lowv (-29.8 dBc) and x_ss_lowrc (-34.2 dBc), listed open; noise reaches 275 uVrms at the crossings; offset_i_a and offset_q_a miss 10 mV at tt with the trimmed CMFB (10.5 and 11.3 mV, 3 sigma of 30) and are listed open.
+     - crossing runs (design notes, section 7); ``benches/offset.sp``
+   * - R21
+     - epsilon and gamma stay open with no figure of their effect.
+     - minor
+     - The ac bench prints the passband ripple of each range (largest less
+       smallest gain over 80% of the passband, centred on the measured
+       centre) at every corner: tt 1.77 (A) and 2.03 dB (B); ss_cold 1.74 (A) and 1.79 dB (B); ff_hot 2.40 (A) and 2.99 dB (B). No further attempt at epsilon
+       or gamma was made in this issue.
+     - ``benches/ac.sp`` (ac, ``ripple_a_db``, ``ripple_b_db``)
+   * - R22
+     - The notes and review named runs by who made them.
+     - minor
+     - Every run is named by its command and commit.
+     - these documents
+   * - R23
+     - ``make sim CORNER=ff_hot RANGE=B`` stops with an error and no plot
+       because a row held at tt alone is judged at ff_hot.
+     - minor
+     - ``make sim`` and ``make mc`` print and plot whatever the rows say and
+       fail only when the run gave no figures. ``make sim CORNER=ff_hot
+       RANGE=B`` at 230b72f printed the figures (fc_b 4.448 MHz, ripple_b
+       2.99 dB) and wrote its plot, exit status 0.
+     - ``Makefile`` (sim, mc)
+
+5. Review of the second CMFB
+============================
+
+A reviewer who had no part in the redesign was given the specification and
+the CMFB's plan (design notes, section 2.13, with the netlists it describes)
+and worked start-up, headroom and loop gain on its own benches, built from
+the plan's leaf netlists. It ran ramps of 200 us and 1 ms in both ranges at
+ss (1.62 V, -40 C), tt (1.8 V, 27 C) and ff (1.98 V, 85 C), the
+operating points at the three corners and the three crossings, and a
+double-injection loop cut at each of the eight CMFB outputs at all six.
+
+It found no latch and no oscillation: every pair settles within 0.3 us of
+the end of the ramp, with at most 0.021 mV of error, and the 1 ms ramp
+gives the state of the 200 us one. The least saturation margin of a CMFB
+device is 0.107 V (MB at ff, 1.62 V, 85 C). Every loop crosses once, with a
+DC gain of 96 to 119 dB, at least 85.9 degrees of margin and at least 42 dB
+of gain margin. It did not run the 10 us ramp, mismatch or the extracted
+pair. Its two faults are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - After the kick (20 uA into node 1 I for 2 us) the Q node of the kicked
+       pair overshoots vcm by 0.33 to 0.38 V in range A, which starves the Gc
+       tail that reads it (V_SD from 0.325 to 0.060 V at ss). The undershoot
+       that follows winds the trim, and the node sits 26 mV (ss) to 39 mV
+       (tt) low for about 12 us while it unwinds. Recovery to 5 mV takes
+       14.7 to 16.4 us in range A, where the notes gave 7.2 to 11.0 us and
+       an overshoot of at most 0.14 V.
+     - moderate
+     - Not fixed in this issue. The argument of design notes 2.13.7 held for
+       the proportional loop alone and is marked there as not holding with
+       the trim. The fix proposed is a clamp of q near its balance range or
+       a first stage that is gated off while vs is far from vcm, with the
+       overshoot and the Gc tail's V_SD added to the startup bench's figures.
+       Listed in ``signoff/pending`` (cmfb_kick_overshoot).
+     - reviewer's runs; ``benches/startup.sp`` (recovery figure)
+   * - C2
+     - At ss, 1.62 V, -40 C in range A the DC operating point falls back to
+       ngspice's 10 us transient, which leaves the trim railed, and the loop
+       gain then reads 37 to 47 dB where the settled point gives 110 to
+       119 dB.
+     - minor
+     - The same hazard was found in the mismatch runs. Every deck now runs a
+       1 ms fallback and holds the trim nodes by nodesets, and the cmloop
+       bench's fallback count is held to zero by op_fallbacks_cmloop
+       (0 at tt, ss_cold and ff_hot).
+     - ``benches/cmloop.sp`` (``op_fallbacks``)
