@@ -94,7 +94,7 @@ mc: netlist
 # ---------------------------------------------------------------- tests
 test: unit signoff
 
-unit:
+unit: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout $(PEX)

@@ -33,63 +33,67 @@ range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
 
 ## 2. Results
 
-The table gives the figures of the first complete transistor-level filter, from
-the schematic netlists with estimated wire loads (no layout is drawn yet).
-The runs are described in the design notes (`doc/design_notes.rst`),
-section 5.
-
-`signoff run` at 7b11d16 (in a clean clone, 2026-12-24,
-verdict SIGNOFF OPEN) made every figure below; all come from the schematic
-netlists, none from layout. Rows limited to tt by the specification show
-the other corners for information. The offset rows give 3 sigma and the image
-rejection rows the worst of the fixed-seed 30-sample mismatch run at tt.
+`signoff run signoff/glemira.toml` at 230b72f made every figure below, with
+the drawn and extracted glemira_integrator in all four positions of the
+filter (verdict SIGNOFF OPEN: every row that is not met stands in
+`signoff/pending` with its reason). Rows limited to tt by the specification
+show the other corners for information. The offset rows give 3 sigma and the
+image rejection rows the worst of the fixed-seed 30-sample mismatch run at
+tt. The design notes (`doc/design_notes.rst`, section 6.3) set every row
+beside the schematic pair's, and section 5 lists the runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.930 | (1.727) | (2.193) | met |
-| fc_a (MHz) | 1.4 to 2.6 | 1.930 | 1.727 | 2.193 | met |
-| fc_ratio, B over A | 1.94 to 2.06 | 2.005 | 2.005 | 2.010 | met |
-| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.934 | (0.890) | (0.988) | met |
-| main_gain_a (dB) | -2 to 2 | 0.52 | 0.22 | 0.87 | met |
-| main_gain_b (dB) | -2 to 2 | 0.88 | 0.47 | 1.40 | met |
-| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 46.6 worst of 30 | | | met, stretch met |
-| irr_b (dB) | at least 30 (stretch 40) | 50.4 worst of 30 | | | met, stretch met |
-| offset_i_a / offset_q_a (mV) | at most 10 | 9.74 / 9.41 (3 sigma) | | | met, thin |
-| offset_i_b / offset_q_b (mV) | at most 10 | 8.38 / 6.51 (3 sigma) | | | met |
-| im3_a (dBc) | at most -35 (stretch -45) | -40.3 | -41.9 | -38.8 | met, stretch missed |
-| noise_a, input-referred (uVrms) | at most 300 | 260.7 | 199.6 | 276.7 | met |
-| idd_a (mA) | at most 1.0 at tt | 0.948 | (0.902) | (0.981) | met |
-| idd_b (mA) | at most 2.0 at tt | 1.885 | (1.795) | (1.948) | met |
-| cm_pm_a, CM loop margin (deg) | at least 45 | 74.3 | 67.3 | 78.9 | met |
-| cm_pm_b (deg) | at least 45 | 93.5 | 82.6 | 99.4 | met |
-| startup_a, CM error (mV) | at most 50 | 0.55 | 0.42 | 0.87 | met |
-| startup_b (mV) | at most 50 | 0.57 | 0.43 | 0.98 | met |
+| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.922 | (1.714) | (2.189) | met |
+| fc_a (MHz) | 1.4 to 2.6 | 1.922 | 1.714 | 2.189 | met |
+| fc_ratio, B over A | 1.94 to 2.06 | 2.005 | 2.004 | 2.032 | met |
+| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.951 | (0.915) | (0.981) | met |
+| main_gain_a (dB) | -2 to 2 | 0.84 | 0.44 | 1.35 | met |
+| main_gain_b (dB) | -2 to 2 | 1.10 | 0.55 | 1.94 | met |
+| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.4 worst of 30 | | | met, stretch met |
+| irr_b (dB) | at least 30 (stretch 40) | 49.6 worst of 30 | | | met, stretch met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 10.52 / 11.35 (3 sigma) | | | missed (pending) |
+| offset_i_b / offset_q_b (mV) | at most 10 | 7.80 / 8.81 (3 sigma) | | | met |
+| im3_a (dBc) | at most -35 (stretch -45) | -40.3 | -38.9 | -38.8 | met, stretch missed |
+| noise_a, input-referred (uVrms) | at most 300 | 260.0 | 199.7 | 274.7 | met |
+| idd_a (mA) | at most 1.0 at tt | 0.948 | (0.903) | (0.979) | met |
+| idd_b (mA) | at most 2.0 at tt | 1.887 | (1.797) | (1.947) | met |
+| cm_pm_a, CM loop margin (deg) | at least 45 | 82.6 | 84.2 | 81.1 | met |
+| cm_pm_b (deg) | at least 45 | 67.6 | 63.2 | 68.7 | met |
+| startup_a, CM error (mV) | at most 50 | 0.23 | 0.09 | 0.55 | met |
+| startup_b (mV) | at most 50 | 0.10 | 0.04 | 0.32 | met |
 | model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
 
-Margins at tt: noise 13% under its limit (260.7 of 300 uVrms), IM3 5.3 dB
-better than -35 dBc, supply current 5.2% (range A) and 5.7% (range B) under
-the limits.
-
-The project's own rows, from the plan and its review:
+The project's own rows, from the plan and its reviews, at the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| alpha_a / alpha_b (least over nodes) | at least 45 | 62.5 / 75.8 | 66.7 / 80.9 | 48.6 / 58.4 | met |
-| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.037 / 0.039 | 0.034 / 0.035 | 0.042 / 0.044 | open at ff_hot (pending) |
-| epsilon_match, B against A (%) | at most 10 | 3.4 | 4.2 | 3.4 | met |
-| gamma_a / gamma_b (largest) | at most 0.005 | 0.039 / 0.038 | 0.029 / 0.029 | 0.061 / 0.058 | open (pending) |
-| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.20 | 0.53 / 0.57 | 0.45 / 0.36 | met |
-| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.07 / 0.24 | 0.12 / 0.35 | 0.05 / 0.21 | met |
-| gm_ratio_gc / gm_ratio_unit, range B Gm over range A | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
-| range_settle, both directions (us) | at most 5 | 4.47 | 4.61 | 4.94 | met, thin |
+| alpha_a / alpha_b (least over nodes) | at least 45 | 61.7 / 76.1 | 63.7 / 76.9 | 49.5 / 60.0 | met |
+| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.054 / 0.055 | 0.050 / 0.050 | 0.060 / 0.062 | missed (pending) |
+| epsilon_match, B against A (%) | at most 10 | 1.2 | 0.9 | 2.8 | met |
+| gamma_a / gamma_b (largest) | at most 0.005 | 0.037 / 0.037 | 0.028 / 0.029 | 0.058 / 0.058 | missed (pending) |
+| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.21 | 0.54 / 0.58 | 0.46 / 0.37 | met |
+| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 111.7 / 111.2 | 112.2 / 112.3 | 106.6 / 106.0 | met |
+| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.14 / 0.37 | 0.19 / 0.44 | 0.13 / 0.36 | met |
+| gm_ratio_gc / gm_ratio_unit | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
+| range_settle (us) | at most 5 | 10.7 | 9.7 | 12.4 | missed (pending) |
+| headroom of every leaf (mV over V_DSAT) | at least 50 | 96 | 75 | 56 | met |
 
-The I output's response of range A at tt over signed frequency, from
-`make sim` at commit 7b11d16 (the circuit of `signoff run` at 7b11d16):
+The drawn pair (`doc/layout_glemira_integrator_c770ded.png`) measures
+393.1 x 1293.6 um (508,491 um2), passes DRC with no error and matches its LVS
+reference (`make core`).
 
-![Range A response at tt](doc/response_tt_A_7b11d16.png)
+![Drawn integrator pair](doc/layout_glemira_integrator_c770ded.png)
 
-The planted fault (one Gc with its outputs swapped) reads fc_a = -0.88 MHz
-at tt and is caught by fc_a_typ in the same run.
+The I output's response of range A at tt with the drawn pair, from
+`make sim` at 74dc79f (the circuit of `signoff run` at 230b72f):
+
+![Range A response at tt](doc/response_tt_A_74dc79f.png)
+
+Two faults are planted as patches applied to a copy. One Gc of a biquad with
+its outputs swapped reads fc_a = -0.88 MHz at tt and is caught by fc_a_typ.
+One unit of the MIM array map typed as an I unit where a Q unit belongs is
+caught by LVS of the drawn pair.
 
 ## 3. Sizing method
 
@@ -130,15 +134,19 @@ make test                      # unit tests and the whole sign-off
 ```
 
 `make mc RANGE=B` runs the ac testbench over the fixed-seed 30-sample mismatch
-run and prints each sample's image rejection and the worst. `make core`,
-`make model` and `make datasheet` are not built yet and stop with an error
-that says so.
+run and prints each sample's image rejection and the worst. `make core` draws
+the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
+and runs DRC and LVS through the sign-off. `make model` and `make datasheet`
+are not built yet and stop with an error that says so.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off
-command), ngspice 45, xschem 3.4 and the sky130A PDK under `$PDK_ROOT`; and the
+command), ngspice 45, xschem 3.4, Magic and the sky130A PDK under `$PDK_ROOT`; and the
 Python packages of `requirements.txt`. `.ci/run` installs the Python packages
-in `build/venv` and runs `make test`. Only a last line of SIGNOFF PASS from
-`signoff run signoff/glemira.toml` is signed off. While rows stay in
+in `build/venv` and runs `make test`, which runs the unit tests and then
+`signoff run` on `signoff/glemira.toml` (the filter with the extracted pair)
+and on `signoff/glemira_integrator.toml` (the drawn pair). Magic is needed for
+the layout. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. While rows stay in
 `signoff/pending`, the run ends SIGNOFF OPEN, and the list says why each row
 is open.
 
@@ -153,3 +161,5 @@ is open.
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
 | doc | design notes, design review and plots |
+| layout | Magic Tcl script of the drawn integrator pair |
+| records | decks and configurations of runs kept outside CI (crossings, long ramps) |
