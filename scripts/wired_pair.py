@@ -16,18 +16,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from open_loops import logical_lines  # noqa: E402
+
 LEAVES = ("glemira_ota", "glemira_cascode", "glemira_cmfb")
 FLAT = "glemira_cmfb"
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuits(lines):
