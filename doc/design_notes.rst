@@ -855,9 +855,11 @@ largest node common-mode error of 25 to 107 mV in the 30 typical mismatch
 samples, and every sample's operating point came from ngspice's transient
 fallback (six a sample in the ac deck, two in the offset deck). The
 fallback runs 10 us, and the CMFB trim settles in tens of microseconds, so
-the point it returned held the trims railed and unsettled. Run to 300 us or
-1 ms, the same sample settles with its trims inside their range and the
-error falls to 14 mV; both lengths give the same point within 0.2 mV.
+the point it returned held the trims railed and unsettled. Sample 1 on the
+schematic pair read 64 mV with the 10 us fallback. Run for 300 us or 1 ms, it
+settles with seven of its eight trims inside their range, and the error falls
+to 14 mV. Both lengths give the same point within 0.2 mV (its operating point
+alone, with the optran command of ngspice).
 
 Newton fails from the old nodesets because the trim integrator's nodes start
 far from balance. Nodesets on the trim nodes (q, ia, ib, ti, tq, ta, tb) and
