@@ -41,9 +41,13 @@ build/lvs/%.spice: build/netlist/%.spice scripts/drop_wire_loads.awk
 	mkdir -p build/lvs
 	awk -f scripts/drop_wire_loads.awk $< > $@
 
-build/lvs/glemira_integrator.spice: spice/glemira_integrator.spice $(DRAWN:%=build/lvs/%.spice) scripts/drop_wire_loads.awk
+# Its CMFBs are written flat as in the schematic run's pair, so that the
+# testbench nodesets also serve signoff sim --schematic.
+build/lvs/glemira_integrator.spice: spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice) scripts/wired_pair.py scripts/drop_wire_loads.awk
 	mkdir -p build/lvs
-	awk -f scripts/drop_wire_loads.awk $(filter %.spice,$^) > $@
+	$(PYTHON) scripts/wired_pair.py --suffix _bare $@.flat spice/glemira_integrator.spice $(DRAWN:%=build/netlist/%.spice)
+	awk -f scripts/drop_wire_loads.awk $@.flat > $@
+	rm $@.flat
 
 # ---------------------------------------------------------------- layout
 layout: $(GDS) $(LVS)

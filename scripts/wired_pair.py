@@ -2,14 +2,15 @@
 # =============================================================================
 # wired_pair.py: the schematic pair with wire loads, for schematic runs
 # =============================================================================
-"""python3 scripts/wired_pair.py OUT PAIR LEAF...
+"""python3 scripts/wired_pair.py [--suffix S] OUT PAIR LEAF...
 
-Writes the pair of spice/glemira_integrator.spice with its leaves (each netlist
-with its estimated wire loads) renamed *_wired, because ngspice misreads a
-second copy of a subcircuit with parameters when the filter lists the same
-leaves. The two CMFB instances are written out flat, their inner nets named
-INSTANCE_NET as in the extracted pair, so that one set of testbench nodesets
-serves both.
+Writes the pair of spice/glemira_integrator.spice with its leaves renamed
+LEAF_S (S is _wired unless given), because ngspice misreads a second copy of
+a subcircuit with parameters when the filter lists the same leaves. The two
+CMFB instances are written out flat, their inner nets named INSTANCE_NET as
+in the extracted pair, so that one set of testbench nodesets serves the
+extracted pair, the schematic run's pair (with wire loads, S = _wired) and
+the LVS reference (wire loads then dropped, S = _bare).
 """
 
 import re
@@ -54,6 +55,9 @@ def inline(instance, nets, ports, body):
 
 
 def main(argv):
+    suffix = "_wired"
+    if len(argv) > 2 and argv[1] == "--suffix":
+        suffix, argv = argv[2], argv[:1] + argv[3:]
     if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
@@ -70,9 +74,9 @@ def main(argv):
         if words and words[0].lower().startswith("x") and words[-1] == FLAT:
             out += inline(words[0], words[1:-1], ports, body)
         else:
-            out.append(rename.sub(r"\1_wired", line))
+            out.append(rename.sub(r"\1" + suffix, line))
     for line in leaf_lines:
-        out.append(rename.sub(r"\1_wired", line))
+        out.append(rename.sub(r"\1" + suffix, line))
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(out) + "\n")
     return 0
