@@ -1155,10 +1155,12 @@ of p to n within a node 216 fF. The wiring of the whole cell totals
 -----------
 
 The drawn pair passes DRC with no error and matches its LVS reference
-(``make core`` at 230b72f), and the planted layout fault (one unit of the
+(``make core`` at cc05cbe, and at 72aa5e6 with the reference's CMFBs written flat), and the planted layout fault (one unit of the
 array map typed as an I unit where a Q unit belongs) is caught by LVS. The
 LVS reference is the pair and its leaves with every ideal wire-load
-capacitor removed (``build/lvs``). Magic's extraction lists each finger as a
+capacitor removed and the two CMFBs written flat with the extracted net
+names (``build/lvs``), so that the testbench nodesets of section 2.15 also
+hold for ``signoff sim --schematic``. Magic's extraction lists each finger as a
 device, 804 of them, and ``scripts/merge_fingers.py`` joins the parallel
 fingers of one gate, bulk and channel length into 128 devices and drops 78
 dummies before the filter simulates it.
