@@ -23,7 +23,8 @@ def draw(folder):
     sheet = Sheet("glemira_ota", "degenerated PMOS-input transconductor, two slices", "glemira_ota.py")
     sheet.ports(PINS)
     sheet.code(SIZES, -700, -250)
-    sheet.text("units: Gm in Gu (17.6 uS per side)\ntail: tail current per Gm, volts", -700, -330, 0.3)
+    sheet.text("units: Gm in Gu (17.6 uS per side)\ntail: tail current per Gm, volts\n"
+               "ps: input pair scale, W and L", -700, -330, 0.3)
 
     for index, slice_name in enumerate("ab"):
         x0 = -100 + 1500 * index
@@ -40,9 +41,10 @@ def draw(folder):
         sheet.wire_load(f"CSP{up}", x0 + 720, -450, sp, "max(2e-15, (10 + 2*n)*1e-16)")
         sheet.wire_load(f"CSN{up}", x0 + 900, -450, sn, "max(2e-15, (10 + 2*n)*1e-16)")
 
-        sheet.fet(f"MP{up}", "pfet_01v8_lvt", x0 + 100, -220, "outn", "inp", sp, tail, "n*2.22", 1, "n")
-        sheet.fet(f"MN{up}", "pfet_01v8_lvt", x0 + 460, -220, "outp", "inn", sn, tail, "n*2.22", 1, "n",
-                  "n fingers of 2.22/1 um, 1 uA each\ngm/ID 12 at tt\nL 1: offset and gds\nbodies on the tail node")
+        sheet.fet(f"MP{up}", "pfet_01v8_lvt", x0 + 100, -220, "outn", "inp", sp, tail, "n*2.22*ps", "ps", "n")
+        sheet.fet(f"MN{up}", "pfet_01v8_lvt", x0 + 460, -220, "outp", "inn", sn, tail, "n*2.22*ps", "ps", "n",
+                  "n fingers of 2.22ps/ps um, 1 uA each\ngm/ID 12 at tt, whatever ps\nps 2: a quarter of the\n"
+                  "offset variance, for 4x gate\nbodies on the tail node")
 
         sheet.fet(f"MSP{up}", "nfet_01v8", x0 + 100, 50, "outp", vbn, ssp, "vss", "n*1", 1, "n")
         sheet.fet(f"MSN{up}", "nfet_01v8", x0 + 460, 50, "outn", vbn, ssn, "vss", "n*1", 1, "n",
@@ -56,7 +58,7 @@ def draw(folder):
                "current out of outp rises with v(inp) - v(inn)", -700, 450, 0.3)
     sheet.text("Slice B has no switch. In range A its tail and sinks are off, and its tail\n"
                "node settles near the summing node through the pair, so it cannot float up.", -700, 540, 0.3)
-    sheet.write(folder, PINS, "units=1 tail=0.45")
+    sheet.write(folder, PINS, "units=1 tail=0.45 ps=1")
 
 
 if __name__ == "__main__":
