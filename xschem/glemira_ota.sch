@@ -21,15 +21,17 @@ C {devices/iopin.sym} -700 -340 0 0 {name=p9 lab=vss}
 C {devices/code_shown.sym} -700 -250 0 0 {name=sizes only_toplevel=false value="* n fingers per device, 2 uA per tail finger
 .param n = 'max(1, nint(tail*units*8.8))'
 .param itail = '2e-6*n'
-* R from 1/Gm = 2/gm + nb*R, with cq = 0.3475 V and nb = 1.2326 fitted at tt
-.param rdeg = '(1/(units*17.6e-6) - 0.3475/itail)/1.2326'
+* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm = 0.3475 V and nb = 1.2326 fitted at
+* tt for 2.22/1 um fingers; cq goes as (W/L)^-1/4 in moderate inversion
+.param cq = '0.3475*pwr(pw/pl, -0.25)'
+.param rdeg = '(1/(units*17.6e-6) - cq/itail)/1.2326'
 .param lrdeg = '(rdeg/2 - 115.1)*2.849/325 - 0.247'
 * sink degeneration of 0.13 V at tt
 .param rsink = '130e3/n'
 .param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'"}
 T {units: Gm in Gu (17.6 uS per side)
 tail: tail current per Gm, volts
-ps: input pair scale, W and L} -700 -330 0 0 0.3 0.3 {}
+pw, pl: input pair width and length scales} -700 -330 0 0 0.3 0.3 {}
 T {--------------------------------------------
 slice A
 --------------------------------------------} -160 -820 0 0 0.4 0.4 {}
@@ -77,7 +79,7 @@ C {devices/lab_pin.sym} 800 -500 0 1 {name=l15 lab=sn_a}
 N 800 -420 800 -400 {lab=vss}
 C {devices/lab_pin.sym} 800 -400 0 1 {name=l16 lab=vss}
 T {wire load estimate} 830 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MPA W="'n*2.22*ps'" L="'ps'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MPA W="'n*2.22*pw'" L="'pl'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -250 20 -270 {lab=sp_a}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l17 lab=sp_a}
 N 20 -190 20 -170 {lab=outn}
@@ -86,7 +88,7 @@ N -20 -220 -40 -220 {lab=inp}
 C {devices/lab_pin.sym} -40 -220 0 0 {name=l19 lab=inp}
 N 20 -220 40 -220 {lab=tail_a}
 C {devices/lab_pin.sym} 40 -220 0 1 {name=l20 lab=tail_a}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -220 0 0 {name=MNA W="'n*2.22*ps'" L="'ps'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -220 0 0 {name=MNA W="'n*2.22*pw'" L="'pl'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 380 -250 380 -270 {lab=sn_a}
 C {devices/lab_pin.sym} 380 -270 0 1 {name=l21 lab=sn_a}
 N 380 -190 380 -170 {lab=outp}
@@ -95,10 +97,9 @@ N 340 -220 320 -220 {lab=inn}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l23 lab=inn}
 N 380 -220 400 -220 {lab=tail_a}
 C {devices/lab_pin.sym} 400 -220 0 1 {name=l24 lab=tail_a}
-T {n fingers of 2.22ps/ps um, 1 uA each
-gm/ID 12 at tt, whatever ps
-ps 2: a quarter of the
-offset variance, for 4x gate
+T {n fingers of 2.22pw/pl um, 1 uA each
+gm/ID 12 at tt with pw = pl = 1
+pw and pl: offset against gate
 bodies on the tail node} 450 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MSPA W="'n*1'" L=1 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 20 20 0 {lab=outp}
@@ -195,7 +196,7 @@ C {devices/lab_pin.sym} 2300 -500 0 1 {name=l57 lab=sn_b}
 N 2300 -420 2300 -400 {lab=vss}
 C {devices/lab_pin.sym} 2300 -400 0 1 {name=l58 lab=vss}
 T {wire load estimate} 2330 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -220 0 0 {name=MPB W="'n*2.22*ps'" L="'ps'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -220 0 0 {name=MPB W="'n*2.22*pw'" L="'pl'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1520 -250 1520 -270 {lab=sp_b}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l59 lab=sp_b}
 N 1520 -190 1520 -170 {lab=outn}
@@ -204,7 +205,7 @@ N 1480 -220 1460 -220 {lab=inp}
 C {devices/lab_pin.sym} 1460 -220 0 0 {name=l61 lab=inp}
 N 1520 -220 1540 -220 {lab=tail_b}
 C {devices/lab_pin.sym} 1540 -220 0 1 {name=l62 lab=tail_b}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -220 0 0 {name=MNB W="'n*2.22*ps'" L="'ps'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -220 0 0 {name=MNB W="'n*2.22*pw'" L="'pl'" nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1880 -250 1880 -270 {lab=sn_b}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=l63 lab=sn_b}
 N 1880 -190 1880 -170 {lab=outp}
@@ -213,10 +214,9 @@ N 1840 -220 1820 -220 {lab=inn}
 C {devices/lab_pin.sym} 1820 -220 0 0 {name=l65 lab=inn}
 N 1880 -220 1900 -220 {lab=tail_b}
 C {devices/lab_pin.sym} 1900 -220 0 1 {name=l66 lab=tail_b}
-T {n fingers of 2.22ps/ps um, 1 uA each
-gm/ID 12 at tt, whatever ps
-ps 2: a quarter of the
-offset variance, for 4x gate
+T {n fingers of 2.22pw/pl um, 1 uA each
+gm/ID 12 at tt with pw = pl = 1
+pw and pl: offset against gate
 bodies on the tail node} 1950 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MSPB W="'n*1'" L=1 nf="'n'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 20 1520 0 {lab=outp}

@@ -11,8 +11,10 @@ PINS = {"inp": "left", "inn": "left", "outp": "left", "outn": "left", "vbp_a": "
 SIZES = ("* n fingers per device, 2 uA per tail finger\n"
          ".param n = 'max(1, nint(tail*units*8.8))'\n"
          ".param itail = '2e-6*n'\n"
-         "* R from 1/Gm = 2/gm + nb*R, with cq = 0.3475 V and nb = 1.2326 fitted at tt\n"
-         ".param rdeg = '(1/(units*17.6e-6) - 0.3475/itail)/1.2326'\n"
+         "* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm = 0.3475 V and nb = 1.2326 fitted at\n"
+         "* tt for 2.22/1 um fingers; cq goes as (W/L)^-1/4 in moderate inversion\n"
+         ".param cq = '0.3475*pwr(pw/pl, -0.25)'\n"
+         ".param rdeg = '(1/(units*17.6e-6) - cq/itail)/1.2326'\n"
          f".param lrdeg = '{res_length('rdeg/2', 2.849)}'\n"
          "* sink degeneration of 0.13 V at tt\n"
          ".param rsink = '130e3/n'\n"
@@ -24,7 +26,7 @@ def draw(folder):
     sheet.ports(PINS)
     sheet.code(SIZES, -700, -250)
     sheet.text("units: Gm in Gu (17.6 uS per side)\ntail: tail current per Gm, volts\n"
-               "ps: input pair scale, W and L", -700, -330, 0.3)
+               "pw, pl: input pair width and length scales", -700, -330, 0.3)
 
     for index, slice_name in enumerate("ab"):
         x0 = -100 + 1500 * index
@@ -41,10 +43,10 @@ def draw(folder):
         sheet.wire_load(f"CSP{up}", x0 + 720, -450, sp, "max(2e-15, (10 + 2*n)*1e-16)")
         sheet.wire_load(f"CSN{up}", x0 + 900, -450, sn, "max(2e-15, (10 + 2*n)*1e-16)")
 
-        sheet.fet(f"MP{up}", "pfet_01v8_lvt", x0 + 100, -220, "outn", "inp", sp, tail, "n*2.22*ps", "ps", "n")
-        sheet.fet(f"MN{up}", "pfet_01v8_lvt", x0 + 460, -220, "outp", "inn", sn, tail, "n*2.22*ps", "ps", "n",
-                  "n fingers of 2.22ps/ps um, 1 uA each\ngm/ID 12 at tt, whatever ps\nps 2: a quarter of the\n"
-                  "offset variance, for 4x gate\nbodies on the tail node")
+        sheet.fet(f"MP{up}", "pfet_01v8_lvt", x0 + 100, -220, "outn", "inp", sp, tail, "n*2.22*pw", "pl", "n")
+        sheet.fet(f"MN{up}", "pfet_01v8_lvt", x0 + 460, -220, "outp", "inn", sn, tail, "n*2.22*pw", "pl", "n",
+                  "n fingers of 2.22pw/pl um, 1 uA each\ngm/ID 12 at tt with pw = pl = 1\n"
+                  "pw and pl: offset against gate\nbodies on the tail node")
 
         sheet.fet(f"MSP{up}", "nfet_01v8", x0 + 100, 50, "outp", vbn, ssp, "vss", "n*1", 1, "n")
         sheet.fet(f"MSN{up}", "nfet_01v8", x0 + 460, 50, "outn", vbn, ssn, "vss", "n*1", 1, "n",
@@ -58,7 +60,7 @@ def draw(folder):
                "current out of outp rises with v(inp) - v(inn)", -700, 450, 0.3)
     sheet.text("Slice B has no switch. In range A its tail and sinks are off, and its tail\n"
                "node settles near the summing node through the pair, so it cannot float up.", -700, 540, 0.3)
-    sheet.write(folder, PINS, "units=1 tail=0.45 ps=1")
+    sheet.write(folder, PINS, "units=1 tail=0.45 pw=1 pl=1")
 
 
 if __name__ == "__main__":
