@@ -16,14 +16,14 @@ xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
 * -Gc v(Q) into the I node. Gc is a main transconductor of 4.945 Gu less an
 * undegenerated one of 0.945 Gu (outputs swapped), whose cubic term cancels the
 * main one's: Gc reads full-swing nodes and its distortion set the filter's IM3.
-xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=1.41 pl=1.41
+xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=2
 xgcx_i q_n q_p si_n si_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475 pw=2 pl=2
 
 * ------------------------------------------------------------------ Q node
 xcasc_q sq_p sq_n q_p q_n cmctl_q vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_q q_p q_n vcm cmfb_q vbp_a vdd vss glemira_cmfb
 * +Gc v(I) into the Q node
-xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=1.41 pl=1.41
+xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=2
 xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475 pw=2 pl=2
 
 * ------------------------------------------------------------------ capacitors
