@@ -24,6 +24,8 @@ xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota
 xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 
 * ------------------------------------------------------------------ node 2
+* Gm4's input pair is twice as wide and long (pw=pl=2): in section 2 its offset
+* is the next largest share of the output offset after Gc's.
 xgm4_i n1_i_p  n1_i_n  s2_i_p s2_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
 xgm4_q n1_q_p  n1_q_n  s2_q_p s2_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
 
@@ -64,10 +66,10 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc
 + vnc_a vnc_b rb rbn vdd vss fb_n1_1_i fb_n1_1_q ctl_n1_1_i ctl_n1_1_q fb_n2_1_i fb_n2_1_q ctl_n2_1_i
-+ ctl_n2_1_q glemira_biquad_open gq=1.848 pad1=8.10 pad2=8.82
++ ctl_n2_1_q glemira_biquad_open gq=1.848 pad1=7.55 pad2=8.82
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss fb_n1_2_i fb_n1_2_q ctl_n1_2_i ctl_n1_2_q fb_n2_2_i fb_n2_2_q ctl_n2_2_i
-+ ctl_n2_2_q glemira_biquad_open gq=0.765 pad1=8.48 pad2=5
++ ctl_n2_2_q glemira_biquad_open gq=0.765 pad1=7.89 pad2=5
 
 * ------------------------------------------------------------------ wire load estimates
 cwmid_i_p mid_i_p vss 20f

@@ -29,8 +29,8 @@ xf_n1_1_gm2_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_
 xf_n1_1_gq_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
 xr_n1_1_gq_i n1_1_i_n n1_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
 xr_n1_1_gm4_i n1_1_i_p n1_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_1_i0 n1_1_i_p n1_1_i_n sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-xpad_n1_1_i1 n1_1_i_n n1_1_i_p sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+xpad_n1_1_i0 n1_1_i_p n1_1_i_n sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
+xpad_n1_1_i1 n1_1_i_n n1_1_i_p sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 cw_n1_1_ip n1_1_i_p 0 20f
 cws_n1_1_ip n1_1_si_p 0 15f
 cw_n1_1_in n1_1_i_n 0 20f
@@ -40,8 +40,8 @@ xf_n1_1_gm2_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_
 xf_n1_1_gq_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
 xr_n1_1_gq_q n1_1_q_n n1_1_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
 xr_n1_1_gm4_q n1_1_q_p n1_1_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_1_q0 n1_1_q_p n1_1_q_n sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
-xpad_n1_1_q1 n1_1_q_n n1_1_q_p sky130_fd_pr__cap_mim_m3_1 w=8.10 l=8.10
+xpad_n1_1_q0 n1_1_q_p n1_1_q_n sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
+xpad_n1_1_q1 n1_1_q_n n1_1_q_p sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 cw_n1_1_qp n1_1_q_p 0 20f
 cws_n1_1_qp n1_1_sq_p 0 15f
 cw_n1_1_qn n1_1_q_n 0 20f
@@ -77,8 +77,8 @@ xf_n1_2_gm2_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_
 xf_n1_2_gq_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
 xr_n1_2_gq_i n1_2_i_n n1_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
 xr_n1_2_gm4_i n1_2_i_p n1_2_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_2_i0 n1_2_i_p n1_2_i_n sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
-xpad_n1_2_i1 n1_2_i_n n1_2_i_p sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
+xpad_n1_2_i0 n1_2_i_p n1_2_i_n sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
+xpad_n1_2_i1 n1_2_i_n n1_2_i_p sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
 cw_n1_2_ip n1_2_i_p 0 20f
 cws_n1_2_ip n1_2_si_p 0 15f
 cw_n1_2_in n1_2_i_n 0 20f
@@ -88,8 +88,8 @@ xf_n1_2_gm2_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_
 xf_n1_2_gq_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
 xr_n1_2_gq_q n1_2_q_n n1_2_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
 xr_n1_2_gm4_q n1_2_q_p n1_2_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_2_q0 n1_2_q_p n1_2_q_n sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
-xpad_n1_2_q1 n1_2_q_n n1_2_q_p sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
+xpad_n1_2_q0 n1_2_q_p n1_2_q_n sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
+xpad_n1_2_q1 n1_2_q_n n1_2_q_p sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89
 cw_n1_2_qp n1_2_q_p 0 20f
 cws_n1_2_qp n1_2_sq_p 0 15f
 cw_n1_2_qn n1_2_q_n 0 20f

@@ -4,7 +4,7 @@
 
 # ------------------------------------------------------------------ settings
 # Coordinates are in um. The unit MIM side sets the typical centre frequency.
-set mim_side    9.72
+set mim_side    9.0
 set track_pitch 1.0
 set row_gap     2.0
 set spine_pitch 1.2
@@ -481,14 +481,15 @@ load glemira_integrator -silent
 drc off
 snap internal
 
-# Transconductor parts: n is the finger count of each device, r and rs the
-# degeneration and sink resistor lengths. Each is listed with its inputs and
-# outputs as glemira_integrator connects it.
+# Transconductor parts: n is the finger count of each device, w and l the
+# input pair's finger (2.22/1 um times pw and pl), r and rs the degeneration
+# and sink resistor lengths. Each is listed with its inputs and outputs as
+# glemira_integrator connects it.
 set otas {
-    gci {n 28 r 17.536 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
-    gcq {n 28 r 17.536 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
-    gxi {n 3  r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
-    gxq {n 3  r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
+    gci {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
+    gcq {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
+    gxi {n 3  w 6.66 l 3 r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
+    gxq {n 3  w 6.66 l 3 r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
 }
 proc ota {name key} { dict get [dict get $::otas $name] $key }
 
@@ -588,14 +589,15 @@ summing_row {
 
 # ------------------------------------------------------------------ input pairs
 # Input-pair rows, one a slice: the main Gc device, then the cancelling one.
-# The device that drains into outp is the one whose gate is inn.
+# The device that drains into outp is the one whose gate is inn. Each end
+# dummy has the finger of the device beside it.
 foreach slice {a b} {
-    set row_ends [list [list pair_dl$slice pfet_01v8_lvt 2.22 1 2] [list pair_dr$slice pfet_01v8_lvt 2.22 1 2]]
+    set row_ends [list [list pair_dl$slice pfet_01v8_lvt 6.66 1 2] [list pair_dr$slice pfet_01v8_lvt 6.66 3 1]]
     summing_row {
         foreach {name side} [drivers $net] {
             if {[string match c* $name]} continue
             set input [expr {$side eq "p" ? "n" : "p"}]
-            mos ${name}_m$input$slice pfet_01v8_lvt 2.22 1 [ota $name n] $net [ota $name in$input] \
+            mos ${name}_m$input$slice pfet_01v8_lvt [ota $name w] [ota $name l] [ota $name n] $net [ota $name in$input] \
                 ${name}_s$input$slice ${name}_tail$slice
         }
     }
@@ -690,10 +692,10 @@ foreach name {mi mq} {
     dummy ${name}_dr pfet_01v8_lvt 2 1 1
     mos ${name}_mt pfet_01v8 8 4 1 ${name}_tp vbp_a vdd vdd
     mos ${name}_mp pfet_01v8 8 4 2 $fb vbp_a vdd vdd
-    dummy ${name}_dil pfet_01v8_lvt 2 2 1
-    mos ${name}_mia pfet_01v8_lvt 2 2 1 ${name}_ia vcm ${name}_ti ${name}_ti
-    mos ${name}_mib pfet_01v8_lvt 2 2 1 ${name}_ib ${name}_vs ${name}_ti ${name}_ti
-    dummy ${name}_dir pfet_01v8_lvt 2 2 1
+    dummy ${name}_dil pfet_01v8_lvt 6 6 1
+    mos ${name}_mia pfet_01v8_lvt 6 6 1 ${name}_ia vcm ${name}_ti ${name}_ti
+    mos ${name}_mib pfet_01v8_lvt 6 6 1 ${name}_ib ${name}_vs ${name}_ti ${name}_ti
+    dummy ${name}_dir pfet_01v8_lvt 6 6 1
     dummy ${name}_dql pfet_01v8_lvt 4 1 1
     mos ${name}_mqa pfet_01v8_lvt 4 1 1 ${name}_ta ${name}_q ${name}_tq ${name}_tq
     mos ${name}_mqb pfet_01v8_lvt 4 1 1 ${name}_tb vcm ${name}_tq ${name}_tq

@@ -13,9 +13,9 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * ------------------------------------------------------------------ sections
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848 pad1=8.10 pad2=8.82
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848 pad1=7.55 pad2=8.82
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765 pad1=8.48 pad2=5
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765 pad1=7.89 pad2=5
 
 * ------------------------------------------------------------------ wire load estimates
 cwmid_i_p mid_i_p vss 20f

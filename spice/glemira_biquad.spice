@@ -25,6 +25,8 @@ xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota
 xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 
 * ------------------------------------------------------------------ node 2
+* Gm4's input pair is twice as wide and long (pw=pl=2): in section 2 its offset
+* is the next largest share of the output offset after Gc's.
 xgm4_i n1_i_p  n1_i_n  s2_i_p s2_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
 xgm4_q n1_q_p  n1_q_n  s2_q_p s2_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
 

@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 1000 1380 0 0 {name=l121 lab=vbp_a}
 N 1060 1380 1080 1380 {lab=vdd}
 C {devices/lab_pin.sym} 1080 1380 0 1 {name=l122 lab=vdd}
 T {saturated half of the stack} 1130 1360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1560 0 0 {name=MIA W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1560 0 0 {name=MIA W=6 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1060 1530 1060 1510 {lab=ti}
 C {devices/lab_pin.sym} 1060 1510 0 1 {name=l123 lab=ti}
 N 1060 1590 1060 1610 {lab=ia}
@@ -350,8 +350,9 @@ N 1020 1560 1000 1560 {lab=vcm}
 C {devices/lab_pin.sym} 1000 1560 0 0 {name=l125 lab=vcm}
 N 1060 1560 1080 1560 {lab=ti}
 C {devices/lab_pin.sym} 1080 1560 0 1 {name=l126 lab=ti}
-T {weak inversion at 16 nA, 4 um2 of gate} 1130 1540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=MIB W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion at 16 nA; 36 um2 of gate:
+its offset is the settled node error} 1130 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=MIB W=6 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 1530 1460 1510 {lab=ti}
 C {devices/lab_pin.sym} 1460 1510 0 1 {name=l127 lab=ti}
 N 1460 1590 1460 1610 {lab=ib}

@@ -21,9 +21,8 @@ C {devices/iopin.sym} -700 -340 0 0 {name=p9 lab=vss}
 C {devices/code_shown.sym} -700 -250 0 0 {name=sizes only_toplevel=false value="* n fingers per device, 2 uA per tail finger
 .param n = 'max(1, nint(tail*units*8.8))'
 .param itail = '2e-6*n'
-* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm = 0.3475 V and nb = 1.2326 fitted at
-* tt for 2.22/1 um fingers; cq goes as (W/L)^-1/4 in moderate inversion
-.param cq = '0.3475*pwr(pw/pl, -0.25)'
+* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm and nb = 1.2326 fitted at tt;
+* cq is 0.3475 V for 2.22/1 um fingers and an instance sets it for others
 .param rdeg = '(1/(units*17.6e-6) - cq/itail)/1.2326'
 .param lrdeg = '(rdeg/2 - 115.1)*2.849/325 - 0.247'
 * sink degeneration of 0.13 V at tt
@@ -31,7 +30,8 @@ C {devices/code_shown.sym} -700 -250 0 0 {name=sizes only_toplevel=false value="
 .param lrsink = '(rsink - 115.1)*2.849/325 - 0.247'"}
 T {units: Gm in Gu (17.6 uS per side)
 tail: tail current per Gm, volts
-pw, pl: input pair width and length scales} -700 -330 0 0 0.3 0.3 {}
+pw, pl: input pair width and length scales
+cq: 2 itail/gm of the pair, V} -700 -330 0 0 0.3 0.3 {}
 T {--------------------------------------------
 slice A
 --------------------------------------------} -160 -820 0 0 0.4 0.4 {}

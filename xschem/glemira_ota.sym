@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname units=@units tail=@tail pw=@pw pl=@pl"
-template="name=x1 units=1 tail=0.45 pw=1 pl=1"
+format="@name @pinlist @symname units=@units tail=@tail pw=@pw pl=@pl cq=@cq"
+template="name=x1 units=1 tail=0.45 pw=1 pl=1 cq=0.3475"
 }
 V {}
 S {}
@@ -10,7 +10,7 @@ E {}
 P 4 5 -80 -60 80 -60 80 120 -80 120 -80 -60 {}
 T {@symname} -70 -90 0 0 0.3 0.3 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
-T {units=@units tail=@tail pw=@pw pl=@pl} -70 125 0 0 0.2 0.2 {}
+T {units=@units tail=@tail pw=@pw pl=@pl cq=@cq} -70 125 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=inout}
 L 4 -100 -40 -80 -40 {}
 T {inp} -75 -46 0 0 0.2 0.2 {}

@@ -11,9 +11,8 @@ PINS = {"inp": "left", "inn": "left", "outp": "left", "outn": "left", "vbp_a": "
 SIZES = ("* n fingers per device, 2 uA per tail finger\n"
          ".param n = 'max(1, nint(tail*units*8.8))'\n"
          ".param itail = '2e-6*n'\n"
-         "* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm = 0.3475 V and nb = 1.2326 fitted at\n"
-         "* tt for 2.22/1 um fingers; cq goes as (W/L)^-1/4 in moderate inversion\n"
-         ".param cq = '0.3475*pwr(pw/pl, -0.25)'\n"
+         "* R from 1/Gm = 2/gm + nb*R, with cq = 2*itail/gm and nb = 1.2326 fitted at tt;\n"
+         "* cq is 0.3475 V for 2.22/1 um fingers and an instance sets it for others\n"
          ".param rdeg = '(1/(units*17.6e-6) - cq/itail)/1.2326'\n"
          f".param lrdeg = '{res_length('rdeg/2', 2.849)}'\n"
          "* sink degeneration of 0.13 V at tt\n"
@@ -26,7 +25,8 @@ def draw(folder):
     sheet.ports(PINS)
     sheet.code(SIZES, -700, -250)
     sheet.text("units: Gm in Gu (17.6 uS per side)\ntail: tail current per Gm, volts\n"
-               "pw, pl: input pair width and length scales", -700, -330, 0.3)
+               "pw, pl: input pair width and length scales\n"
+               "cq: 2 itail/gm of the pair, V", -700, -330, 0.3)
 
     for index, slice_name in enumerate("ab"):
         x0 = -100 + 1500 * index
@@ -60,7 +60,7 @@ def draw(folder):
                "current out of outp rises with v(inp) - v(inn)", -700, 450, 0.3)
     sheet.text("Slice B has no switch. In range A its tail and sinks are off, and its tail\n"
                "node settles near the summing node through the pair, so it cannot float up.", -700, 540, 0.3)
-    sheet.write(folder, PINS, "units=1 tail=0.45 pw=1 pl=1")
+    sheet.write(folder, PINS, "units=1 tail=0.45 pw=1 pl=1 cq=0.3475")
 
 
 if __name__ == "__main__":
