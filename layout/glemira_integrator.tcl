@@ -4,7 +4,7 @@
 
 # ------------------------------------------------------------------ settings
 # Coordinates are in um. The unit MIM side sets the typical centre frequency.
-set mim_side    9.0
+set mim_side    9.1
 set track_pitch 1.0
 set row_gap     2.0
 set spine_pitch 1.2

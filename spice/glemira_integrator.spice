@@ -40,54 +40,54 @@ xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945
 * capacitance couples the I and Q common modes into a loop of gain above 1 in
 * range B, and the pair latches. The unit size sets the typical centre
 * frequency of range A at 1.93 MHz.
-xcm_1_1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_2 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_3 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_4 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_5 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_6 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_7 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_1_8 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_1 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_3 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_4 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_5 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_6 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_7 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_2_8 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_2 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_3 i_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_4 q_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_5 i_n vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_6 q_n vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_7 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_3_8 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_1 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_3 q_n vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_4 i_n vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_5 q_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_6 i_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_7 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_4_8 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_1 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_3 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_4 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_5 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_6 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_7 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_5_8 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_2 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_3 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_4 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_5 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_6 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_7 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcm_6_8 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcm_1_1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_2 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_3 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_4 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_5 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_6 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_7 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_1_8 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_1 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_3 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_4 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_5 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_6 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_7 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_2_8 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_2 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_3 i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_4 q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_5 i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_6 q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_7 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_3_8 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_1 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_3 q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_4 i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_5 q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_6 i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_7 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_4_8 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_1 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_2 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_3 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_4 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_5 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_6 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_7 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_5_8 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_1 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_2 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_3 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_4 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_5 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_6 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_7 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+xcm_6_8 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
 
 * ------------------------------------------------------------------ wire load estimates
 cwi_p i_p vss 10f
