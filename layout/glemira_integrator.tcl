@@ -4,7 +4,7 @@
 
 # ------------------------------------------------------------------ settings
 # Coordinates are in um. The unit MIM side sets the typical centre frequency.
-set mim_side    9.1
+set mim_side    8.95
 set track_pitch 1.0
 set row_gap     2.0
 set spine_pitch 1.2
@@ -83,7 +83,7 @@ set matched {{i_p i_n q_p q_n} {cmfb_i cmfb_q} {cmctl_i cmctl_q}}
 # comb inside its own column of the summing rows: one short strip a row just
 # over the devices, joined by a vertical spine at the column's left edge.
 set summing     {si_p si_n sq_n sq_p}
-set column_w    60.0
+set column_w    61.0
 set column_x0   0.0
 set sum_strips  {}
 set sum_spine_x {}
@@ -488,8 +488,8 @@ snap internal
 set otas {
     gci {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
     gcq {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
-    gxi {n 3  w 6.66 l 3 r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
-    gxq {n 3  w 6.66 l 3 r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
+    gxi {n 3  w 8.88 l 4 r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
+    gxq {n 3  w 8.88 l 4 r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
 }
 proc ota {name key} { dict get [dict get $::otas $name] $key }
 
@@ -592,7 +592,7 @@ summing_row {
 # The device that drains into outp is the one whose gate is inn. Each end
 # dummy has the finger of the device beside it.
 foreach slice {a b} {
-    set row_ends [list [list pair_dl$slice pfet_01v8_lvt 6.66 1 2] [list pair_dr$slice pfet_01v8_lvt 6.66 3 1]]
+    set row_ends [list [list pair_dl$slice pfet_01v8_lvt 6.66 1 2] [list pair_dr$slice pfet_01v8_lvt 8.88 4 1]]
     summing_row {
         foreach {name side} [drivers $net] {
             if {[string match c* $name]} continue
