@@ -22,8 +22,8 @@ ehold hold 0 xb.xsum 0 1
 * Gc is the main transconductor less a small cancelling one, as in
 * glemira_integrator; unit is Gm4, fed is Gm1 and Gm2.
 vigc gc_in inp dc 0
-xgc gc_in inn gc_p gc_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.945 tail=0.6435 pw=3 cq=0.26404
-xgcx gc_in inn gc_n gc_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.945 tail=0.3475 pw=4 pl=4
+xgc gc_in inn gc_p gc_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
+xgcx gc_in inn gc_n gc_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
 vgc_p gc_p hold dc 0 ac 0
 vgc_n gc_n hold dc 0
 vifed fed_in inp dc 0

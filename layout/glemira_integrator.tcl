@@ -486,10 +486,10 @@ snap internal
 # and sink resistor lengths. Each is listed with its inputs and outputs as
 # glemira_integrator connects it.
 set otas {
-    gci {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
-    gcq {n 28 w 6.66 l 1 r 22.836 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
-    gxi {n 3  w 8.88 l 4 r 6.597  rs 378.61 inp q_n inn q_p outp si_n outn si_p}
-    gxq {n 3  w 8.88 l 4 r 6.597  rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
+    gci {n 28 w 6.66 l 1 r 23.211 rs 39.444 inp q_n inn q_p outp si_p outn si_n}
+    gcq {n 28 w 6.66 l 1 r 23.211 rs 39.444 inp i_p inn i_n outp sq_p outn sq_n}
+    gxi {n 3  w 8.88 l 4 r 17.287 rs 378.61 inp q_n inn q_p outp si_n outn si_p}
+    gxq {n 3  w 8.88 l 4 r 17.287 rs 378.61 inp i_p inn i_n outp sq_n outn sq_p}
 }
 proc ota {name key} { dict get [dict get $::otas $name] $key }
 

@@ -17,8 +17,8 @@ rref vddref iref 20meg
 xb vdd 0 iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn glemira_bias
 xcasc si_p si_n i_p i_n vcmfb vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_cascode
 xcmfb i_p i_n vcm vcmfb vbp_a vdd 0 glemira_cmfb
-xgc vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.945 tail=0.6435 pw=3 cq=0.26404
-xgcx vcm vcm si_n si_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.945 tail=0.3475 pw=4 pl=4
+xgc vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
+xgcx vcm vcm si_n si_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
 xgm1 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xgm2 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 xgq i_n i_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848

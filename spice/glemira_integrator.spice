@@ -13,24 +13,26 @@
 * ------------------------------------------------------------------ I node
 xcasc_i si_p si_n i_p i_n cmctl_i vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
-* -Gc v(Q) into the I node. Gc is a main transconductor of 4.945 Gu less an
-* undegenerated one of 0.945 Gu (outputs swapped), whose cubic term cancels the
-* main one's: Gc reads full-swing nodes and its distortion set the filter's IM3.
+* -Gc v(Q) into the I node. Gc is a main transconductor of 4.9 Gu less a
+* lightly degenerated one of 0.9 Gu (outputs swapped), whose cubic term cancels
+* the main one's: Gc reads full-swing nodes and its distortion sets the
+* filter's IM3. The split centres the net cubic term between ss_cold and
+* ff_hot (ota bench).
 * The Gc of the output pair sets the filter's output offset, so the main part's
 * input pair is three times as wide (pw=3, a third of the offset variance; cq
 * from the ota bench's Gc at tt, as (W/L)^-1/4 from the 2.22/1 um fit). Its
 * added lag raised the Q of both ranges at ff_hot; the cancelling part's pair,
 * four times as wide and as long (pw=pl=4), lags more in turn and gives the
 * net Gc the lead that takes it back (Glemira design notes, section 2.17).
-xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=3 cq=0.26404
-xgcx_i q_n q_p si_n si_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475 pw=4 pl=4
+xgc_i q_n q_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
+xgcx_i q_n q_p si_n si_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
 
 * ------------------------------------------------------------------ Q node
 xcasc_q sq_p sq_n q_p q_n cmctl_q vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd vss glemira_cascode
 xcmfb_q q_p q_n vcm cmfb_q vbp_a vdd vss glemira_cmfb
 * +Gc v(I) into the Q node
-xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.945 tail=0.6435 pw=3 cq=0.26404
-xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.945 tail=0.3475 pw=4 pl=4
+xgc_q i_p i_n sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
+xgcx_q i_p i_n sq_n sq_p vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
 
 * ------------------------------------------------------------------ capacitors
 * Unit MIMs of the drawn array, typed out by scripts/mim_units.py from the
