@@ -872,9 +872,16 @@ its CMFBs flat with the extracted pair's net names
 
 The settled error is the trim integrator's own input offset, which the
 proportional loop does not see. In the run at 230b72f it is 8.9 to 24.4 mV over the 30 typical samples,
-against the project's 10 mV row. It can be cut by a larger first stage
-(MIA, MIB are 2/2 um lvt devices), which changes the drawn CMFB and is left
-open. The samples at ss_cold and ff_hot, which no row runs, still fall back in
+against the project's 10 mV row. MIA and MIB grew from 2/2 to 6/6 um lvt
+(a third of their offset), and the whole run at f780100 reads 4.2 to
+18.1 mV: the row is still missed, and the rest of the spread (the 1/4 um
+loads MNIA and MNIB account for about 2.4 mV of input offset sigma) has not
+been isolated. In that run one sample (14) holds one trim of section 2's
+first pair at its rail (its q node at 1 mV, its ib at 0.86 V): the trim's
+0.33 uA of authority was short for that sample's tail and sink mismatch.
+Newton does not reach that point from the nodesets, and the ac and offset
+decks of the sample fall back to the transient (3 and 2 times), which
+settles it with a largest node common-mode error of 11.7 mV. The samples at ss_cold and ff_hot, which no row runs, still fall back in
 some decks (``signoff sim signoff/glemira.toml ac offset im3 --corner
 tt,ss_cold,ff_hot --samples 2`` on the tree of 521cf50), and the im3 deck at
 ss_cold falls back in its transient's own operating point after the
@@ -891,7 +898,106 @@ envelope reaches 1% of its final value in 4.1 to 6.1 us with the drawn
 pair. The drawn pair raises the node Q (epsilon 0.050 to 0.062 over the corners) and lowers the
 bandwidth, so the envelope rings longer inside the 0.5 mV window, but the
 share of each has not been isolated. The row is listed open, and the control
-logic's settle count will be taken from the longer figure.
+logic's settle count will be taken from the longer figure. With the circuit
+of section 2.17 (``signoff run`` at f780100) the row reads 12.0 to 21.4 us
+and the 1% envelope 3.7 to 29.3 us, the slowest after a change to range A at
+tt; the larger trim input pair (MIA, MIB) and the slower cancelling Gc pairs
+are the suspects, and neither has been isolated.
+
+2.17 Output offset
+------------------
+
+The offset rows (3 sigma of the 30 typical samples, at most 10 mV) read
+10.52 mV (I) and 11.35 mV (Q) with the drawn pair (``signoff run`` at
+230b72f). The share of each part was found by keeping the mismatch draws of
+one group of devices at a time: the kit's mismatch term goes as
+1/sqrt(w*l*mult) and mult scales nothing else, so mult=1e12 on a device
+removes its mismatch while the draws of the others stay as the seed made them
+(``scripts/offset_shares.py`` carries the split by instance; the split by
+device kind below was made the same way with the devices grouped by kind).
+Both ran on the offset decks of ``signoff sim signoff/glemira.toml offset
+--corner tt --samples 2`` at e0fea6d, seeds 1 to 12, from the operating
+point, which in sample 1 matches the transient's settled offset within
+0.01 mV.
+
+.. list-table:: Share of the output offset variance at e0fea6d (I, Q)
+   :header-rows: 1
+
+   * - Group
+     - Share
+   * - Gc main input pairs
+     - 0.34, 0.48
+   * - input pairs of Gm1, Gm2, Gq and Gm4
+     - 0.27, 0.12
+   * - Gc cancelling input pairs
+     - 0.14, 0.08
+   * - Gc sinks
+     - 0.09, 0.12
+   * - Gc resistors
+     - 0.11, 0.04
+   * - cascodes
+     - 0.04, 0.04
+   * - CMFB, bias, transconductor tails
+     - under 0.01
+
+By instance, of the input pairs alone, the Gc pairs of section 2's output
+pair (s2.int2) carry 0.39 and 0.72, section 2's Gm4 0.22 and 0.14, section
+2's first pair 0.05 and 0.04, and section 1 under 0.01: the output offset is
+section 2's node 2 current offset over its DC conductance, and Gc, at about
+four units, brings four times its input offset there. pfet_01v8_lvt matches
+at 10.9 mV um against 5.9 for pfet_01v8, but the standard device needs
+1.07 V of source-gate voltage at 1 uA against 0.55 V, which the tail has not
+got at 1.62 V. So the pairs had to grow, and every growth costs phase.
+
+Attempts, each on the schematic pair at tt unless named otherwise (the
+schematic run of ``signoff sim`` with ``-D pair_layout= -D
+pair_schematic=build/sch/glemira_integrator.spice -D pair_extracted=``;
+sigma is of the same 12 seeds, 2.90 and 2.84 mV at e0fea6d):
+
+1. Every input pair of glemira_ota twice as wide and twice as long
+   (2cc6e59): sigma 1.85 and 1.95 mV, but range B lost its shape, gain_b
+   8.24 dB, bw_b 0.37 MHz, fc_ratio 2.31. On the tree of 2cc6e59 with one
+   group grown at a time, the Gc main pairs alone gave gain_b 7.71 dB, the
+   other transconductors alone 1.23 dB and the cancelling pairs alone
+   0.71 dB, against 1.09 dB at e0fea6d. The main Gc's added lag is the
+   likely cause (a channel twice as long lowers its own pole about fourfold,
+   and range B doubles the phase error); it was not isolated further.
+2. The Gc main pairs twice as wide at L 1 um (cq 0.2922 V from the fit, so
+   the ota bench's Gc reads 70.41 uS against 70.46), the cancelling pairs and
+   Gm4 twice as wide and long (dbe2db2): sigma 2.16 and 2.37 mV; gain_b
+   2.06 dB, ripple_b 6.2 dB and fc_ratio 2.107, with the node 1 padding not
+   yet cut for Gm4's gates. The wider drains load the summing node, and
+   epsilon rose from 0.037 to 0.044.
+3. The cancelling pair's lag turned to use. Net Gc is the main part less the
+   cancelling one, so a slower cancelling pair gives the net Gc a lead, and
+   the cascode's lag on the Gc current, which is the largest current into
+   the node at fc, is taken back. With the main pairs three times as wide,
+   the cancelling pairs at 3/3 met both offset rows and every row at tt
+   (``signoff run`` at 608ec3d: offset 7.18 and 8.97 mV), but main_gain_a and
+   main_gain_b read 2.94 and 3.48 dB at ff_hot and im3_a -33.9 dBc at
+   ss_cold. At ff_hot on the schematic pair (the tree of 608ec3d), the
+   cancelling pairs at 4/4 gave gain_a and gain_b 0.87 and 0.60 dB against
+   1.98 and 3.18 at 3/3 and 1.11 and 1.88 at e0fea6d. The longer cancelling
+   pair then cancelled too much of the cubic term at ss_cold (cubic_gc_a of
+   the ota bench +2.03 against -0.14 at e0fea6d); moving 0.045 units from
+   both parts (main 4.9, cancelling 0.9, the cancelling one now lightly
+   degenerated) centres it, from +1.50 at ss_cold to -2.57 at ff_hot.
+
+The circuit of f780100 keeps attempt 3: Gc main pairs of 28 fingers of
+6.66/1 um (pw=3, cq 0.26404 V), cancelling pairs of three 8.88/4 um fingers
+(pw=pl=4), Gm4 pairs of 4.44/2 um fingers in both sections, the node 1
+padding cut to 7.55 and 7.89 um to keep C_T equal, the unit MIM cut from
+9.72 to 8.95 um for the larger gate load, and the summing columns 1 um wider.
+MIA and MIB of the CMFB trim are 6/6 um (section 2.15). Its whole run
+(``signoff run signoff/glemira.toml -j 8`` at f780100) reads offset_i_a and
+offset_q_a 7.04 and 7.23 mV, offset_i_b and offset_q_b 4.24 and 4.82 mV,
+main_gain_a and main_gain_b at most 1.68 and 1.17 dB (ff_hot), im3_a at worst
+-36.07 dBc (tt), fc_a_typ 1.931 MHz and main_bw_a_typ 0.932 MHz, irr_a and
+irr_b 47.0 and 49.1 dB at worst. The cost is epsilon, 0.069 to 0.083 over the
+corners against 0.050 to 0.062 (the ratios bench does not see the lead of
+the net Gc), cm_cross_b, 0.521 at ss_cold against 0.44 (the larger Gc gate
+couples more of one path's common mode into the other's tails), and IM3,
+1.1 to 2.8 dB less margin than before.
 
 3. First-cut ratios
 ===================
@@ -980,14 +1086,20 @@ Every open row stands in ``signoff/pending`` with its figure and reason. In
 short:
 
 - Epsilon and gamma (sections 2.11 and 4 of the first cut). With the drawn
-  pair epsilon is 0.050 to 0.062 over the corners and gamma 0.028 to 0.058. No further attempt
-  was made in this issue; the ac bench prints the passband ripple instead
-  (1.74 to 2.99 dB).
+  pair of f780100 epsilon is 0.069 to 0.083 over the corners (0.050 to 0.062
+  before section 2.17) and gamma 0.029 to 0.058; the ac bench prints the
+  passband ripple instead (1.53 to 2.99 dB in range A, 1.64 to 4.17 dB in
+  range B, ``signoff run`` at f780100).
 - The trim integrator's input offset leaves a settled common-mode error of
-  8.9 to 24.4 mV over the 30 typical samples under mismatch (section 2.15).
-- range_settle, section 2.16.
+  4.2 to 18.1 mV over the 30 typical samples under mismatch, and one sample
+  holds a trim at its rail, so its operating point comes from the transient
+  (section 2.15).
+- range_settle, section 2.16: 12.0 to 21.4 us at f780100.
+- cm_cross_b: 0.521 at ss_cold against 0.5 since the Gc main pairs grew
+  (section 2.17). More grounded capacitance on the nodes lowers it (node 2
+  of section 2, with the 0.5 pF output load, reads 0.40); it was not tried
+  to the end in this issue.
 - The kick overshoot found by the CMFB design review (2.13.7).
-- offset_i_a and offset_q_a: 10.52 and 11.35 mV (3 sigma of 30 samples) against 10 mV with the drawn pair, 11.78 mV for offset_q_a on the schematic pair; they read 9.74 and 9.41 mV before the trim (``signoff run`` at 7b11d16).
 - Not built yet: the control logic, the real-number model, their rows and
   faults.
 
@@ -1020,6 +1132,17 @@ their output is committed.
 - ``signoff sim records/crossings.toml ota headroom ac im3 noise cmloop
   --corner x_ss_cold,x_ff_lowv,x_ss_lowrc,x_ff_highrc,x_tt_cold --samples 0``
   at 230b72f: the crossings of section 7.
+- ``signoff sim signoff/glemira.toml offset --corner tt --samples 2`` at
+  e0fea6d, whose decks the offset split of section 2.17 ran on.
+- ``signoff sim signoff/glemira.toml ratios ac`` and ``offset --samples 12``
+  on the schematic pair (``-D pair_layout= -D
+  pair_schematic=build/sch/glemira_integrator.spice -D pair_extracted=``)
+  at e0fea6d, 2cc6e59 and dbe2db2, and ``ac``, ``im3`` and ``ota`` at tt,
+  ss_cold and ff_hot on the trees of those commits and of 4ed7edc, 0b39cf3
+  and 608ec3d with the one-line changes named in section 2.17: its attempts.
+- ``signoff run signoff/glemira.toml -j 8`` at 608ec3d (attempt 3 with the
+  cancelling pairs at 3/3) and at f780100, the circuit that section 2.17
+  keeps; the README's results come from the run at f780100.
 
 6. Layout
 =========
@@ -1030,7 +1153,7 @@ DRC and LVS through the sign-off. Every device is a kit generator cell
 (``magic::gencell``), placed and strapped by explicit coordinates. The
 extracted pair replaces all four integrator instances of the filter in every
 testbench of ``signoff/glemira.toml``. A plot of the cell, made from the GDS by
-``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_c770ded.png``.
+``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_f780100.png``.
 
 6.1 Floorplan
 -------------
@@ -1076,8 +1199,10 @@ the channels or the left spines: it is a metal4 comb inside its column, one
 short strip a row just over the devices, joined by a vertical spine at the
 column's left edge, with no shields. The M4B gate switches stand outside the
 columns, I at the left and Q at the right. The CMFB rows form one region
-between the cascodes and the MIM array. The cell measures 393.1 x 1293.6 um
-(508,491 um2, ``$PYTHON_EXE scripts/layout_plot.py`` at c770ded).
+between the cascodes and the MIM array. The cell measured 393.1 x 1293.6 um
+(508,491 um2) at c770ded, and with the wider Gc pairs of section 2.17 it
+measures 393.1 x 1303.6 um (512,420 um2, ``$PYTHON_EXE scripts/layout_plot.py``
+at f780100); the summing columns are 61 um wide, from 60.
 
 6.2 Matching
 ------------
