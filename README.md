@@ -33,65 +33,68 @@ range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
 
 ## 2. Results
 
-`signoff run signoff/glemira.toml` at 230b72f made every figure below, with
+`signoff run signoff/glemira.toml` at f780100 made every figure below, with
 the drawn and extracted glemira_integrator in all four positions of the
-filter (verdict SIGNOFF OPEN: every row that is not met stands in
-`signoff/pending` with its reason). Rows limited to tt by the specification
-show the other corners for information. The offset rows give 3 sigma and the
+filter (every row that is not met stands in `signoff/pending` with its
+reason). Rows limited to tt by the specification show the other corners for
+information where the run made them. The offset rows give 3 sigma and the
 image rejection rows the worst of the fixed-seed 30-sample mismatch run at
-tt. The design notes (`doc/design_notes.rst`, section 6.3) set every row
-beside the schematic pair's, and section 5 lists the runs.
+tt. The design notes (`doc/design_notes.rst`) give the offset repair behind
+this circuit in section 2.17, the schematic comparison in section 6.3 (of the
+earlier circuit at 230b72f) and the runs in section 5.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.922 | (1.714) | (2.189) | met |
-| fc_a (MHz) | 1.4 to 2.6 | 1.922 | 1.714 | 2.189 | met |
-| fc_ratio, B over A | 1.94 to 2.06 | 2.005 | 2.004 | 2.032 | met |
-| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.951 | (0.915) | (0.981) | met |
-| main_gain_a (dB) | -2 to 2 | 0.84 | 0.44 | 1.35 | met |
-| main_gain_b (dB) | -2 to 2 | 1.10 | 0.55 | 1.94 | met |
-| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.4 worst of 30 | | | met, stretch met |
-| irr_b (dB) | at least 30 (stretch 40) | 49.6 worst of 30 | | | met, stretch met |
-| offset_i_a / offset_q_a (mV) | at most 10 | 10.52 / 11.35 (3 sigma) | | | missed (pending) |
-| offset_i_b / offset_q_b (mV) | at most 10 | 7.80 / 8.81 (3 sigma) | | | met |
-| im3_a (dBc) | at most -35 (stretch -45) | -40.3 | -38.9 | -38.8 | met, stretch missed |
-| noise_a, input-referred (uVrms) | at most 300 | 260.0 | 199.7 | 274.7 | met |
+| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.931 | (1.683) | (2.297) | met |
+| fc_a (MHz) | 1.4 to 2.6 | 1.931 | 1.683 | 2.297 | met |
+| fc_ratio, B over A | 1.94 to 2.06 | 1.991 | 1.996 | 1.991 | met |
+| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.932 | | | met |
+| main_gain_a (dB) | -2 to 2 | 0.60 | 0.13 | 1.68 | met |
+| main_gain_b (dB) | -2 to 2 | -0.09 | -0.50 | 1.17 | met |
+| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.0 worst of 30 | | | met, stretch met |
+| irr_b (dB) | at least 30 (stretch 40) | 49.1 worst of 30 | | | met, stretch met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 7.04 / 7.23 (3 sigma) | | | met |
+| offset_i_b / offset_q_b (mV) | at most 10 | 4.24 / 4.82 (3 sigma) | | | met |
+| im3_a (dBc) | at most -35 (stretch -45) | -36.1 | -37.2 | -36.2 | met, stretch missed |
+| noise_a, input-referred (uVrms) | at most 300 | 261.9 | 199.3 | 255.8 | met |
 | idd_a (mA) | at most 1.0 at tt | 0.948 | (0.903) | (0.979) | met |
-| idd_b (mA) | at most 2.0 at tt | 1.887 | (1.797) | (1.947) | met |
-| cm_pm_a, CM loop margin (deg) | at least 45 | 82.6 | 84.2 | 81.1 | met |
-| cm_pm_b (deg) | at least 45 | 67.6 | 63.2 | 68.7 | met |
-| startup_a, CM error (mV) | at most 50 | 0.23 | 0.09 | 0.55 | met |
-| startup_b (mV) | at most 50 | 0.10 | 0.04 | 0.32 | met |
+| idd_b (mA) | at most 2.0 at tt | 1.887 | (1.798) | (1.947) | met |
+| cm_pm_a, CM loop margin (deg) | at least 45 | 82.4 | 85.5 | 80.5 | met |
+| cm_pm_b (deg) | at least 45 | 61.7 | 56.7 | 63.0 | met |
+| startup_a, CM error (mV) | at most 50 | 1.46 | 0.98 | 0.96 | met |
+| startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
 | model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
 
 The project's own rows, from the plan and its reviews, at the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| alpha_a / alpha_b (least over nodes) | at least 45 | 61.7 / 76.1 | 63.7 / 76.9 | 49.5 / 60.0 | met |
-| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.054 / 0.055 | 0.050 / 0.050 | 0.060 / 0.062 | missed (pending) |
-| epsilon_match, B against A (%) | at most 10 | 1.2 | 0.9 | 2.8 | met |
-| gamma_a / gamma_b (largest) | at most 0.005 | 0.037 / 0.037 | 0.028 / 0.029 | 0.058 / 0.058 | missed (pending) |
-| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.21 | 0.54 / 0.58 | 0.46 / 0.37 | met |
-| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 111.7 / 111.2 | 112.2 / 112.3 | 106.6 / 106.0 | met |
-| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.14 / 0.37 | 0.19 / 0.44 | 0.13 / 0.36 | met |
+| alpha_a / alpha_b (least over nodes) | at least 45 | 60.3 / 74.8 | 61.1 / 73.8 | 49.5 / 60.8 | met |
+| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.076 / 0.074 | 0.069 / 0.067 | 0.083 / 0.082 | missed (pending) |
+| epsilon_match, B against A (%) | at most 10 | 3.7 | 3.5 | 2.3 | met |
+| gamma_a / gamma_b (largest) | at most 0.005 | 0.038 / 0.038 | 0.029 / 0.029 | 0.058 / 0.058 | missed (pending) |
+| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.46 | 0.51 / 0.52 | 0.42 / 0.74 | met |
+| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 117.2 / 116.8 | 117.3 / 117.5 | 113.0 / 112.4 | met |
+| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.14 / 0.45 | 0.17 / 0.52 | 0.14 / 0.43 | B missed at ss_cold (pending) |
 | gm_ratio_gc / gm_ratio_unit | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
-| range_settle (us) | at most 5 | 10.7 | 9.7 | 12.4 | missed (pending) |
+| range_settle (us) | at most 5 | 13.7 | 12.0 | 21.4 | missed (pending) |
 | headroom of every leaf (mV over V_DSAT) | at least 50 | 96 | 75 | 56 | met |
+| op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.2 to 18.1 | | | missed (pending) |
+| op_fallbacks_ac_mc / _offset_mc | 0 | 3 / 2 in sample 14 | | | missed (pending) |
 
-The drawn pair (`doc/layout_glemira_integrator_c770ded.png`) measures
-393.1 x 1293.6 um (508,491 um2), passes DRC with no error and matches its LVS
-reference (`make core`).
+The drawn pair (`doc/layout_glemira_integrator_f780100.png`) measures
+393.1 x 1303.6 um (512,420 um2), passes DRC with no error and matches its LVS
+reference (`make core` at f780100).
 
-![Drawn integrator pair](doc/layout_glemira_integrator_c770ded.png)
+![Drawn integrator pair](doc/layout_glemira_integrator_f780100.png)
 
 The I output's response of range A at tt with the drawn pair, from
 `make sim` at 74dc79f (the circuit of `signoff run` at 230b72f):
 
 ![Range A response at tt](doc/response_tt_A_74dc79f.png)
 
-Two faults are planted as patches applied to a copy. One Gc of a biquad with
-its outputs swapped reads fc_a = -0.88 MHz at tt and is caught by fc_a_typ.
+Two faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
 caught by LVS of the drawn pair.
 
