@@ -89,9 +89,9 @@ reference (`make core` at f780100).
 ![Drawn integrator pair](doc/layout_glemira_integrator_f780100.png)
 
 The I output's response of range A at tt with the drawn pair, from
-`make sim` at 74dc79f (the circuit of `signoff run` at 230b72f):
+`make sim` at dcf3524 (the circuit of `signoff run` at f780100):
 
-![Range A response at tt](doc/response_tt_A_74dc79f.png)
+![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
 Two faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
