@@ -1996,3 +1996,109 @@ at 230b72f. The figures are below, with the row each is judged against.
      - 0.333
 
 Every block works at every crossing, and every row holds except im3_a at x_ff_lowv (-29.8 dBc) and x_ss_lowrc (-34.2 dBc) against -35 dBc. At x_ss_lowrc the centre sits at 2.53 MHz, so the tones lie near the lower band edge; the cause at x_ff_lowv was not analysed. Neither was mended in this issue, and both stand in signoff/pending with their figures. fc_a comes within 10% of its limits at x_ss_lowrc (2.531 MHz, limit 2.6) and x_ff_highrc (1.485 MHz, limit 1.4).
+
+The same run with the circuit of section 2.17 (``signoff sim
+records/crossings.toml ota headroom ac im3 noise cmloop --corner
+x_ss_cold,x_ff_lowv,x_ss_lowrc,x_ff_highrc,x_tt_cold --samples 0`` at
+dcf3524, the circuit of f780100) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - x_ss_cold
+     - x_tt_cold
+     - x_ff_lowv
+     - x_ss_lowrc
+     - x_ff_highrc
+   * - ota gm_ratio_unit (1.994 to 2.006)
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+   * - headroom, least margin (50 mV)
+     - 93.9
+     - 97.2
+     - 52.0
+     - 94.1
+     - 54.5
+   * - fc_a (1.4 to 2.6 MHz)
+     - 2.047
+     - 2.050
+     - 1.826
+     - 2.537
+     - 1.514
+   * - fc_ratio (1.94 to 2.06)
+     - 1.996
+     - 1.993
+     - 1.975
+     - 1.995
+     - 1.977
+   * - gain_a (-2 to 2 dB)
+     - 0.44
+     - 0.39
+     - 0.85
+     - 0.90
+     - 0.33
+   * - gain_b (-2 to 2 dB)
+     - -0.23
+     - -0.30
+     - 0.11
+     - 0.20
+     - -0.40
+   * - ripple_a (dB)
+     - 1.45
+     - 1.52
+     - 3.16
+     - 2.02
+     - 5.08
+   * - im3_a (-35 dBc)
+     - -37.1
+     - -39.5
+     - -28.8
+     - -35.7
+     - -37.1
+   * - M5 least V_DS in the two-tone (mV)
+     - 92
+     - 112
+     - 92
+     - 117
+     - 110
+   * - noise_a (300 uVrms)
+     - 216.9
+     - 219.2
+     - 281.3
+     - 184.0
+     - 230.6
+   * - cm_pm_a (45 deg)
+     - 84.8
+     - 84.4
+     - 83.9
+     - 83.6
+     - 85.4
+   * - cm_pm_b (45 deg)
+     - 57.1
+     - 58.8
+     - 66.2
+     - 57.3
+     - 66.5
+   * - cm_gain_a (60 dB)
+     - 117.6
+     - 117.9
+     - 105.4
+     - 117.6
+     - 104.7
+   * - cm_cross_b (0.5)
+     - 0.527
+     - 0.485
+     - 0.415
+     - 0.531
+     - 0.404
+
+im3_a now holds at x_ss_lowrc (-35.7 dBc) and misses at x_ff_lowv by more
+than before (-28.8 dBc); the cause at x_ff_lowv is still not analysed.
+cm_cross_b misses at x_ss_cold (0.527) and x_ss_lowrc (0.531), as at
+ss_cold (section 2.17). Every other row holds; fc_a comes within 10% of its
+limits at x_ss_lowrc (2.537 MHz) and x_ff_highrc (1.514 MHz, 8% over 1.4),
+and noise_a at x_ff_lowv is 281.3 uVrms against 300.
