@@ -992,7 +992,9 @@ padding cut to 7.55 and 7.89 um to keep C_T equal, the unit MIM cut from
 9.72 to 8.95 um for the larger gate load, and the summing columns 1 um wider.
 MIA and MIB of the CMFB trim are 6/6 um (section 2.15). Its whole run
 (``signoff run signoff/glemira.toml -j 8`` at f780100) reads offset_i_a and
-offset_q_a 7.04 and 7.23 mV, offset_i_b and offset_q_b 4.24 and 4.82 mV,
+offset_q_a 7.04 and 7.23 mV, offset_i_b and offset_q_b 4.24 and 4.82 mV
+(the mean plus 3 sigma, which the rows judge; the mean less 3 sigma is -8.52,
+-8.82, -6.15 and -5.10 mV, so every magnitude stays under 10 mV),
 main_gain_a and main_gain_b at most 1.68 and 1.17 dB (ff_hot), im3_a at worst
 -36.07 dBc (tt), fc_a_typ 1.931 MHz and main_bw_a_typ 0.932 MHz, irr_a and
 irr_b 47.0 and 49.1 dB at worst. The cost is epsilon, 0.069 to 0.083 over the

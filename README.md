@@ -37,7 +37,8 @@ range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
 the drawn and extracted glemira_integrator in all four positions of the
 filter (every row that is not met stands in `signoff/pending` with its
 reason). Rows limited to tt by the specification show the other corners for
-information where the run made them. The offset rows give 3 sigma and the
+information where the run made them. The offset rows give the mean plus 3 sigma
+that the row judges, with the mean less 3 sigma beside it, and the
 image rejection rows the worst of the fixed-seed 30-sample mismatch run at
 tt. The design notes (`doc/design_notes.rst`) give the offset repair behind
 this circuit in section 2.17, the schematic comparison in section 6.3 (of the
@@ -53,8 +54,8 @@ earlier circuit at 230b72f) and the runs in section 5.
 | main_gain_b (dB) | -2 to 2 | -0.09 | -0.50 | 1.17 | met |
 | irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.0 worst of 30 | | | met, stretch met |
 | irr_b (dB) | at least 30 (stretch 40) | 49.1 worst of 30 | | | met, stretch met |
-| offset_i_a / offset_q_a (mV) | at most 10 | 7.04 / 7.23 (3 sigma) | | | met |
-| offset_i_b / offset_q_b (mV) | at most 10 | 4.24 / 4.82 (3 sigma) | | | met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 7.04 / 7.23 (mean + 3 sigma); -8.52 / -8.82 (mean - 3 sigma) | | | met |
+| offset_i_b / offset_q_b (mV) | at most 10 | 4.24 / 4.82 (mean + 3 sigma); -6.15 / -5.10 (mean - 3 sigma) | | | met |
 | im3_a (dBc) | at most -35 (stretch -45) | -36.1 | -37.2 | -36.2 | met, stretch missed |
 | noise_a, input-referred (uVrms) | at most 300 | 261.9 | 199.3 | 255.8 | met |
 | idd_a (mA) | at most 1.0 at tt | 0.948 | (0.903) | (0.979) | met |
