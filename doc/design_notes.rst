@@ -986,7 +986,8 @@ sigma is of the same 12 seeds, 2.90 and 2.84 mV at e0fea6d):
    degenerated) centres it, from +1.50 at ss_cold to -2.57 at ff_hot.
 
 The circuit of f780100 keeps attempt 3: Gc main pairs of 28 fingers of
-6.66/1 um (pw=3, cq 0.26404 V), cancelling pairs of three 8.88/4 um fingers
+6.66/1 um (pw=3, cq 0.26404 V; the ota bench reads Gc 69.36 uS at tt in the
+run below, 1.6% under the 70.46 uS at e0fea6d, and the unit MIM absorbs it), cancelling pairs of three 8.88/4 um fingers
 (pw=pl=4), Gm4 pairs of 4.44/2 um fingers in both sections, the node 1
 padding cut to 7.55 and 7.89 um to keep C_T equal, the unit MIM cut from
 9.72 to 8.95 um for the larger gate load, and the summing columns 1 um wider.

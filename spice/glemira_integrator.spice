@@ -20,7 +20,8 @@ xcmfb_i i_p i_n vcm cmfb_i vbp_a vdd vss glemira_cmfb
 * ff_hot (ota bench).
 * The Gc of the output pair sets the filter's output offset, so the main part's
 * input pair is three times as wide (pw=3, a third of the offset variance; cq
-* from the ota bench's Gc at tt, as (W/L)^-1/4 from the 2.22/1 um fit). Its
+* scaled as (W/L)^-1/4 from the 2.22/1 um fit, and the ota bench then reads Gc
+* 69.36 uS at tt, 1.6% under the 70.46 uS before, which the unit MIM absorbs). Its
 * added lag raised the Q of both ranges at ff_hot; the cancelling part's pair,
 * four times as wide and as long (pw=pl=4), lags more in turn and gives the
 * net Gc the lead that takes it back (Glemira design notes, section 2.17).

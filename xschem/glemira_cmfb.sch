@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 1000 1560 0 0 {name=l125 lab=vcm}
 N 1060 1560 1080 1560 {lab=ti}
 C {devices/lab_pin.sym} 1080 1560 0 1 {name=l126 lab=ti}
 T {weak inversion at 16 nA; 36 um2 of gate:
-its offset is the settled node error} 1130 1540 0 0 0.25 0.25 {}
+its offset moves the settled node error} 1130 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=MIB W=6 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 1530 1460 1510 {lab=ti}
 C {devices/lab_pin.sym} 1460 1510 0 1 {name=l127 lab=ti}

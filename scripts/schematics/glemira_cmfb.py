@@ -74,7 +74,7 @@ def draw(folder):
               "two 0.42 x 20 um in series, 32 nA at tt:\nnarrow fingers carry twice their share")
     sheet.fet("MTI1", "pfet_01v8", 1040, 1380, "ti", "vbp_a", "tis", "vdd", *TAIL_SMALL, "saturated half of the stack")
     sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "ti", *INT_PAIR,
-              "weak inversion at 16 nA; 36 um2 of gate:\nits offset is the settled node error")
+              "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error")
     sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "ti", *INT_PAIR, "matches MIA, gate on vs")
     sheet.fet("MNIA", "nfet_01v8", 1040, 1740, "ia", "ia", "vss", "vss", *INT_LOAD,
               "small gates keep the pole at ib\nabove 1 MHz")
