@@ -1101,9 +1101,10 @@ short:
   (section 2.15).
 - range_settle, section 2.16: 12.0 to 21.4 us at f780100.
 - cm_cross_b: 0.521 at ss_cold against 0.5 since the Gc main pairs grew
-  (section 2.17). More grounded capacitance on the nodes lowers it (node 2
-  of section 2, with the 0.5 pF output load, reads 0.40); it was not tried
-  to the end in this issue.
+  (section 2.17; ``signoff run`` at f780100). More grounded capacitance on
+  the nodes lowers it (node 2 of section 2, with the 0.5 pF output load,
+  reads 0.40 at ss_cold in the same run); it was not tried to the end in
+  this issue.
 - The kick overshoot found by the CMFB design review (2.13.7).
 - Not built yet: the control logic, the real-number model, their rows and
   faults.
