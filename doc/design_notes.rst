@@ -1296,11 +1296,20 @@ device, 804 of them, and ``scripts/merge_fingers.py`` joins the parallel
 fingers of one gate, bulk and channel length into 128 devices and drops 78
 dummies before the filter simulates it.
 
-The table gives the rows of ``signoff/glemira.toml`` with the extracted pair
-(``signoff run`` at 230b72f) beside the schematic pair with its estimated
-wire loads (``signoff sim`` at 230b72f with the schematic pair, section 5).
-The unit MIM was set at e20363a for 1.93 MHz with the drawn pair, so the
-schematic pair, which lacks the wiring, runs about 19% fast.
+The table gives the rows of ``signoff/glemira.toml`` for the circuit of
+f780100 (the repair of section 2.17): the extracted pair (``signoff run
+signoff/glemira.toml -j 8`` at f780100) beside the schematic pair with its
+estimated wire loads (``signoff sim signoff/glemira.toml ac ratios noise
+offset im3 startup cmloop range_step headroom rangepin ota -D pair_layout=
+-D pair_schematic=build/sch/glemira_integrator.spice -D pair_extracted=`` at
+dbe6d18, which holds the same circuit). The unit MIM is set for 1.93 MHz
+with the drawn pair, so the schematic pair, which lacks the wiring, runs
+about 18% fast and misses fc_a_typ and main_bw_a_typ there. A sample row
+gives the worst of its 30 samples (the least for irr, the largest for the
+rest); an offset row gives both 3-sigma bounds. The same comparison for the
+circuit of 230b72f, before the repair, is in the history of this file.
+The table was written from the two runs' ``spec/values.csv`` by a short
+script that is not kept; the figures are the runs' own.
 
 .. list-table::
    :header-rows: 1
@@ -1314,172 +1323,193 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - ff_hot, extracted
    * - fc_a_typ
      - 2.289
-     - 1.922
-     - 
-     - 
-     - 
-     - 
+     - 1.931
+     -
+     -
+     -
+     -
    * - fc_a
      - 2.289
-     - 1.922
-     - 2.025
-     - 1.714
-     - 2.632
-     - 2.189
+     - 1.931
+     - 1.983
+     - 1.683
+     - 2.702
+     - 2.297
    * - fc_ratio
-     - 2.006
-     - 2.005
-     - 2.006
-     - 2.004
-     - 2.025
-     - 2.032
+     - 1.991
+     - 1.991
+     - 1.997
+     - 1.996
+     - 1.999
+     - 1.991
    * - irr_a
-     - 47.6591 dB worst of 30
-     - 47.4116 dB worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 47.77 dB worst of 30
+     - 47.04 dB worst of 30
+     -
+     -
+     -
+     -
    * - irr_b
-     - 49.73 dB worst of 30
-     - 49.6487 dB worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 49.69 dB worst of 30
+     - 49.11 dB worst of 30
+     -
+     -
+     -
+     -
+   * - irr_a_stretch
+     - 47.77 dB worst of 30
+     - 47.04 dB worst of 30
+     -
+     -
+     -
+     -
+   * - irr_b_stretch
+     - 49.69 dB worst of 30
+     - 49.11 dB worst of 30
+     -
+     -
+     -
+     -
    * - offset_i_a
-     - 8.511067 mV (3 sigma)
-     - 10.51836 mV (3 sigma)
-     - 
-     - 
-     - 
-     - 
+     - -6.49 to 5.57 mV (mean -/+ 3 sigma)
+     - -8.52 to 7.04 mV (mean -/+ 3 sigma)
+     -
+     -
+     -
+     -
    * - offset_q_a
-     - 11.77529 mV (3 sigma)
-     - 11.34741 mV (3 sigma)
-     - 
-     - 
-     - 
-     - 
+     - -7.72 to 7.28 mV (mean -/+ 3 sigma)
+     - -8.82 to 7.23 mV (mean -/+ 3 sigma)
+     -
+     -
+     -
+     -
    * - offset_i_b
-     - 7.964689 mV (3 sigma)
-     - 7.795506 mV (3 sigma)
-     - 
-     - 
-     - 
-     - 
+     - -5.35 to 5.14 mV (mean -/+ 3 sigma)
+     - -6.15 to 4.24 mV (mean -/+ 3 sigma)
+     -
+     -
+     -
+     -
    * - offset_q_b
-     - 7.795588 mV (3 sigma)
-     - 8.811141 mV (3 sigma)
-     - 
-     - 
-     - 
-     - 
+     - -4.6 to 4.56 mV (mean -/+ 3 sigma)
+     - -5.1 to 4.82 mV (mean -/+ 3 sigma)
+     -
+     -
+     -
+     -
    * - im3_a
-     - -44.98
-     - -40.31
-     - -35.02
-     - -38.91
-     - -49.52
-     - -38.77
+     - -48.87
+     - -36.07
+     - -36.54
+     - -37.16
+     - -46.56
+     - -36.17
+   * - im3_a_stretch
+     - -48.87
+     - -36.07
+     - -36.54
+     - -37.16
+     - -46.56
+     - -36.17
    * - noise_a
-     - 238.8
-     - 260
-     - 221
-     - 199.7
-     - 234.9
-     - 274.7
+     - 241.4
+     - 261.9
+     - 221.8
+     - 199.3
+     - 219.3
+     - 255.8
    * - idd_a
-     - 0.9476
-     - 0.948
-     - 
-     - 
-     - 
-     - 
+     - 0.9477
+     - 0.9481
+     -
+     -
+     -
+     -
    * - idd_b
      - 1.886
      - 1.887
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
    * - main_bw_a_typ
-     - 1.104
-     - 0.9508
-     - 
-     - 
-     - 
-     - 
+     - 1.083
+     - 0.9317
+     -
+     -
+     -
+     -
    * - main_gain_a
-     - 0.6415
-     - 0.8368
-     - 0.2857
-     - 0.4409
-     - 1.113
-     - 1.348
+     - 0.1502
+     - 0.6015
+     - -0.1926
+     - 0.1296
+     - 0.8687
+     - 1.676
    * - main_gain_b
-     - 1.089
-     - 1.096
-     - 0.5707
-     - 0.555
-     - 1.876
-     - 1.94
+     - -0.4409
+     - -0.08512
+     - -0.7166
+     - -0.4952
+     - 0.5167
+     - 1.17
    * - cm_pm_a
-     - 97.23
-     - 82.56
-     - 97.08
-     - 84.21
-     - 97.55
-     - 81.15
+     - 95.63
+     - 82.44
+     - 95.95
+     - 85.55
+     - 95.68
+     - 80.48
    * - cm_pm_b
-     - 83.59
-     - 67.57
-     - 82.27
-     - 63.23
-     - 83.79
-     - 68.71
+     - 75.9
+     - 61.7
+     - 72.38
+     - 56.66
+     - 76.53
+     - 62.97
    * - startup_a
-     - 0.003242
-     - 0.2272
-     - 0.024
-     - 0.086
-     - 0.02522
-     - 0.5485
+     - 0.003175
+     - 1.459
+     - 0.01321
+     - 0.9808
+     - 0.01399
+     - 0.9562
    * - startup_b
-     - 0.002674
-     - 0.09735
-     - 0.02672
-     - 0.03506
-     - 0.03711
-     - 0.3184
+     - 0.006289
+     - 0.836
+     - 0.01441
+     - 0.07028
+     - 0.01305
+     - 1.278
    * - cm_cross_a
-     - 0.07616
-     - 0.1405
-     - 0.1268
-     - 0.1949
-     - 0.06174
-     - 0.1253
+     - 0.1325
+     - 0.1386
+     - 0.1152
+     - 0.1734
+     - 0.1461
+     - 0.1443
    * - cm_cross_b
-     - 0.2429
-     - 0.3681
-     - 0.3492
-     - 0.4446
-     - 0.2299
-     - 0.3592
+     - 0.2129
+     - 0.4476
+     - 0.3181
+     - 0.5208
+     - 0.1905
+     - 0.4303
    * - cm_gain_a
-     - 111.8
-     - 111.7
-     - 112.6
-     - 112.2
-     - 106.6
-     - 106.6
+     - 117.3
+     - 117.2
+     - 117.7
+     - 117.3
+     - 113
+     - 113
    * - cm_gain_b
-     - 111.2
-     - 111.2
-     - 112.1
-     - 112.3
-     - 106
-     - 106
+     - 116.7
+     - 116.8
+     - 117.3
+     - 117.5
+     - 112.4
+     - 112.4
    * - gm_ratio_gc
      - 2
      - 2
@@ -1495,75 +1525,75 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 2
      - 2
    * - alpha_a
-     - 53.3
-     - 61.68
-     - 55.84
-     - 63.66
-     - 42.02
-     - 49.46
+     - 52.2
+     - 60.3
+     - 53.49
+     - 61.07
+     - 42.26
+     - 49.5
    * - alpha_b
-     - 65.78
-     - 76.12
-     - 67.37
-     - 76.85
-     - 51.03
-     - 60.02
+     - 64.79
+     - 74.76
+     - 64.62
+     - 73.78
+     - 52.08
+     - 60.8
    * - epsilon_a
-     - 0.037
-     - 0.05423
-     - 0.03369
-     - 0.04973
-     - 0.04232
-     - 0.06039
+     - 0.05232
+     - 0.07571
+     - 0.04714
+     - 0.06875
+     - 0.05857
+     - 0.08325
    * - epsilon_b
-     - 0.03827
-     - 0.05487
-     - 0.03482
-     - 0.05016
-     - 0.04431
-     - 0.06203
+     - 0.05164
+     - 0.07363
+     - 0.04685
+     - 0.06702
+     - 0.05852
+     - 0.08214
    * - epsilon_match
-     - 3.518
-     - 1.174
-     - 3.428
-     - 0.872
-     - 4.91
-     - 2.765
+     - 2.565
+     - 3.711
+     - 1.789
+     - 3.467
+     - 1.365
+     - 2.314
    * - gamma_a
-     - 0.03742
-     - 0.03707
-     - 0.02871
-     - 0.02848
-     - 0.05869
-     - 0.05818
-   * - gamma_b
-     - 0.03751
-     - 0.03715
-     - 0.02882
-     - 0.02857
+     - 0.03803
+     - 0.03763
+     - 0.0291
+     - 0.02883
+     - 0.05908
      - 0.0585
-     - 0.05799
+   * - gamma_b
+     - 0.03812
+     - 0.03771
+     - 0.02921
+     - 0.02892
+     - 0.0589
+     - 0.05831
    * - node_ct_a
-     - 0.09638
-     - 0.08324
-     - 0.6163
-     - 0.5423
-     - 0.5366
-     - 0.458
+     - 0.09034
+     - 0.07853
+     - 0.5762
+     - 0.5071
+     - 0.4879
+     - 0.4181
    * - node_ct_b
-     - 0.2421
-     - 0.2095
-     - 0.6642
-     - 0.5845
-     - 0.4297
-     - 0.3676
+     - 0.5273
+     - 0.458
+     - 0.5908
+     - 0.5203
+     - 0.8663
+     - 0.7432
    * - range_settle
-     - 3.993
-     - 10.71
-     - 4.817
-     - 9.727
-     - 3.843
-     - 12.38
+     - 6.12
+     - 13.67
+     - 7.499
+     - 12.01
+     - 5.503
+     - 21.37
    * - headroom_bias
      - 113.9
      - 113.9
@@ -1572,12 +1602,12 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 75.73
      - 75.73
    * - headroom_cascode
-     - 96.05
-     - 96.05
-     - 75.13
-     - 75.13
-     - 55.64
-     - 55.64
+     - 95.94
+     - 95.94
+     - 75.12
+     - 75.12
+     - 55.55
+     - 55.55
    * - headroom_ota
      - 108.2
      - 108.2
@@ -1588,8 +1618,8 @@ schematic pair, which lacks the wiring, runs about 19% fast.
    * - headroom_cmfb
      - 312.6
      - 312.6
-     - 246.6
-     - 246.6
+     - 214.4
+     - 214.4
      - 211.6
      - 211.6
    * - range_crowbar
@@ -1600,19 +1630,19 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 0.5713
      - 0.5713
    * - rangepin_fc
-     - 9.754e-09
-     - 8.323e-08
-     - 1.045e-06
-     - 3.131e-07
-     - 1.147e-08
-     - 8.834e-09
+     - -9.181e-07
+     - -1.6e-07
+     - 8.406e-06
+     - -5.86e-06
+     - 5.135e-08
+     - 3.853e-07
    * - rangepin_idd
+     - -3e-08
+     - 0
+     - -1.3e-07
+     - 4e-08
      - -1e-08
-     - 1e-08
-     - -1.5e-07
-     - 5e-08
-     - 2e-08
-     - 8e-08
+     - -5e-08
    * - op_fallbacks_ac
      - 0
      - 0
@@ -1631,7 +1661,7 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 0
      - 0
      - 0
-     - 1
+     - 0
      - 0
      - 0
    * - op_fallbacks_range_step
@@ -1671,18 +1701,18 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 0
    * - op_fallbacks_ac_mc
      - 3 worst of 30
-     - 0 worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 3 worst of 30
+     -
+     -
+     -
+     -
    * - op_fallbacks_offset_mc
-     - 0 worst of 30
-     - 0 worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 2 worst of 30
+     - 2 worst of 30
+     -
+     -
+     -
+     -
    * - op_fallbacks_cmloop
      - 0
      - 0
@@ -1691,152 +1721,152 @@ schematic pair, which lacks the wiring, runs about 19% fast.
      - 0
      - 0
    * - op_cm_cmloop_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02294
-     - 0.02287
+     - 0.001232
+     - 0.00133
+     - 0.0128
+     - 0.01355
+     - 0.0111
+     - 0.01107
    * - op_cm_cmloop_b
-     - 0.0003749
-     - 0.0005948
-     - 0.02121
-     - 0.02257
-     - 0.02671
-     - 0.02657
+     - 7.84e-05
+     - 0.0001954
+     - 0.01156
+     - 0.01231
+     - 0.01287
+     - 0.0128
    * - op_cm_ac_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02294
-     - 0.02287
+     - 0.001232
+     - 0.00133
+     - 0.0128
+     - 0.01355
+     - 0.0111
+     - 0.01107
    * - op_cm_ac_b
-     - 0.0003749
-     - 0.0005948
-     - 0.02121
-     - 0.02257
-     - 0.02671
-     - 0.02657
+     - 7.84e-05
+     - 0.0001954
+     - 0.01156
+     - 0.01231
+     - 0.01287
+     - 0.0128
    * - op_cm_noise_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02294
-     - 0.02287
+     - 0.001232
+     - 0.00133
+     - 0.0128
+     - 0.01355
+     - 0.0111
+     - 0.01107
    * - op_cm_im3_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02294
-     - 0.02287
+     - 0.001232
+     - 0.00133
+     - 0.0128
+     - 0.01355
+     - 0.0111
+     - 0.01107
    * - op_cm_range_step_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02294
-     - 0.02287
+     - 0.001232
+     - 0.00133
+     - 0.0128
+     - 0.01355
+     - 0.0111
+     - 0.01107
    * - op_cm_ratios_a
-     - 0.002533
-     - 0.002715
-     - 0.02345
-     - 0.02481
-     - 0.02299
-     - 0.02291
+     - 0.001224
+     - 0.00132
+     - 0.0128
+     - 0.01355
+     - 0.01109
+     - 0.01106
    * - op_cm_ratios_b
-     - 0.0003748
-     - 0.0005947
-     - 0.02121
-     - 0.02257
-     - 0.02671
-     - 0.02657
+     - 7.733e-05
+     - 0.0001935
+     - 0.01156
+     - 0.01231
+     - 0.01287
+     - 0.0128
    * - op_cm_headroom_a
-     - 0.002533
-     - 0.002533
-     - 0.02345
-     - 0.02345
-     - 0.02275
-     - 0.02275
+     - 0.001224
+     - 0.001224
+     - 0.0128
+     - 0.0128
+     - 0.01098
+     - 0.01098
    * - op_cm_headroom_b
-     - 0.0003322
-     - 0.0003322
-     - 0.02092
-     - 0.02092
-     - 0.02662
-     - 0.02662
+     - 6.099e-05
+     - 6.099e-05
+     - 0.01141
+     - 0.01141
+     - 0.01283
+     - 0.01283
    * - op_cm_rangepin_open
-     - 0.002533
-     - 0.002716
-     - 0.02345
-     - 0.02481
-     - 0.02299
-     - 0.02291
+     - 0.001224
+     - 0.00132
+     - 0.0128
+     - 0.01355
+     - 0.01109
+     - 0.01106
    * - op_cm_ac_a_mc
-     - 22.0003 mV worst of 30
-     - 24.3733 mV worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 13.58 mV worst of 30
+     - 18.12 mV worst of 30
+     -
+     -
+     -
+     -
    * - op_cm_ac_b_mc
-     - 21.9991 mV worst of 30
-     - 23.6618 mV worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 20.37 mV worst of 30
+     - 11.72 mV worst of 30
+     -
+     -
+     -
+     -
    * - op_cm_offset_a_mc
-     - 22.0003 mV worst of 30
-     - 24.3733 mV worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 13.58 mV worst of 30
+     - 18.12 mV worst of 30
+     -
+     -
+     -
+     -
    * - op_idd_ac_a
-     - 0.9476
-     - 0.948
-     - 0.9023
-     - 0.9027
-     - 0.9788
-     - 0.9793
+     - 0.9477
+     - 0.9481
+     - 0.9025
+     - 0.903
+     - 0.9789
+     - 0.9794
    * - op_idd_noise_a
-     - 0.9476
-     - 0.948
-     - 0.9023
-     - 0.9027
-     - 0.9788
-     - 0.9793
+     - 0.9477
+     - 0.9481
+     - 0.9025
+     - 0.903
+     - 0.9789
+     - 0.9794
    * - op_idd_im3_a
-     - 0.9476
-     - 0.948
-     - 0.9023
-     - 0.9027
-     - 0.9788
-     - 0.9793
+     - 0.9477
+     - 0.9481
+     - 0.9025
+     - 0.903
+     - 0.9789
+     - 0.9794
    * - op_idd_range_step_a
-     - 0.9476
-     - 0.948
-     - 0.9023
-     - 0.9027
-     - 0.9788
-     - 0.9793
+     - 0.9477
+     - 0.9481
+     - 0.9025
+     - 0.903
+     - 0.9789
+     - 0.9794
    * - op_idd_ac_b
      - 1.886
      - 1.887
-     - 1.796
      - 1.797
+     - 1.798
      - 1.946
      - 1.947
    * - op_idd_offset_a_mc
-     - 0.977125 mA worst of 30
-     - 0.977154 mA worst of 30
-     - 
-     - 
-     - 
-     - 
+     - 0.9772 mA worst of 30
+     - 0.9774 mA worst of 30
+     -
+     -
+     -
+     -
 
 6.4 Design failures
 -------------------
