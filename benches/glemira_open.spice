@@ -6,7 +6,7 @@
 
 .subckt glemira_biquad_open in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a
 + vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss fb1_i fb1_q ctl1_i ctl1_q fb2_i fb2_q ctl2_i ctl2_q
-+ gq=1.848 pad1=10 pad2=10
++ gq=1.848 pad1=10 pad2=10 gnd1=10
 
 * ------------------------------------------------------------------ integrator pairs
 xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n fb1_i fb1_q ctl1_i ctl1_q vcm vbp_a vbp_b vbm_a
@@ -40,6 +40,15 @@ xp2i2 out_i_n out_i_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 xp2q1 out_q_p out_q_n sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 xp2q2 out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 
+* ------------------------------------------------------------------ grounded MIM, node 1
+* The wider Gc input pairs couple more of one path's common mode into the
+* other's; grounded capacitance at the node lowers that coupling, and the
+* floating padding is cut by half as much to keep C_T.
+xg1ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+
 * ------------------------------------------------------------------ wire load estimates
 * Routes from the drawn pairs to the transconductors outside them.
 cw1i_p n1_i_p vss 20f
@@ -66,10 +75,17 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc
 + vnc_a vnc_b rb rbn vdd vss fb_n1_1_i fb_n1_1_q ctl_n1_1_i ctl_n1_1_q fb_n2_1_i fb_n2_1_q ctl_n2_1_i
-+ ctl_n2_1_q glemira_biquad_open gq=1.848 pad1=7.55 pad2=8.82
++ ctl_n2_1_q glemira_biquad_open gq=1.848 pad1=2.98 pad2=5.38 gnd1=13.95
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss fb_n1_2_i fb_n1_2_q ctl_n1_2_i ctl_n1_2_q fb_n2_2_i fb_n2_2_q ctl_n2_2_i
-+ ctl_n2_2_q glemira_biquad_open gq=0.765 pad1=7.89 pad2=5
++ ctl_n2_2_q glemira_biquad_open gq=0.765 pad1=3.72 pad2=5 gnd1=13.95
+
+* ------------------------------------------------------------------ grounded MIM, section 1 output
+* As at node 1 of each section; the last node has the output load instead.
+xgmid_i_p mid_i_p vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_i_n mid_i_n vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_q_p mid_q_p vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_q_n mid_q_n vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 
 * ------------------------------------------------------------------ wire load estimates
 cwmid_i_p mid_i_p vss 20f

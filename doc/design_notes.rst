@@ -1004,6 +1004,54 @@ the net Gc), cm_cross_b, 0.521 at ss_cold against 0.44 (the larger Gc gate
 couples more of one path's common mode into the other's tails), and IM3,
 1.1 to 2.8 dB less margin than before.
 
+2.18 Common-mode coupling after the offset repair
+------------------------------------------------
+
+The wider Gc input pairs of section 2.17 raised cm_cross_b to 0.521 at
+ss_cold (``signoff run signoff/glemira.toml -j 8`` at f780100), over the
+project's 0.5, and to 0.527 and 0.531 at the crossings x_ss_cold and
+x_ss_lowrc. The coupling is the Gc tail capacitance over the node's own
+common-mode capacitance (section 2.1). In the same run the last node, which
+also carries the 0.5 pF output load, read 0.40 against 0.50 to 0.52 at the
+other three positions, so the node's grounded capacitance sets it.
+
+Each of the other three node positions now carries a grounded MIM of
+13.95 x 13.95 um a side (about 0.4 pF) outside the drawn pair: at node 1 in
+glemira_biquad and at the section 1 output in glemira. A floating capacitor
+counts twice per side in the differential mode, so the floating padding
+fell by half as much (pad1 7.55 to 2.98 um in section 1 and 7.89 to 3.72 um
+in section 2, pad2 of section 1 8.82 to 5.38 um). C_T is unchanged within
+0.02% (5.4826 to 5.4875 pF at tt, ``signoff sim signoff/glemira.toml ratios
+--corner tt`` on the tree of this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before (f780100)
+     - with the grounded MIM
+   * - cm_cross_b at ss_cold
+     - 0.521
+     - 0.407
+   * - cm_cross_b at x_ss_cold and x_ss_lowrc
+     - 0.527, 0.531
+     - 0.416, 0.427
+   * - cm_pm_b at ss_cold (degrees)
+     - 56.7
+     - 64.0
+   * - fc_a at tt (MHz)
+     - 1.9307
+     - 1.9310
+   * - range_settle at tt (us)
+     - 13.67
+     - 13.88
+
+The runs are ``signoff sim signoff/glemira.toml cmloop --corner ss_cold``,
+``signoff sim signoff/glemira.toml ac range_step --corner tt`` and
+``signoff sim records/crossings.toml cmloop --corner x_ss_cold,x_ss_lowrc``
+on the tree of this change; the whole run of the commit that carries it is
+in the README. All four node positions now read 0.39 to 0.41 at ss_cold.
+
 3. First-cut ratios
 ===================
 
@@ -1100,11 +1148,6 @@ short:
   holds a trim at its rail, so its operating point comes from the transient
   (section 2.15).
 - range_settle, section 2.16: 12.0 to 21.4 us at f780100.
-- cm_cross_b: 0.521 at ss_cold against 0.5 since the Gc main pairs grew
-  (section 2.17; ``signoff run`` at f780100). More grounded capacitance on
-  the nodes lowers it (node 2 of section 2, with the 0.5 pF output load,
-  reads 0.40 at ss_cold in the same run); it was not tried to the end in
-  this issue.
 - The kick overshoot found by the CMFB design review (2.13.7).
 - Not built yet: the control logic, the real-number model, their rows and
   faults.
@@ -2029,7 +2072,7 @@ at 230b72f. The figures are below, with the row each is judged against.
      - 0.457
      - 0.333
 
-Every block works at every crossing, and every row holds except im3_a at x_ff_lowv (-29.8 dBc) and x_ss_lowrc (-34.2 dBc) against -35 dBc. At x_ss_lowrc the centre sits at 2.53 MHz, so the tones lie near the lower band edge; the cause at x_ff_lowv was not analysed. Neither was mended in this issue, and both stand in signoff/pending with their figures. fc_a comes within 10% of its limits at x_ss_lowrc (2.531 MHz, limit 2.6) and x_ff_highrc (1.485 MHz, limit 1.4).
+Every block works at every crossing, and every row holds except im3_a at x_ff_lowv (-29.8 dBc) and x_ss_lowrc (-34.2 dBc) against -35 dBc. At x_ss_lowrc the centre sits at 2.53 MHz, so the tones lie near the lower band edge; the cause at x_ff_lowv was not analysed. Neither was mended then, and both stand in signoff/pending with their figures. fc_a comes within 10% of its limits at x_ss_lowrc (2.531 MHz, limit 2.6) and x_ff_highrc (1.485 MHz, limit 1.4).
 
 The same run with the circuit of section 2.17 (``signoff sim
 records/crossings.toml ota headroom ac im3 noise cmloop --corner
@@ -2132,7 +2175,8 @@ dcf3524, the circuit of f780100) reads:
 
 im3_a now holds at x_ss_lowrc (-35.7 dBc) and misses at x_ff_lowv by more
 than before (-28.8 dBc); the cause at x_ff_lowv is still not analysed.
-cm_cross_b misses at x_ss_cold (0.527) and x_ss_lowrc (0.531), as at
-ss_cold (section 2.17). Every other row holds; fc_a comes within 10% of its
+cm_cross_b missed at x_ss_cold (0.527) and x_ss_lowrc (0.531), as at
+ss_cold (section 2.17); with the grounded MIM of section 2.18 it reads 0.416
+and 0.427 there. Every other row holds; fc_a comes within 10% of its
 limits at x_ss_lowrc (2.537 MHz) and x_ff_highrc (1.514 MHz, 8% over 1.4),
 and noise_a at x_ff_lowv is 281.3 uVrms against 300.

@@ -302,7 +302,7 @@ eleven repairs below.
      - The ac bench prints the passband ripple of each range (largest less
        smallest gain over 80% of the passband, centred on the measured
        centre) at every corner: tt 1.77 (A) and 2.03 dB (B); ss_cold 1.74 (A) and 1.79 dB (B); ff_hot 2.40 (A) and 2.99 dB (B). No further attempt at epsilon
-       or gamma was made in this issue.
+       or gamma was made with this repair.
      - ``benches/ac.sp`` (ac, ``ripple_a_db``, ``ripple_b_db``)
    * - R22
      - The notes and review named runs by who made them.
@@ -356,7 +356,7 @@ pair. Its two faults are below.
        14.7 to 16.4 us in range A, where the notes gave 7.2 to 11.0 us and
        an overshoot of at most 0.14 V.
      - moderate
-     - Not fixed in this issue. The argument of design notes 2.13.7 held for
+     - Not fixed yet. The argument of design notes 2.13.7 held for
        the proportional loop alone and is marked there as not holding with
        the trim. The fix proposed is a clamp of q near its balance range or
        a first stage that is gated off while vs is far from vcm, with the

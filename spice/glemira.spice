@@ -13,9 +13,16 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * ------------------------------------------------------------------ sections
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848 pad1=7.55 pad2=8.82
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=1.848 pad1=2.98 pad2=5.38 gnd1=13.95
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
-+ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765 pad1=7.89 pad2=5
++ vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=0.765 pad1=3.72 pad2=5 gnd1=13.95
+
+* ------------------------------------------------------------------ grounded MIM, section 1 output
+* As at node 1 of each section; the last node has the output load instead.
+xgmid_i_p mid_i_p vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_i_n mid_i_n vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_q_p mid_q_p vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xgmid_q_n mid_q_n vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 
 * ------------------------------------------------------------------ wire load estimates
 cwmid_i_p mid_i_p vss 20f

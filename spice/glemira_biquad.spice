@@ -7,7 +7,7 @@
 
 .subckt glemira_biquad in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss
-+ gq=1.848 pad1=10 pad2=10
++ gq=1.848 pad1=10 pad2=10 gnd1=10
 
 * ------------------------------------------------------------------ integrator pairs
 xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n fb1_i fb1_q fb1_i fb1_q
@@ -40,6 +40,15 @@ xp2i1 out_i_p out_i_n sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 xp2i2 out_i_n out_i_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 xp2q1 out_q_p out_q_n sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
 xp2q2 out_q_n out_q_p sky130_fd_pr__cap_mim_m3_1 w={pad2} l={pad2}
+
+* ------------------------------------------------------------------ grounded MIM, node 1
+* The wider Gc input pairs couple more of one path's common mode into the
+* other's; grounded capacitance at the node lowers that coupling, and the
+* floating padding is cut by half as much to keep C_T.
+xg1ip n1_i_p vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1in n1_i_n vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1qp n1_q_p vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
+xg1qn n1_q_n vss sky130_fd_pr__cap_mim_m3_1 w={gnd1} l={gnd1}
 
 * ------------------------------------------------------------------ wire load estimates
 * Routes from the drawn pairs to the transconductors outside them.

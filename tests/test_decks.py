@@ -35,11 +35,28 @@ def sections():
     return found
 
 
+def grounded():
+    """The grounded MIM side at node 1 of each section and at the section 1 output."""
+    node1 = re.findall(r"glemira_biquad gq=\S+ pad1=\S+ pad2=\S+ gnd1=(\S+)", text("spice/glemira.spice"))
+    middle = re.findall(r"(?m)^xgmid_[iq]_[pn] mid_\S+ vss \S+ w=(\S+) l=\S+$", text("spice/glemira.spice"))
+    assert len(node1) == 2 and len(middle) == 4 and len(set(middle)) == 1
+    return node1[0], middle[0], node1[1]
+
+
 def test_ratio_bench_pads_are_the_filters():
     (_, pad1_1, pad2_1), (_, pad1_2, pad2_2) = sections()
     expected = {"n1_1": pad1_1, "n2_1": pad2_1, "n1_2": pad1_2, "n2_2": pad2_2}
     found = dict(re.findall(r"(?m)^xpad_(n\d_\d)_i0 \S+ \S+ \S+ w=(\S+)", text("benches/ratios.sp")))
     assert found == expected
+
+
+def test_ratio_bench_grounded_capacitors_are_the_filters():
+    expected = dict(zip(("n1_1", "n2_1", "n1_2"), grounded()))
+    deck = text("benches/ratios.sp")
+    for node, side in expected.items():
+        found = re.findall(rf"(?m)^xgnd_{node}_[iq][pn] {node}_[iq]_[pn] 0 \S+ w=(\S+) l=(\S+)$", deck)
+        assert found == [(side, side)] * 4, node
+    assert not re.search(r"(?m)^xgnd_n2_2", deck)
 
 
 def test_ratio_bench_transconductors_are_the_filters():
@@ -118,6 +135,7 @@ def test_pair_bench_loads_are_section_one_node_one():
     (_, pad1, _), _ = sections()
     deck = text("benches/pair.sp")
     assert re.findall(r"(?m)^xpad_[iq]\d \S+ \S+ \S+ w=(\S+)", deck) == [pad1] * 4
+    assert re.findall(r"(?m)^xgnd_[iq][pn] \S+ 0 \S+ w=(\S+)", deck) == [grounded()[0]] * 4
     biquad = {name: params(line) for name, line in re.findall(r"(?m)^x(gm\d|gq)_i (.*)$", text("spice/glemira_biquad.spice"))}
     gq = sections()[0][0]
     for role, line in re.findall(r"(?m)^x[fr]_(gm\d|gq)_[iq] (.*)$", deck):
