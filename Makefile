@@ -101,13 +101,37 @@ test: unit signoff
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
+# The reports hold no commit, so each run's command, commit, tree state and
+# report digest go to build/runs/NAME.revision. A run that leaves no report
+# leaves no revision file either.
+define signoff_run
+	mkdir -p build/runs
+	rm -f build/runs/$(2).revision
+	{ echo "command = signoff run $(1)"; \
+	  echo "commit  = $$(git rev-parse HEAD)"; \
+	  echo "dirty   = $$(if [ -z "$$(git status --porcelain)" ]; then echo no; else echo yes; fi)"; \
+	} > build/runs/$(2).revision.part
+	status=0; signoff run $(1) -j $(JOBS) || status=$$?; \
+	if [ -f build/signoff/$(2)/report.json ]; then \
+	  echo "report  = $$(sha256sum build/signoff/$(2)/report.json | cut -d' ' -f1)" >> build/runs/$(2).revision.part; \
+	  mv build/runs/$(2).revision.part build/runs/$(2).revision; \
+	fi; \
+	exit $$status
+endef
+
 signoff: netlist layout $(PEX)
-	signoff run $(CONFIG) -j $(JOBS)
-	signoff run $(CORE) -j $(JOBS)
+	$(call signoff_run,$(CONFIG),glemira)
+	$(call signoff_run,$(CORE),glemira_integrator)
+
+# ---------------------------------------------------------------- datasheet
+# make datasheet: doc/datasheet.rst and its plots from the last make signoff.
+# It runs no simulation, and stops where a report or revision file is missing.
+datasheet:
+	$(PYTHON) -m glemira.datasheet --output doc/datasheet.rst
 
 # ---------------------------------------------------------------- not built yet
-model datasheet:
-	@echo "make $@: not built yet (the real-number model and the datasheet come later)" >&2
+model:
+	@echo "make $@: not built yet (the real-number model comes later)" >&2
 	@exit 1
 
 clean:

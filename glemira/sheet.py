@@ -77,6 +77,7 @@ class Run:
     benches: dict
     corners: list
     cells: list
+    settings: list = field(default_factory=list)
     labels: set = field(default_factory=set)
 
     @property
@@ -239,9 +240,10 @@ def read_pending(path):
 
 
 def pending_reason(pending, key):
+    """The first pending row whose key matches, as (pattern, reason), or None."""
     for pattern, reason in pending:
         if fnmatch.fnmatchcase(key, pattern):
-            return reason
+            return pattern, reason
     return None
 
 
@@ -340,7 +342,8 @@ def load_run(root, name, config):
     if len(table) != len(rows):
         raise DatasheetError(f"{folder}: table.md holds {len(table)} rows and {config} {len(rows)}")
     run = Run(name=name, config=Path(config), folder=folder, revision=revision, report=report,
-              rows=rows, benches=benches, corners=[corner["name"] for corner in corners], cells=drawn)
+              rows=rows, benches=benches, corners=[corner["name"] for corner in corners], cells=drawn,
+              settings=corners)
     marks = {}
     for row, line in zip(rows, table):
         if line["Row"] not in (row.about, row.name):
