@@ -398,6 +398,8 @@ def gds_size(path):
         elif kind == 0x04:
             break
         offset += length
+    else:
+        raise DatasheetError(f"{path}: no end of library, the file is cut short")
     if metres is None or math.isinf(low[0]):
         raise DatasheetError(f"{path}: no units or no shapes")
     return tuple((high[axis] - low[axis]) * metres * 1e6 for axis in (0, 1))
