@@ -33,6 +33,15 @@ range_b ─►│ glemira_bias │──► vcm (pin and every CMFB)
 
 ## 2. Results
 
+The datasheet (`doc/datasheet.rst`) gives every row of the last sign-off runs
+with its limit, its value at each corner, its state and its source. Each
+figure is marked extracted core, schematic or model from the deck that its
+testbench ran, and the open rows are listed with their reasons from
+`signoff/pending`. The committed datasheet is generated from
+`signoff run signoff/glemira.toml` and `signoff run signoff/glemira_integrator.toml`
+at f780100, with its curves in `doc/sheet_*_f780100.png`. The tables below
+summarise the same run.
+
 `signoff run signoff/glemira.toml` at f780100 made every figure below, with
 the drawn and extracted glemira_integrator in all four positions of the
 filter (every row that is not met stands in `signoff/pending` with its
@@ -140,8 +149,17 @@ make test                      # unit tests and the whole sign-off
 `make mc RANGE=B` runs the ac testbench over the fixed-seed 30-sample mismatch
 run and prints each sample's image rejection and the worst. `make core` draws
 the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
-and runs DRC and LVS through the sign-off. `make model` and `make datasheet`
-are not built yet and stop with an error that says so.
+and runs DRC and LVS through the sign-off. `make model` is not built yet and stops with an error that says so.
+
+`make datasheet` writes `doc/datasheet.rst` and its plots from the reports in
+`build/signoff` and the revision files that `make signoff` writes beside them
+in `build/runs` (command, commit, whether the tree had uncommitted changes,
+and the digest of the report). It runs no simulation. In a fresh clone it
+stops with an error that names the missing report, so run `make signoff`
+first. It also stops when a report, table or revision file is missing,
+garbled or from another run, and a report of `make core` (DRC and LVS only)
+counts as from another run. The layout plot of a new run is drawn with
+`$PYTHON_EXE`, which has KLayout's Python module.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off
 command), ngspice 45, xschem 3.4, Magic and the sky130A PDK under `$PDK_ROOT`; and the
@@ -164,6 +182,6 @@ is open.
 | glemira | measurements that turn the testbenches' tables into figures |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
-| doc | design notes, design review and plots |
+| doc | design notes, design review, datasheet and plots |
 | layout | Magic Tcl script of the drawn integrator pair |
 | records | decks and configurations of runs kept outside CI (crossings, long ramps) |
