@@ -143,11 +143,11 @@ def grid(rows, wrap=None):
         return "+" + "+".join(char * (width + 2) for width in widths) + "+"
 
     out = [rule("-")]
-    for number_, row in enumerate(split):
+    for index, row in enumerate(split):
         for depth in range(max(len(cell) for cell in row)):
             cells = [(cell[depth] if depth < len(cell) else "").ljust(width) for cell, width in zip(row, widths)]
             out.append("| " + " | ".join(cells) + " |")
-        out.append(rule("=" if number_ == 0 else "-"))
+        out.append(rule("=" if index == 0 else "-"))
     return "\n".join(out) + "\n"
 
 
@@ -389,9 +389,9 @@ class Datasheet:
         parts = [title("4. Curves", "="),
                  "The curves below are drawn from the tables that the testbenches of the runs wrote. "
                  "Each caption names its run.\n"]
-        for number_, (stem, owner, draw, caption) in enumerate(pictures, 1):
+        for index, (stem, owner, draw, caption) in enumerate(pictures, 1):
             name = self.plot(stem, owner, draw)
-            parts.append(figure(name, f"Figure {number_}. {caption} From {self.run_name(owner)}."))
+            parts.append(figure(name, f"Figure {index}. {caption} From {self.run_name(owner)}."))
         return section(parts)
 
     def layout(self):

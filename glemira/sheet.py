@@ -1,11 +1,6 @@
 # =============================================================================
 # sheet.py: sign-off reports read for the datasheet
 # =============================================================================
-"""Reads what one `signoff run` left behind (its configuration, spec/table.md,
-spec/values.csv, report.json and the testbench decks) together with the
-revision file that the Makefile writes beside it, and decides the source mark
-of every row.
-"""
 
 import csv
 import fnmatch

@@ -70,6 +70,20 @@ def test_rows_values_and_states(tmp_path):
     assert not ratio.locked and fc.locked
 
 
+def test_model_rows_once_the_model_is_built(tmp_path):
+    root = make_root(tmp_path)
+    config = root / "signoff" / "demo.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "model"\ncommand = "make model"\ncell = "glemira"\n')
+    edit(root, "spec/table.md", "| at most 3 |  | % |  |  |  | not measured |",
+         "| at most 3 | 1.2 | % | tt | 1.2 | 1.2 | met on the schematic |")
+    edit(root, "spec/values.csv", "gm_ratio,tt", "model_fc_a,tt,1.2,%,schematic\ngm_ratio,tt")
+    edit(root, "report.json", '"model_fc_a", "status": "fail"', '"model_fc_a", "status": "pass"')
+    model = load(root).row("model_fc_a")
+    assert model.mark == sheet.MODEL
+    assert datasheet.corner_cells(model, ["tt", "ss_cold"]) == ["1.2", ""]
+    assert datasheet.state(model) == "met"
+
+
 def test_samples_away_from_the_worst_give_their_span_in_either_order(tmp_path):
     run = load(make_root(tmp_path))
     row = run.row("irr_a")
