@@ -262,7 +262,8 @@ class Datasheet:
         self.pictures = []
 
     def run_name(self, run):
-        return f"{literal(run.command)} at {run.short}"
+        changes = " with uncommitted changes" if run.revision["dirty"] == "yes" else ""
+        return f"{literal(run.command)} at {run.short}{changes}"
 
     def picture(self, stem, run):
         return f"sheet_{stem}_{run.tag}.png"

@@ -56,10 +56,6 @@ class Row:
     def bench(self):
         return self.figure.split(".", 1)[0]
 
-    @property
-    def label(self):
-        return self.line.get("Row", self.about or self.name)
-
 
 @dataclass
 class Run:
@@ -100,6 +96,12 @@ def _text(path):
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     return path.read_text()
+
+
+def _checked(path):
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path
 
 
 def load_config(path, root):
@@ -176,12 +178,6 @@ def read_values(path):
                 raise DatasheetError(f"{path}, line {number}: {record[2]} is not finite")
             values.setdefault(record[0], []).append((record[1], value, record[3]))
     return values
-
-
-def _checked(path):
-    if not Path(path).is_file():
-        raise DatasheetError(f"{path} is missing")
-    return path
 
 
 def read_report(path):
