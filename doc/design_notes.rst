@@ -361,10 +361,10 @@ transistor is typed out with its junction areas by the leaf script.
      - pfet_01v8_lvt 4/1 um in two fingers, 1 uA each
      - gm sets the crossover, small gate load on vs
    * - MNA, MNB
-     - nfet_01v8 2.1/1 um
-     - low drain voltage for the pair, high pole at da
+     - nfet_01v8 4.2/2 um (2.1/1 um until section 2.19)
+     - low drain voltage for the pair, pole at da well above the crossover
    * - MNM
-     - nfet_01v8 2.0/1 um
+     - nfet_01v8 4.0/2 um (2.0/1 um until section 2.19)
      - 0.95 of the MA current, which centres the error over the corners
    * - MP
      - pfet_01v8 16/4 um, two fingers, 4 uA from vbp_a
@@ -1052,6 +1052,88 @@ The runs are ``signoff sim signoff/glemira.toml cmloop --corner ss_cold``,
 on the tree of this change; the whole run of the commit that carries it is
 in the README. All four node positions now read 0.39 to 0.41 at ss_cold.
 
+2.19 Settled common-mode error under mismatch
+---------------------------------------------
+
+In the run at f780100 the largest node common-mode error of the 30 typical
+samples reached 18.1 mV (op_cm_ac_a_mc, against the project's 10 mV), and one
+sample's ac and offset decks fell back to the transient (section 2.15). The
+share of each group of devices was found as in section 2.17, with
+mult=1e12 on every kit device outside the group, on the ac deck of a sample
+of that run (its operating point alone, by a one-off script that is not
+kept). Every nominal-only case reads under 0.02 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices that keep their mismatch
+     - Sample 7, node errors (mV)
+     - Sample 14, node errors (mV)
+   * - every device
+     - 18.1, 5.2, 0.5, -11.3, 4.9, -1.1, 3.7, 0.9
+     - -11.8, 2.9, -4.2, -7.9, 11.3, 4.2, -3.3, -1.0
+   * - the integrator's input pair MIA and MIB alone
+     - 2.6, 0.8, -2.8, -4.9, 3.4, -2.7, 0.3, 1.0
+     -
+   * - its loads MNIA and MNIB alone
+     - -6.0, -2.7, 3.3, -6.6, 1.6, 1.5, 3.4, -0.1
+     -
+   * - the error pair's loads MNA, MNB and MNM, with the rest of the filter
+     - 6.4, 11.6, 0, 0, 0, 0, 0, 0
+     - 0 at every node
+   * - the error pair MA and MB, with the rest of the filter
+     - 5.3, 0, 0, 0, 2.1, 0, 0, 0
+     - 0 at every node
+   * - the M4 replica's transistors, with the rest of the filter
+     - 3.6, 0, 0, 0, 0, 0, 0, 0
+     - 0 at every node
+
+Two causes add. The integrator's own input offset (MIA and MIB, and the
+1/4 um loads MNIA and MNIB, which weigh more) sets the error of every node.
+In some samples the error pair's and the replica's mismatch ask more of the
+trim than its 0.33 uA, the trim rails, and the proportional loop is left
+with the rest (18.1 mV at node 1 of section 1 in sample 7, where the two
+groups alone give 11 to 12 mV).
+
+Three attempts were made, each drawn, extracted (``make core``: DRC 0, LVS
+match) and run with ``signoff sim signoff/glemira.toml`` on the tree of the
+attempt:
+
+1. The integrator's loads four times the area (MNIA and MNIB 2/8 um, MNS
+   4/8 um) and the trim's authority doubled (MNTM and MNTD eight fingers)
+   with CI doubled to 12 um, so that the integral gain stays. The ac
+   mismatch run at tt read 2.7 to 8.6 mV with no fallback, but the larger
+   gates brought the mirror pole at ia down to about 0.25 MHz, near where
+   the integral path meets the proportional one. cm_cross_a rose to 0.62
+   at ss_cold with a sharp peak of the node impedance at 0.25 MHz, and the
+   10 us ramp at ss_cold ended in the rail-to-rail common-mode oscillation
+   of section 2.13.1 in both ranges.
+2. The trim's authority and CI doubled, the loads as before. cm_cross_a
+   read 0.37 at ss_cold, the settled startup error rose from 1.5 to 9.7 mV
+   at ff_hot, and the 10 us ramp at ss_cold again ended in the same
+   oscillation in both ranges. More authority in the integral path
+   reopens the wind-up that section 2.13 closed.
+3. The error pair's loads four times the area (MNA and MNB 4.2/2 um, MNM
+   4.0/2 um, the same W/L), so that the trim has a quarter of their
+   mismatch to take up, with the trim and the integrator as before. No
+   sample's operating point falls back any more (op_fallbacks_ac_mc and
+   op_fallbacks_offset_mc 0 of 30), and the largest node error reads 4.0 to
+   16.5 mV (6 of 30 samples over 10 mV), against 4.2 to 18.1 mV. The
+   margin of range B at ss_cold fell from 64.0 to 61.2 degrees, the 10 us
+   and 200 us ramps settle at tt, ss_cold and ff_hot (largest settled error
+   1.9 mV), cm_cross_a and cm_cross_b read at most 0.15 and 0.42, and MA
+   keeps 0.13 V of saturation margin at x_ff_lowv (da 0.27 V under tp,
+   ``signoff sim records/cmfb_headroom.toml cmfb_headroom --corner
+   x_ff_lowv``). This circuit is kept.
+
+The rows op_cm_ac_a_mc, op_cm_ac_b_mc and op_cm_offset_a_mc stay open with
+the figure of attempt 3. What is left is the integrator's own input offset.
+Its loads cannot grow without bringing the mirror pole at ia down into the
+integral path (attempt 1), so the next step is a first stage with more
+current in smaller, strongly inverted loads, whose gm is a smaller part of
+the pair's, with CI scaled to keep the integral gain, checked against the
+start-up ramps before it is drawn.
+
 3. First-cut ratios
 ===================
 
@@ -1144,9 +1226,8 @@ short:
   passband ripple instead (1.53 to 2.99 dB in range A, 1.64 to 4.17 dB in
   range B, ``signoff run`` at f780100).
 - The trim integrator's input offset leaves a settled common-mode error of
-  4.2 to 18.1 mV over the 30 typical samples under mismatch, and one sample
-  holds a trim at its rail, so its operating point comes from the transient
-  (section 2.15).
+  4.0 to 16.5 mV over the 30 typical samples under mismatch (section 2.19,
+  three attempts). No sample's operating point falls back any more.
 - range_settle, section 2.16: 12.0 to 21.4 us at f780100.
 - The kick overshoot found by the CMFB design review (2.13.7).
 - Not built yet: the control logic, the real-number model, their rows and

@@ -719,11 +719,11 @@ close_row
 new_row
 foreach name {mi mq} {
     set fb [cmfb $name vcmfb]
-    dummy ${name}_dnl nfet_01v8 2.1 1 1
-    mos ${name}_mna nfet_01v8 2.1 1 1 ${name}_da ${name}_da vss vss
-    mos ${name}_mnm nfet_01v8 2 1 1 $fb ${name}_da vss vss
-    mos ${name}_mnb nfet_01v8 2.1 1 1 ${name}_db ${name}_db vss vss
-    dummy ${name}_dnr nfet_01v8 2.1 1 1
+    dummy ${name}_dnl nfet_01v8 4.2 2 1
+    mos ${name}_mna nfet_01v8 4.2 2 1 ${name}_da ${name}_da vss vss
+    mos ${name}_mnm nfet_01v8 4 2 1 $fb ${name}_da vss vss
+    mos ${name}_mnb nfet_01v8 4.2 2 1 ${name}_db ${name}_db vss vss
+    dummy ${name}_dnr nfet_01v8 4.2 2 1
     mos ${name}_mda nfet_01v8 4 1 1 $fb $fb ${name}_md vss
     mos ${name}_mdb nfet_01v8 4 1 1 ${name}_md $fb ${name}_sd vss
     mos ${name}_mnia nfet_01v8 1 4 1 ${name}_ia ${name}_ia vss vss

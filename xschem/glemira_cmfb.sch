@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1000 160 0 0 {name=l75 lab=vcm}
 N 1060 160 1080 160 {lab=tp}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l76 lab=tp}
 T {matches MA} 1130 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MNA W=2.1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MNA W=4.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 310 1060 290 {lab=da}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l77 lab=da}
 N 1060 370 1060 390 {lab=vss}
@@ -217,9 +217,10 @@ N 1020 340 1000 340 {lab=da}
 C {devices/lab_pin.sym} 1000 340 0 0 {name=l79 lab=da}
 N 1060 340 1080 340 {lab=vss}
 C {devices/lab_pin.sym} 1080 340 0 1 {name=l80 lab=vss}
-T {short diode: da sits 0.25 V under tp at
-x_ff_lowv, so MA and MB stay saturated} 1130 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MNB W=2.1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4.2/2 um, a quarter of the mismatch of
+2.1/1 that the trim must take up; da sits
+0.27 V under tp at x_ff_lowv} 1130 320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MNB W=4.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 490 1060 470 {lab=db}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=l81 lab=db}
 N 1060 550 1060 570 {lab=vss}
@@ -229,7 +230,7 @@ C {devices/lab_pin.sym} 1000 520 0 0 {name=l83 lab=db}
 N 1060 520 1080 520 {lab=vss}
 C {devices/lab_pin.sym} 1080 520 0 1 {name=l84 lab=vss}
 T {same drain voltage as MA} 1130 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 700 0 0 {name=MNM W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 700 0 0 {name=MNM W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 670 1060 650 {lab=vcmfb}
 C {devices/lab_pin.sym} 1060 650 0 1 {name=l85 lab=vcmfb}
 N 1060 730 1060 750 {lab=vss}
@@ -238,7 +239,7 @@ N 1020 700 1000 700 {lab=da}
 C {devices/lab_pin.sym} 1000 700 0 0 {name=l87 lab=da}
 N 1060 700 1080 700 {lab=vss}
 C {devices/lab_pin.sym} 1080 700 0 1 {name=l88 lab=vss}
-T {2.0 against 2.1 um: MD takes 5% more at
+T {4.0 against 4.2 um: MD takes 5% more at
 balance, which centres the node error
 over the corners} 1130 680 0 0 0.25 0.25 {}
 T {--------------------------------------------

@@ -14,8 +14,8 @@ R4_LENGTH = res_length(0.13 / 12e-6, 1.41)    # as R4A of the cascode
 MT = (8, 4, 1)
 MP = (16, 4, 2)
 PAIR = (4, 1, 2)
-DIODE = (2.1, 1, 1)
-MIRROR = (2, 1, 1)
+DIODE = (4.2, 2, 1)
+MIRROR = (4, 2, 1)
 MD = (4, 1, 1)
 TAIL_SMALL = (0.42, 20, 1)
 INT_PAIR = (6, 6, 1)
@@ -47,10 +47,10 @@ def draw(folder):
               "two 2/1 um fingers at 1 uA: its gm sets\nthe loop crossover, its gate loads vs little")
     sheet.fet("MB", "pfet_01v8_lvt", 1040, 160, "db", "vcm", "tp", "tp", *PAIR, "matches MA")
     sheet.fet("MNA", "nfet_01v8", 1040, 340, "da", "da", "vss", "vss", *DIODE,
-              "short diode: da sits 0.25 V under tp at\nx_ff_lowv, so MA and MB stay saturated")
+              "4.2/2 um, a quarter of the mismatch of\n2.1/1 that the trim must take up; da sits\n0.27 V under tp at x_ff_lowv")
     sheet.fet("MNB", "nfet_01v8", 1040, 520, "db", "db", "vss", "vss", *DIODE, "same drain voltage as MA")
     sheet.fet("MNM", "nfet_01v8", 1040, 700, "vcmfb", "da", "vss", "vss", *MIRROR,
-              "2.0 against 2.1 um: MD takes 5% more at\nbalance, which centres the node error\nover the corners")
+              "4.0 against 4.2 um: MD takes 5% more at\nbalance, which centres the node error\nover the corners")
 
     sheet.title("M4 replica", 1600, -400)
     sheet.mim("CF", 1440, -200, "vs", "vcmfb", 6.5, 6.5,
