@@ -105,9 +105,24 @@ signoff: netlist layout $(PEX)
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
 
+# ---------------------------------------------------------------- model
+# make model CORNER=tt: block runs, the model under Verilator and the whole
+# filter's ac at one corner; prints the parameters and both fc errors. At tt
+# the run's parameters replace model/glemira_params.svh.
+model: netlist
+	mkdir -p build
+	rm -rf build/model_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER) > build/model_$(CORNER).log 2>&1 || true
+	cat build/model_$(CORNER).log
+	grep -q '^model_fc_a,$(CORNER),' build/model_$(CORNER)/spec/values.csv || { echo "make model: the model bench at $(CORNER) gave no figures" >&2; exit 1; }
+	grep -q '^model_fc_b,$(CORNER),' build/model_$(CORNER)/spec/values.csv || { echo "make model: the model bench at $(CORNER) gave no figures" >&2; exit 1; }
+	sed -n 's/^parameter //p' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
+	grep -E '^(model_)?fc_(err_)?[ab]_(mhz|pct) = ' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
+	if [ "$(CORNER)" = tt ]; then cp build/model_tt/spec/model/tt/glemira_params.svh model/glemira_params.svh; fi
+
 # ---------------------------------------------------------------- not built yet
-model datasheet:
-	@echo "make $@: not built yet (the real-number model and the datasheet come later)" >&2
+datasheet:
+	@echo "make $@: not built yet (the datasheet comes later)" >&2
 	@exit 1
 
 clean:

@@ -3,9 +3,11 @@
 # =============================================================================
 """Parameters of model/glemira_model.sv from the model bench's block runs.
 
-Each transconductor is a Gm with a first-order lag (its excess phase at f_IF)
-and a cubic term. Each node is C_T with a loss conductance, fed through the
-cascode's current transfer 1 / ((1 + gamma)(1 + s / w_phf)).
+Each transconductor is a Gm with a first-order lag (its excess phase at
+f_IF) and a cubic term. Each node is C_T with a loss conductance and a
+series R-C loss branch, fed through the cascode's current transfer
+1 / ((1 + gamma)(1 + s / w_phf)). The cross-coupling at each node is the
+drawn pair's own, split into its main and cancelling transconductors.
 """
 
 import math
@@ -21,6 +23,9 @@ F_IF = {"a": 2e6, "b": 4e6}
 INJECTED = 1e-6                 # node test current of nodes.sp, per side
 CUBIC_SPAN = 0.4                # differential volts of the cubic fit
 TAU_FLOOR = 1e-12               # a lag the step cannot resolve, and no division by zero
+SLOPE_SPAN = 0.1                # loss slope taken over f_IF (1 +- this)
+LOSS_BRANCH_POLE = 10           # loss branch corner, in f_IF
+LOSS_BRANCH_FLOOR = 1e-18       # farads; a loss that falls with frequency gets no branch
 NODE_KEYS = ("n1_1", "n2_1", "n1_2", "n2_2")
 OTA_KEYS = ("gm1_1", "gm2_1", "gq_1", "gm4_1", "gm1_2", "gm2_2", "gq_2", "gm4_2", "gc_main", "gc_cancel")
 
@@ -51,46 +56,117 @@ def transconductors(folder):
     return found
 
 
+ROTATIONS = {"pos": -90, "neg": 90}     # phase of the Q test current against the I one
+
+
 def _node_table(folder, key, where, rotation):
     path = folder / f"nodes_{key}_{where}_{rotation}.txt"
     return path, read_table(path, complex_data=True)
 
 
-def nodes(folder):
-    """{(node, range): {c, g, gamma, phf, gc}} from nodes.sp.
+def pair_matrices(tables, node):
+    """Per frequency, the pair's admittance matrix Y and the summing-node transfer T.
 
-    The two rotations of the quadrature test current give the node's own
-    admittance as their mean and the pair's cross admittance (Gc through the
-    cascode) as half their difference.
+    With both rotations of the test currents J (columns) and the I and Q node
+    voltages V they give, J = Y V at the nodes, and Y V = T J at the summing
+    nodes. Both are 2 x 2 per frequency, I first.
+    """
+    currents = np.array([[1, 1], [np.exp(1j * math.radians(ROTATIONS["pos"])),
+                                  np.exp(1j * math.radians(ROTATIONS["neg"]))]]) * INJECTED
+    voltages = {}
+    for where in ("node", "sum"):
+        columns = []
+        for rotation in ROTATIONS:
+            path, table = tables[(where, rotation)]
+            columns.append(np.stack([column(table, f"vi_{node}", path), column(table, f"vq_{node}", path)], axis=-1))
+        voltages[where] = np.stack(columns, axis=-1)
+    try:
+        admittance = currents @ np.linalg.inv(voltages["node"])
+        transfer = admittance @ voltages["sum"] @ np.linalg.inv(currents)
+    except np.linalg.LinAlgError:
+        raise MeasurementError(f"{node}: the two rotations give no admittance matrix") from None
+    return admittance, transfer
+
+
+def loss_branch(conductance, slope, f_if):
+    """Shunt conductance and a series R-C branch with the node's loss and its slope at f_IF.
+
+    The loss rises with frequency. A branch of C_s in series with R_s, whose
+    corner sits at LOSS_BRANCH_POLE f_IF, adds w^2 C_s tau / (1 + (w tau)^2);
+    C_s is chosen for the measured slope, and the shunt part makes up the rest.
+    """
+    tau = 1 / (2 * math.pi * LOSS_BRANCH_POLE * f_if)
+    omega = 2 * math.pi * f_if
+    spread = 1 + (omega * tau) ** 2
+    series_c = max(slope * spread ** 2 / (tau * (2 * math.pi) ** 2 * 2 * f_if), LOSS_BRANCH_FLOOR)
+    shunt = conductance - omega ** 2 * series_c * tau / spread
+    return shunt, series_c, tau / series_c, series_c / spread
+
+
+def nodes(folder):
+    """{(node, range): {...}} of each node position from nodes.sp.
+
+    The I node's own admittance gives C_T, the loss at f_IF and its slope;
+    the I node's current for each volt on the Q node, over the cascode
+    transfer, is the drawn pair's net Gc there (gc, gc_phase).
     """
     found = {}
     for key in RANGE_KEYS:
+        f_if = F_IF[key]
         tables = {(where, rotation): _node_table(folder, key, where, rotation)
-                  for where in ("node", "sum") for rotation in ("pos", "neg")}
+                  for where in ("node", "sum") for rotation in ROTATIONS}
         freq = tables[("node", "pos")][1]["frequency"]
         for (path, table) in tables.values():
             if not np.array_equal(table["frequency"], freq):
                 raise MeasurementError(f"{path}: swept over other frequencies than the rest")
         for node in NODE_KEYS:
-            wanted, image, through = (column(tables[part][1], f"vd_{node}", tables[part][0])
-                                      for part in (("node", "pos"), ("node", "neg"), ("sum", "pos")))
-            own = (INJECTED / wanted + INJECTED / image) / 2
-            cross = (INJECTED / wanted - INJECTED / image) / 2
-            at_if = response.at(freq, own, F_IF[key])
-            capacitance = float(np.imag(at_if)) / (2 * math.pi * F_IF[key])
+            name = f"{node}, range {key.upper()}"
+            admittance, transfer = pair_matrices(tables, node)
+            own = admittance[:, 0, 0]
+            at_if = response.at(freq, own, f_if)
+            capacitance = float(np.imag(at_if)) / (2 * math.pi * f_if)
             loss = float(np.real(at_if))
             if capacitance <= 0 or loss <= 0:
-                raise MeasurementError(f"{node}, range {key.upper()}: C_T {capacitance:g} F or loss {loss:g} S "
-                                       "is not positive")
-            transfer = through / wanted
-            gamma = 1 / abs(transfer[0]) - 1
-            lag = -float(np.angle(response.at(freq, transfer, F_IF[key])))
+                raise MeasurementError(f"{name}: C_T {capacitance:g} F or loss {loss:g} S is not positive")
+            edges = [float(np.real(response.at(freq, own, f_if * (1 + side * SLOPE_SPAN)))) for side in (-1, 1)]
+            slope = (edges[1] - edges[0]) / (2 * SLOPE_SPAN * f_if)
+            shunt, series_c, series_r, branch_c = loss_branch(loss, slope, f_if)
+            if shunt <= 0:
+                raise MeasurementError(f"{name}: the loss slope leaves no shunt conductance")
+
+            through = transfer[:, 0, 0]
+            if not 0.5 < abs(through[0]) <= 1 + 1e-6:
+                raise MeasurementError(f"{name}: the cascode passes {abs(through[0]):.3g} "
+                                       "of the summing-node current at low frequency")
+            gamma = max(1 / abs(through[0]) - 1, 0.0)
+            cascode = response.at(freq, through, f_if)
+            lag = -float(np.angle(cascode))
             if lag <= 0:
-                raise MeasurementError(f"{node}, range {key.upper()}: the cascode transfer leads at f_IF")
-            found[(node, key)] = {"c": capacitance, "g": loss, "gamma": gamma,
-                                  "phf": F_IF[key] / math.tan(lag),
-                                  "gc": abs(response.at(freq, cross, F_IF[key])) * (1 + gamma)}
+                raise MeasurementError(f"{name}: the cascode transfer leads at f_IF")
+            cross = response.at(freq, admittance[:, 0, 1], f_if) / cascode
+            found[(node, key)] = {"c": capacitance - branch_c, "c_t": capacitance, "g": shunt, "loss": loss,
+                                  "c_loss": series_c, "r_loss": series_r, "gamma": gamma,
+                                  "phf": f_if / math.tan(lag), "gc": cross}
     return found
+
+
+def gc_parts(cross, main, cancel, f_if):
+    """Main and cancelling Gc of the drawn pair that give its net cross admittance at f_IF.
+
+    Each part keeps the lag of its own size from the transconductor run, so
+    the net Gc of the pair has both the magnitude and the phase it shows in
+    place.
+    """
+    omega = 2 * math.pi * f_if
+    main_shape = 1 / (1 + 1j * omega * main["tau"])
+    cancel_shape = 1 / (1 + 1j * omega * cancel["tau"])
+    system = np.array([[main_shape.real, -cancel_shape.real], [main_shape.imag, -cancel_shape.imag]])
+    if abs(np.linalg.det(system)) < 1e-6:
+        raise MeasurementError("the main and cancelling Gc lag alike, so the pair's Gc cannot be split")
+    main_part, cancel_part = np.linalg.solve(system, [cross.real, cross.imag])
+    if not 0 < cancel_part < main_part:
+        raise MeasurementError(f"the pair's Gc splits into {main_part:g} S less {cancel_part:g} S")
+    return float(main_part), float(cancel_part)
 
 
 # ------------------------------------------------------------------ parameter file
@@ -103,22 +179,29 @@ def parameters(otas, node_values):
         for name in OTA_KEYS:
             values = otas[(name, key)]
             stem = name.upper()
-            rows += [(f"{stem}_{suffix}", values["g"], "S", f"{name} transconductance, range {suffix}"),
-                     (f"{stem}_TAU_{suffix}", values["tau"], "s", f"{name} excess phase as a lag"),
+            if name not in ("gc_main", "gc_cancel"):
+                rows.append((f"{stem}_{suffix}", values["g"], "S", f"{name} transconductance, range {suffix}"))
+            rows += [(f"{stem}_TAU_{suffix}", values["tau"], "s", f"{name} excess phase as a lag"),
                      (f"{stem}_K3_{suffix}", values["k3"], "1/V2", f"{name} cubic term over the linear one")]
         for node in NODE_KEYS:
             values = node_values[(node, key)]
+            main, cancel = gc_parts(values["gc"], otas[("gc_main", key)], otas[("gc_cancel", key)], F_IF[key])
             stem = node.upper()
-            rows += [(f"C_{stem}_{suffix}", values["c"], "F", f"node {node} capacitance, range {suffix}"),
-                     (f"G_{stem}_{suffix}", values["g"], "S", f"node {node} loss conductance"),
+            rows += [(f"C_{stem}_{suffix}", values["c"], "F", f"node {node} capacitance less the loss branch"),
+                     (f"G_{stem}_{suffix}", values["g"], "S", f"node {node} shunt loss"),
+                     (f"C_LOSS_{stem}_{suffix}", values["c_loss"], "F", f"node {node} loss branch capacitance"),
+                     (f"R_LOSS_{stem}_{suffix}", values["r_loss"], "Ohm", f"node {node} loss branch resistance"),
                      (f"GAMMA_{stem}_{suffix}", values["gamma"], "", f"node {node} summing-node loss over gm5"),
                      (f"PHF_{stem}_{suffix}", values["phf"], "Hz", f"node {node} cascode input pole"),
-                     (f"GC_{stem}_{suffix}", values["gc"], "S", f"node {node} net Gc of the drawn pair")]
+                     (f"GC_MAIN_{stem}_{suffix}", main, "S", f"node {node} main Gc of the drawn pair"),
+                     (f"GC_CANCEL_{stem}_{suffix}", cancel, "S", f"node {node} cancelling Gc of the drawn pair")]
     return rows
 
 
 def parameter_file(rows, corner, command):
-    lines = [f"// glemira_params.svh: model parameters at corner {corner}",
+    lines = ["// " + "=" * 77,
+             f"// glemira_params.svh: model parameters at corner {corner}",
+             "// " + "=" * 77,
              f"// Generated by {command}; do not edit.",
              ""]
     width = max(len(name) for name, *_ in rows)
@@ -139,45 +222,45 @@ def table(rows):
 def twin(values, key, freq):
     """I-output response of the model's equations to a positive- and a negative-frequency input.
 
-    values maps each parameter name of parameters() to its value. This is
-    the small-signal form of the state equations in glemira_model.sv, used to
-    check the time-domain model and the parameter file against each other.
+    values maps each parameter name of parameters() to its value. This is the
+    small-signal form of the state equations in glemira_model.sv, used to
+    check the time-domain model against the parameter file.
     """
     suffix = key.upper()
-    s_all = {}
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+
+    def lagged(stem):
+        return 1 / (1 + s * values[f"{stem}_TAU_{suffix}"])
+
+    def gm(name, section):
+        stem = f"{name.upper()}_{section}"
+        return values[f"{stem}_{suffix}"] * lagged(stem)
+
+    def node(name):
+        stem = f"{name.upper()}_{suffix}"
+        branch = s * values[f"C_LOSS_{stem}"] / (1 + s * values[f"R_LOSS_{stem}"] * values[f"C_LOSS_{stem}"])
+        own = s * values[f"C_{stem}"] + values[f"G_{stem}"] + branch
+        cascode = 1 / ((1 + values[f"GAMMA_{stem}"]) * (1 + s / (2 * math.pi * values[f"PHF_{stem}"])))
+        gc = values[f"GC_MAIN_{stem}"] * lagged("GC_MAIN") - values[f"GC_CANCEL_{stem}"] * lagged("GC_CANCEL")
+        return own, cascode, gc
+
+    found = {}
     for sign in (1, -1):
-        omega = 2 * math.pi * np.asarray(freq, dtype=float)
-        s = 1j * omega
-
-        def gm(name, section=None):
-            stem = name.upper() if section is None else f"{name.upper()}_{section}"
-            return values[f"{stem}_{suffix}"] / (1 + s * values[f"{stem}_TAU_{suffix}"])
-
-        def node(name):
-            stem = name.upper()
-            cascode = 1 / ((1 + values[f"GAMMA_{stem}_{suffix}"]) * (1 + s / (2 * math.pi * values[f"PHF_{stem}_{suffix}"])))
-            return s * values[f"C_{stem}_{suffix}"] + values[f"G_{stem}_{suffix}"], cascode
-
-        def gc(name):
-            main, cancel = values[f"GC_MAIN_{suffix}"], values[f"GC_CANCEL_{suffix}"]
-            share = values[f"GC_{name.upper()}_{suffix}"] / (main - cancel)
-            return share * (gm("gc_main") - gm("gc_cancel"))
         # A positive-frequency input gives v_q = -j v_i, so -Gc v_q into the I
         # node is +j Gc v_i; a negative-frequency one turns the sign.
         rotation = 1j * sign
         vin = np.ones_like(s)
         for section in (1, 2):
-            y1, t1 = node(f"n1_{section}")
-            y2, t2 = node(f"n2_{section}")
+            y1, t1, gc1 = node(f"n1_{section}")
+            y2, t2, gc2 = node(f"n2_{section}")
             # node 1: y1 v1 = t1 (Gm1 vin - Gm2 v2 - Gq v1 + rot Gc v1)
             # node 2: y2 v2 = t2 (Gm4 v1 + rot Gc v2)
-            a1 = y1 + t1 * (gm("gq", section) - rotation * gc(f"n1_{section}"))
-            a2 = y2 - t2 * rotation * gc(f"n2_{section}")
+            a1 = y1 + t1 * (gm("gq", section) - rotation * gc1)
+            a2 = y2 - t2 * rotation * gc2
             m4 = t2 * gm("gm4", section)
-            v2 = t1 * gm("gm1", section) * vin * m4 / (a1 * a2 + t1 * gm("gm2", section) * m4)
-            vin = v2
-        s_all[sign] = vin
-    return s_all[1], s_all[-1]
+            vin = t1 * gm("gm1", section) * vin * m4 / (a1 * a2 + t1 * gm("gm2", section) * m4)
+        found[sign] = vin
+    return found[1], found[-1]
 
 
 def centre(freq, wanted, image):

@@ -82,7 +82,7 @@ def run(folder, root, corner_header, cells, corner):
     otas = model.transconductors(decks["transconductors"].parent)
     node_values = model.nodes(decks["nodes"].parent)
     rows = model.parameters(otas, node_values)
-    command = f"signoff sim signoff/glemira.toml model --corner {corner} (glemira/model_bench.py)"
+    command = f"glemira/model_bench.py in the model bench at {corner} (make model CORNER={corner})"
     (folder / "glemira_params.svh").write_text(model.parameter_file(rows, corner, command))
 
     impulse = verilator(folder, root)

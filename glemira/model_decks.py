@@ -268,9 +268,9 @@ def fixture_text(root):
 def node_deck(root, corner_header, cells, levels):
     """The filter with its loops opened, and quadrature test currents at each node and summing node.
 
-    The two rotations of the Q current against the I current give the node's
-    own admittance as their mean, so the pair's Gc coupling drops out; the
-    summing-node injection over the node injection is the cascode's transfer.
+    The two rotations of the Q current against the I current, with both node
+    voltages of each, give the pair's 2 x 2 admittance matrix; the same with
+    the current into the summing nodes gives the cascode's transfer.
     """
     positions = nodes(levels)
     section_of = {item.name: item for item, _ in sections(levels)}
@@ -289,10 +289,11 @@ def node_deck(root, corner_header, cells, levels):
                 body.append(SWEEP)
                 for node in positions:
                     section = section_of[node.section]
-                    plus, minus = (outer_name(net, section, levels) for net in node.node[0:2])
-                    body.append(f"let vd_{node.key} = v({plus}) - v({minus})")
+                    for side, first in (("i", 0), ("q", 2)):
+                        plus, minus = (outer_name(net, section, levels) for net in node.node[first:first + 2])
+                        body.append(f"let v{side}_{node.key} = v({plus}) - v({minus})")
                 body.append(f"wrdata nodes_{key}_{where}_{rotation}.txt "
-                            + " ".join(f"vd_{node.key}" for node in positions))
+                            + " ".join(f"vi_{node.key} vq_{node.key}" for node in positions))
                 body += injection(positions, index, phase, 0)
     return "\n".join(lines) + "\n" + control(body)
 

@@ -15,23 +15,26 @@ module glemira_model #(
   `include "glemira_params.svh"
 
   // ---------------------------------------------------------------- state layout
-  // Twelve states for each section and path: the two node voltages, the two
-  // cascode output currents, and the lagged output current of every
-  // transconductor that feeds the section's two summing nodes.
-  localparam int V1        = 0;
-  localparam int V2        = 1;
-  localparam int CASCODE1  = 2;
-  localparam int CASCODE2  = 3;
-  localparam int GM1       = 4;
-  localparam int GM2       = 5;
-  localparam int GQ        = 6;
-  localparam int GC_MAIN1  = 7;
-  localparam int GC_CANCEL1 = 8;
-  localparam int GM4       = 9;
-  localparam int GC_MAIN2  = 10;
-  localparam int GC_CANCEL2 = 11;
-  localparam int PER_PATH  = 12;
-  localparam int STATES    = 4 * PER_PATH;
+  // Fourteen states for each section and path: the two node voltages, the
+  // voltages on the two nodes' loss branches, the two cascode output
+  // currents, and the lagged output current of every transconductor that
+  // feeds the section's two summing nodes.
+  localparam int V1         = 0;
+  localparam int V2         = 1;
+  localparam int LOSS1      = 2;
+  localparam int LOSS2      = 3;
+  localparam int CASCODE1   = 4;
+  localparam int CASCODE2   = 5;
+  localparam int GM1        = 6;
+  localparam int GM2        = 7;
+  localparam int GQ         = 8;
+  localparam int GM4        = 9;
+  localparam int GC_MAIN1   = 10;
+  localparam int GC_CANCEL1 = 11;
+  localparam int GC_MAIN2   = 12;
+  localparam int GC_CANCEL2 = 13;
+  localparam int PER_PATH   = 14;
+  localparam int STATES     = 4 * PER_PATH;
 
   localparam real TWO_PI   = 6.283185307179586;
 
@@ -133,25 +136,39 @@ module glemira_model #(
     endcase
   endfunction
 
-  // Net Gc of the drawn pair at each node, split into the main and cancelling
-  // transconductors in the ratio of their own sizes.
-  function automatic real node_gc(logic range, int section, int node);
+  function automatic real node_c_loss(logic range, int section, int node);
     case (2 * section + node)
-      0:       return pick(range, GC_N1_1_A, GC_N1_1_B);
-      1:       return pick(range, GC_N2_1_A, GC_N2_1_B);
-      2:       return pick(range, GC_N1_2_A, GC_N1_2_B);
-      default: return pick(range, GC_N2_2_A, GC_N2_2_B);
+      0:       return pick(range, C_LOSS_N1_1_A, C_LOSS_N1_1_B);
+      1:       return pick(range, C_LOSS_N2_1_A, C_LOSS_N2_1_B);
+      2:       return pick(range, C_LOSS_N1_2_A, C_LOSS_N1_2_B);
+      default: return pick(range, C_LOSS_N2_2_A, C_LOSS_N2_2_B);
     endcase
   endfunction
+  function automatic real node_r_loss(logic range, int section, int node);
+    case (2 * section + node)
+      0:       return pick(range, R_LOSS_N1_1_A, R_LOSS_N1_1_B);
+      1:       return pick(range, R_LOSS_N2_1_A, R_LOSS_N2_1_B);
+      2:       return pick(range, R_LOSS_N1_2_A, R_LOSS_N1_2_B);
+      default: return pick(range, R_LOSS_N2_2_A, R_LOSS_N2_2_B);
+    endcase
+  endfunction
+
+  // Gc of the drawn pair at each node, main and cancelling parts
   function automatic real gc_main(logic range, int section, int node);
-    real main_part = pick(range, GC_MAIN_A, GC_MAIN_B);
-    real cancel_part = pick(range, GC_CANCEL_A, GC_CANCEL_B);
-    return node_gc(range, section, node) * main_part / (main_part - cancel_part);
+    case (2 * section + node)
+      0:       return pick(range, GC_MAIN_N1_1_A, GC_MAIN_N1_1_B);
+      1:       return pick(range, GC_MAIN_N2_1_A, GC_MAIN_N2_1_B);
+      2:       return pick(range, GC_MAIN_N1_2_A, GC_MAIN_N1_2_B);
+      default: return pick(range, GC_MAIN_N2_2_A, GC_MAIN_N2_2_B);
+    endcase
   endfunction
   function automatic real gc_cancel(logic range, int section, int node);
-    real main_part = pick(range, GC_MAIN_A, GC_MAIN_B);
-    real cancel_part = pick(range, GC_CANCEL_A, GC_CANCEL_B);
-    return node_gc(range, section, node) * cancel_part / (main_part - cancel_part);
+    case (2 * section + node)
+      0:       return pick(range, GC_CANCEL_N1_1_A, GC_CANCEL_N1_1_B);
+      1:       return pick(range, GC_CANCEL_N2_1_A, GC_CANCEL_N2_1_B);
+      2:       return pick(range, GC_CANCEL_N1_2_A, GC_CANCEL_N1_2_B);
+      default: return pick(range, GC_CANCEL_N2_2_A, GC_CANCEL_N2_2_B);
+    endcase
   endfunction
 
   // ---------------------------------------------------------------- node equations
@@ -161,11 +178,14 @@ module glemira_model #(
   endfunction
 
   // Right-hand side of the state equations. cubic = 0 gives the linear part.
-  //   tau di/dt              = Gm (v + k3 v^3) - i            each transconductor
-  //   dic/dt / (2 pi phf)    = sum / (1 + gamma) - ic          cascode transfer
-  //   C_T dv/dt              = ic - g_o v                      integrator node
+  //   tau di/dt            = Gm (v + k3 v^3) - i                 each transconductor
+  //   dic/dt / (2 pi phf)  = sum / (1 + gamma) - ic               cascode transfer
+  //   C dv/dt              = ic - g_o v - (v - vl) / R_loss        integrator node
+  //   C_loss dvl/dt        = (v - vl) / R_loss                     its loss branch
   //   sum1 = Gm1 vin - Gm2 v2 - Gq v1 -/+ (Gc_main - Gc_cancel) v1'
   //   sum2 = Gm4 v1               -/+ (Gc_main - Gc_cancel) v2'
+  // The node's loss rises with frequency; the series R-C branch gives it the
+  // slope measured at f_IF, which sets where the -3 dB edges fall.
   function automatic void derivative(input state_t x, input real vin_i, input real vin_q, input logic range,
                                      input real cubic, output state_t dx);
     int  at;
@@ -176,6 +196,8 @@ module glemira_model #(
     real v2;
     real sum1;
     real sum2;
+    real loss1;
+    real loss2;
     for (int section = 0; section < 2; section++) begin
       for (int path = 0; path < 2; path++) begin
         at = base(section, path);
@@ -214,8 +236,12 @@ module glemira_model #(
         dx[at + CASCODE2] = TWO_PI * node_phf(range, section, 1)
                             * (sum2 / (1.0 + node_gamma(range, section, 1)) - x[at + CASCODE2]);
 
-        dx[at + V1] = (x[at + CASCODE1] - node_g(range, section, 0) * v1) / node_c(range, section, 0);
-        dx[at + V2] = (x[at + CASCODE2] - node_g(range, section, 1) * v2) / node_c(range, section, 1);
+        loss1 = (v1 - x[at + LOSS1]) / node_r_loss(range, section, 0);
+        loss2 = (v2 - x[at + LOSS2]) / node_r_loss(range, section, 1);
+        dx[at + LOSS1] = loss1 / node_c_loss(range, section, 0);
+        dx[at + LOSS2] = loss2 / node_c_loss(range, section, 1);
+        dx[at + V1] = (x[at + CASCODE1] - node_g(range, section, 0) * v1 - loss1) / node_c(range, section, 0);
+        dx[at + V2] = (x[at + CASCODE2] - node_g(range, section, 1) * v2 - loss2) / node_c(range, section, 1);
       end
     end
   endfunction
