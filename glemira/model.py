@@ -206,7 +206,7 @@ def parameter_file(rows, corner, command):
              ""]
     width = max(len(name) for name, *_ in rows)
     for name, value, unit, description in rows:
-        unit_text = f" {unit}" if unit else ""
+        unit_text = f" ({unit})" if unit else ""
         lines.append(f"localparam real {name:<{width}} = {value: .9e};  // {description}{unit_text}")
     return "\n".join(lines) + "\n"
 

@@ -99,6 +99,13 @@ def run(folder, root, corner_header, cells, corner):
     figures["model_fc_ratio"] = figures["model_fc_b_mhz"] / figures["model_fc_a_mhz"]
     figures["fc_ratio"] = transistors["fc_ratio"]
 
+    # Net Gc of the leaf at the pair's sizes against the drawn pair's own
+    for key in model.RANGE_KEYS:
+        leaf = otas[("gc_main", key)]["g"] - otas[("gc_cancel", key)]["g"]
+        pair = np.mean([abs(node_values[(node, key)]["gc"]) for node in model.NODE_KEYS])
+        figures[f"gc_leaf_{key}_us"] = leaf * 1e6
+        figures[f"gc_pair_{key}_us"] = pair * 1e6
+
     # Every deck's operating points, each of which must have converged.
     fallbacks = 0.0
     for name, deck in decks.items():

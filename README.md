@@ -64,7 +64,12 @@ earlier circuit at 230b72f) and the runs in section 5.
 | cm_pm_b (deg) | at least 45 | 61.7 | 56.7 | 63.0 | met |
 | startup_a, CM error (mV) | at most 50 | 1.46 | 0.98 | 0.96 | met |
 | startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
-| model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
+| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.008 | 0.056 | 0.167 | met (model bench) |
+| model_fc_b (%) | at most 3 | 0.007 | 0.016 | 0.147 | met (model bench) |
+| ctrl_*, flow_* | | | | | not built yet (pending) |
+
+The model rows come from `signoff sim signoff/glemira.toml model` at
+1532be0, on the same circuit and drawn pair (section 4 describes the model).
 
 The project's own rows, from the plan and its reviews, at the same run:
 
@@ -94,10 +99,15 @@ The I output's response of range A at tt with the drawn pair, from
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Two faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+Three faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
-caught by LVS of the drawn pair.
+caught by LVS of the drawn pair. Gm2 of each biquad with slice B wired to
+slice A's bias lines is caught by model_fc_a, because the model's block runs
+bias every transconductor as its leaf intends: at tt the transistors read
+fc_a = 2.462 MHz against the model's 1.933 MHz, an error of 21.5%
+(`signoff sim signoff/glemira.toml model --corner tt` on a patched copy at
+1532be0), while range B stays within 0.01%.
 
 ## 3. Sizing method
 
@@ -109,7 +119,44 @@ path with its own loads, opens the filter's loops around it, and measures all
 three, with C_T, from AC admittances. The first-cut values are given in
 `doc/design_notes.rst`.
 
-## 4. Ports
+## 4. Real-number model
+
+The model (`model/glemira_model.sv`) integrates the state equations of both
+biquads with one trapezoidal step a rising edge of clk. Each transconductor is
+its Gm with a first-order lag for its excess phase at f_IF and a cubic term.
+Each node is its capacitance, a shunt loss and a series R-C loss branch that
+gives the measured rise of the loss with frequency, fed through the cascode's
+current transfer 1/((1 + gamma)(1 + s/w_phf)). The cross-coupling at each node
+is the drawn pair's own net Gc, split into its main and cancelling parts with
+the lags of their leaf sizes. The model has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | one state update a rising edge, step DT_S (default 3.90625 ns) |
+| range_b | input | 0 selects range A, 1 range B |
+| in_i, in_q | input, real | differential input voltages (V) |
+| out_i, out_q | output, real | differential output voltages (V) |
+
+The parameters sit in `glemira_params.svh`, one `localparam real` a line,
+found through the include path. The committed copy in `model/` is the
+typical set, written by `make model CORNER=tt`. The model bench writes its
+own copy at each corner from two block runs, both typed out from the netlists
+in `spice/` so that sizes and padding follow the circuit:
+
+| Block run | Parameters |
+|---|---|
+| every transconductor size alone, both ranges | Gm, lag and cubic term of Gm1, Gm2, Gq and Gm4 of each section, lag and cubic term of each Gc part |
+| the filter with its loops opened and the extracted pair, both ranges | each node's capacitance, loss and loss slope, gamma, phf, and the pair's net Gc |
+
+The bench then builds the model under Verilator, forms the I output's
+response to a positive- and a negative-frequency input from impulse
+responses, takes fc by the ac testbench's rule, and runs the ac testbench on
+the whole filter at the same corner. Note that the drawn pair's net Gc is
+3.5% under that of the leaf at the same sizes (66.96 uS against 69.36 uS in
+range A at tt, `make model CORNER=tt` at 1532be0), so the model takes Gc from
+the pair in place.
+
+## 5. Ports
 
 The top cell `glemira` has the ports below.
 
@@ -128,7 +175,7 @@ baseband must hold each new range_req value until range_b equals it and ready
 is high, because a request withdrawn within the synchroniser would otherwise
 still switch the filter a cycle later.
 
-## 5. Use
+## 6. Use
 
 Two commands cover daily work:
 
@@ -140,8 +187,10 @@ make test                      # unit tests and the whole sign-off
 `make mc RANGE=B` runs the ac testbench over the fixed-seed 30-sample mismatch
 run and prints each sample's image rejection and the worst. `make core` draws
 the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
-and runs DRC and LVS through the sign-off. `make model` and `make datasheet`
-are not built yet and stop with an error that says so.
+and runs DRC and LVS through the sign-off. `make model CORNER=tt` runs the
+model bench at one corner, prints the model's parameters and both fc errors,
+and at tt writes the parameters to `model/glemira_params.svh`. `make
+datasheet` is not built yet and stops with an error that says so.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off
 command), ngspice 45, xschem 3.4, Magic and the sky130A PDK under `$PDK_ROOT`; and the
@@ -154,13 +203,14 @@ off. While rows stay in
 `signoff/pending`, the run ends SIGNOFF OPEN, and the list says why each row
 is open.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols, typed out by `scripts/schematics` |
 | spice | glemira_integrator, glemira_biquad and glemira |
 | benches | ngspice testbenches, one a file |
+| model | real-number SystemVerilog model, its testbench and typical parameters |
 | glemira | measurements that turn the testbenches' tables into figures |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
