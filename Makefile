@@ -20,7 +20,7 @@ REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout schematics sim mc test unit signoff core model datasheet clean
+.PHONY: all netlist layout schematics sim mc test unit signoff core model model-response model-twotone datasheet clean
 
 all: netlist
 
@@ -119,6 +119,23 @@ model: netlist
 	sed -n 's/^parameter //p' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
 	grep -E '^(model_)?fc_(err_)?[ab]_(mhz|pct) = ' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
 	if [ "$(CORNER)" = tt ]; then cp build/model_tt/spec/model/tt/glemira_params.svh model/glemira_params.svh; fi
+
+# Records too long for CI, each a text and a PNG under doc/ named by revision.
+# make model-response: the model's and the transistors' I+jQ response from -8
+# to +8 MHz, both ranges, every corner.
+model-response: netlist
+	mkdir -p build doc
+	rm -rf build/model_all
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model_all > build/model_all.log 2>&1 || true
+	cat build/model_all.log
+	$(PYTHON) scripts/model_records.py response build/model_all/spec/model doc/model_response_$(REVISION) \
+	  "make model-response at $(REVISION) (signoff sim $(CONFIG) model, every corner)"
+
+# make model-twotone CORNER=tt: range A IM3 of the model over the tone level
+model-twotone: model
+	mkdir -p doc
+	$(PYTHON) scripts/model_records.py twotone build/model_$(CORNER)/spec/model/$(CORNER)/glemira_params.svh \
+	  doc/model_twotone_$(CORNER)_$(REVISION) "make model-twotone CORNER=$(CORNER) at $(REVISION)"
 
 # ---------------------------------------------------------------- not built yet
 datasheet:

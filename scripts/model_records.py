@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_records.py: records of the real-number model outside CI
+# =============================================================================
+"""Two records, each a short text and a PNG under doc/:
+
+    python3 scripts/model_records.py response RUNS STEM RUN_NAME
+    python3 scripts/model_records.py twotone PARAMS STEM RUN_NAME
+
+response reads the model bench's run folders (RUNS/CORNER) and sets the
+model's I+jQ response from -8 to +8 MHz beside the transistors' at every
+corner. twotone builds the model with one parameter file and sweeps the
+level of the complex two-tone of the im3 testbench in range A.
+"""
+
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from glemira import benches, model, response, spectrum  # noqa: E402
+from glemira.data import MeasurementError, column, read_table  # noqa: E402
+
+SWEEP = np.linspace(5e3, 8e6, 1600)
+LEVELS_MV = (10, 20, 35, 50, 70, 100)   # each tone, peak differential
+TWOTONE_SOURCES = ("model/glemira_model_twotone_tb.sv", "model/glemira_model.sv")
+
+
+# ------------------------------------------------------------------ response at every corner
+
+def transistor_response(folder, key):
+    tables = [read_table(folder / f"ac_{key}_{side}.txt", complex_data=True) for side in ("pos", "neg")]
+    return response.signed(tables[0]["frequency"], column(tables[0], "hi"), column(tables[1], "hi"),
+                           tables[1]["frequency"])
+
+
+def response_record(runs, stem, run_name):
+    corners = sorted(path.name for path in Path(runs).iterdir() if (path / "impulse.txt").is_file())
+    if not corners:
+        raise MeasurementError(f"{runs}: no model bench run with an impulse.txt")
+    lines = [f"Glemira real-number model against the transistors, I output, from {run_name}.", "",
+             "The model's response comes from its impulse responses under Verilator, the transistors'",
+             "from the ac testbench on the whole filter with the extracted pair, both in the same run.", "",
+             f"{'corner':<8} {'range':<5} {'fc model':>9} {'fc trans':>9} {'bw model':>9} {'bw trans':>9}"
+             f" {'gain model':>10} {'gain trans':>10}",
+             f"{'':<8} {'':<5} {'(MHz)':>9} {'(MHz)':>9} {'(MHz)':>9} {'(MHz)':>9} {'(dB)':>10} {'(dB)':>10}"]
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), dpi=100, sharey=True)
+    for corner in corners:
+        folder = Path(runs) / corner
+        modelled = model.impulse_responses(folder / "impulse.txt", SWEEP)
+        for index, key in enumerate(model.RANGE_KEYS):
+            axis, values = response.signed(SWEEP, *modelled[key], SWEEP)
+            band = response.passband(axis, values)
+            measured_axis, measured = transistor_response(folder / "filter", key)
+            reference = response.passband(measured_axis, measured)
+            lines.append(f"{corner:<8} {key.upper():<5} {band['fc'] / 1e6:9.4f} {reference['fc'] / 1e6:9.4f}"
+                         f" {band['bw'] / 1e6:9.4f} {reference['bw'] / 1e6:9.4f}"
+                         f" {band['gain_db']:10.2f} {reference['gain_db']:10.2f}")
+            line, = axes[index].plot(axis / 1e6, response.decibels(values), label=f"{corner} model")
+            axes[index].plot(measured_axis / 1e6, response.decibels(measured), "--", color=line.get_color(),
+                             label=f"{corner} transistors")
+    for index, key in enumerate(model.RANGE_KEYS):
+        axes[index].set_title(f"range {key.upper()}")
+        axes[index].set_xlabel("frequency (MHz)")
+        axes[index].set_xlim(-8, 8)
+        axes[index].set_ylim(-80, 5)
+        axes[index].grid(True, alpha=0.3)
+    axes[0].set_ylabel("I output gain (dB)")
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"Model and transistors, {run_name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(f"{stem}.png")
+    Path(f"{stem}.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+# ------------------------------------------------------------------ two-tone level sweep
+
+def twotone_record(params, stem, run_name):
+    with tempfile.TemporaryDirectory(dir=ROOT / "build") as work:
+        work = Path(work)
+        (work / "glemira_params.svh").write_text(Path(params).read_text())
+        command = ["verilator", "--binary", "--timing", "-Wall", "--unroll-count", "1", f"-I{work}",
+                   "-Mdir", str(work / "obj"), "--top-module", "glemira_model_twotone_tb",
+                   *(str(ROOT / name) for name in TWOTONE_SOURCES)]
+        subprocess.run(command, check=True, capture_output=True)
+        rows = []
+        for level in LEVELS_MV:
+            subprocess.run([str(work / "obj" / "Vglemira_model_twotone_tb"), f"+amplitude={level * 1e-3:g}"],
+                           cwd=work, check=True, capture_output=True)
+            table = read_table(work / "twotone.txt")
+            distortion, carriers, _ = spectrum.im3(table["time"], column(table, "vi"), column(table, "vq"),
+                                                   *benches.IM3_TONES, *benches.IM3_WINDOW)
+            rows.append((level, distortion, min(carriers) * 1e3))
+    lines = [f"Glemira real-number model, range A in-band IM3 against the level of each tone, from {run_name}.",
+             "", "Complex tones at 1.95 and 2.05 MHz, the im3 testbench's window and rule; the model's cubic",
+             "terms are those of each transconductor alone, from the model bench's dc sweeps.", "",
+             f"{'tone (mV)':>10} {'IM3 (dBc)':>10} {'output (mV)':>12}"]
+    lines += [f"{level:10d} {distortion:10.2f} {carrier:12.2f}" for level, distortion, carrier in rows]
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    axes.plot([row[0] for row in rows], [row[1] for row in rows], "o-")
+    axes.set_xscale("log")
+    axes.set_xlabel("each tone, peak differential (mV)")
+    axes.set_ylabel("IM3 (dBc)")
+    axes.grid(True, alpha=0.3)
+    axes.set_title(f"Model two-tone, range A, {run_name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(f"{stem}.png")
+    Path(f"{stem}.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+RECORDS = {"response": response_record, "twotone": twotone_record}
+
+
+def main(argv):
+    if len(argv) != 5 or argv[1] not in RECORDS:
+        print("usage: model_records.py response|twotone SOURCE STEM RUN_NAME", file=sys.stderr)
+        return 2
+    try:
+        lines = RECORDS[argv[1]](argv[2], argv[3], argv[4])
+    except (MeasurementError, OSError, subprocess.CalledProcessError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
