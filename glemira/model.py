@@ -17,10 +17,9 @@ import numpy as np
 from . import response
 from .benches import cubic_fit
 from .data import MeasurementError, column, read_table
+from .model_decks import INJECTED, RANGE_KEYS, ROTATIONS
 
-RANGE_KEYS = ("a", "b")
 F_IF = {"a": 2e6, "b": 4e6}
-INJECTED = 1e-6                 # node test current of nodes.sp, per side
 CUBIC_SPAN = 0.4                # differential volts of the cubic fit
 TAU_FLOOR = 1e-12               # a lag the step cannot resolve, and no division by zero
 SLOPE_SPAN = 0.1                # loss slope taken over f_IF (1 +- this)
@@ -54,9 +53,6 @@ def transconductors(folder):
             found[(name, key)] = {"g": low, "tau": max(math.tan(-phase) / omega, TAU_FLOOR), "k3": g3 / g1,
                                   "gout": float(np.real(column(load, f"yo_{name}")[0]))}
     return found
-
-
-ROTATIONS = {"pos": -90, "neg": 90}     # phase of the Q test current against the I one
 
 
 def _node_table(folder, key, where, rotation):

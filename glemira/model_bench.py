@@ -1,14 +1,10 @@
 # =============================================================================
 # model_bench.py: the model command bench at one corner
 # =============================================================================
-"""Run by the sign-off command in the project's root:
+"""Run by the sign-off command in the project's root, at one corner:
 
     python3 -m glemira.model_bench FOLDER
 
-with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set. It writes and
-runs the block decks and the whole-filter ac deck, writes the model's
-parameter file, builds the model under Verilator, runs it, and prints the
-model's and the transistors' centre frequencies and their difference.
 Any failed simulation, build or measurement ends it with a non-zero status.
 """
 

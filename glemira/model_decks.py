@@ -1,16 +1,9 @@
 # =============================================================================
 # model_decks.py: block and filter decks of the model bench
 # =============================================================================
-"""Types out the three ngspice decks that the model bench runs at a corner.
-
-transconductors.sp   every transconductor size of the filter, both ranges
-nodes.sp             the filter with its loops opened, for each node's own
-                     admittance and cascode transfer, both ranges
-filter.sp            the ac testbench on the whole filter
-
-Sizes, padding and wiring are read from spice/, so that the decks follow the
-circuit. Each deck includes the corner's header and the cells' netlist that
-the sign-off command hands over (the extracted pair among them).
+"""Sizes, padding and wiring are read from spice/, so that the decks follow
+the circuit. Each deck includes the corner's header and the cells' netlist
+that the sign-off command hands over, the extracted pair among them.
 """
 
 from dataclasses import dataclass
@@ -20,7 +13,7 @@ from . import netlist
 from .data import MeasurementError
 
 RANGE_KEYS = ("a", "b")
-F_IF = {"a": 2e6, "b": 4e6}
+ROTATIONS = {"pos": -90, "neg": 90}     # phase of the Q test current against the I one
 SWEEP = "ac dec 40 10k 20meg"
 INJECTED = 1e-6                 # node test current, per side
 DC_SPAN = 0.2                   # transconductor input sweep, volts differential
@@ -284,7 +277,7 @@ def node_deck(root, corner_header, cells, levels):
         body += range_lines(key)
         body += operating_point_lines(key, filter_nodes(levels))
         for where, index in (("node", 0), ("sum", 4)):
-            for rotation, phase in (("pos", -90), ("neg", 90)):
+            for rotation, phase in ROTATIONS.items():
                 body += injection(positions, index, phase, INJECTED)
                 body.append(SWEEP)
                 for node in positions:
