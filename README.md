@@ -156,6 +156,18 @@ the whole filter at the same corner. Note that the drawn pair's net Gc is
 range A at tt, `make model CORNER=tt` at 1532be0), so the model takes Gc from
 the pair in place.
 
+Two records use the model outside CI. `make model-response` sets the model's
+response from -8 to +8 MHz beside the transistors' at every corner
+(`doc/model_response_7f50904.txt` and `.png`). The centre frequencies agree
+within 0.17% and the bandwidths within 1.1%. The image side differs below
+-65 dB, because the model holds no I/Q mismatch. `make model-twotone` sweeps
+the level of the im3 testbench's complex two-tone in range A
+(`doc/model_twotone_tt_f6f2fb5.txt` and `.png`). At 50 mV a tone the model
+reads -39.1 dBc against the transistors' -36.1 dBc (`signoff run` at
+f780100), so its cubic terms, taken from each transconductor alone, are
+about 3 dB optimistic. An image-rejection record over a mismatch set is not
+built, because the model has one parameter set for both paths.
+
 ## 5. Ports
 
 The top cell `glemira` has the ports below.
