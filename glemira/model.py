@@ -307,3 +307,21 @@ def impulse_responses(path, freq, settle=1e-6):
         h_cross = spectrum(cross, step, freq) / impulse
         found[key] = (h_direct - 1j * h_cross, h_direct + 1j * h_cross)
     return found
+
+
+def image_rejection(path, key):
+    """|H(+f_IF)| over |H(-f_IF)| of the I and of the Q output, in dB, from impulse.txt."""
+    table = read_table(path)
+    step = float(column(table, "dt_s", path)[0])
+    at_if = np.array([F_IF[key]])
+    spectra = {name: spectrum(column(table, f"{key}_{name}", path), step, at_if)[0]
+               for name in ("i_i", "i_q", "q_i", "q_q")}
+    # out = H_i u_i + H_q u_q, with u_q = -j u_i for a positive-frequency input
+    found = []
+    for output in ("i", "q"):
+        direct, cross = spectra[f"i_{output}"], spectra[f"q_{output}"]
+        wanted, image = abs(direct - 1j * cross), abs(direct + 1j * cross)
+        if image == 0:
+            raise MeasurementError(f"{path}: no image response at all, so no rejection can be read")
+        found.append(float(20 * np.log10(wanted / image)))
+    return tuple(found)

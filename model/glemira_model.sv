@@ -2,7 +2,8 @@
 // glemira_model.sv: real-number model of the Glemira filter
 // =============================================================================
 module glemira_model #(
-  parameter real DT_S = 1.0 / 256.0e6
+  parameter real   DT_S        = 1.0 / 256.0e6,
+  parameter string SPREAD_FILE = ""
 ) (
   input  logic clk,
   input  logic range_b,
@@ -37,6 +38,24 @@ module glemira_model #(
   localparam int STATES     = 4 * PER_PATH;
 
   localparam real TWO_PI   = 6.283185307179586;
+
+  // ---------------------------------------------------------------- mismatch
+  // Relative errors of each path's transconductors and node capacitances,
+  // zero unless SPREAD_FILE names a file of four lines (section 1 I and Q,
+  // then section 2), each of the SPREAD_TERMS values in the order below.
+  localparam int SPREAD_GM1        = 0;
+  localparam int SPREAD_GM2        = 1;
+  localparam int SPREAD_GQ         = 2;
+  localparam int SPREAD_GM4        = 3;
+  localparam int SPREAD_GC_MAIN1   = 4;
+  localparam int SPREAD_GC_CANCEL1 = 5;
+  localparam int SPREAD_GC_MAIN2   = 6;
+  localparam int SPREAD_GC_CANCEL2 = 7;
+  localparam int SPREAD_C1         = 8;
+  localparam int SPREAD_C2         = 9;
+  localparam int SPREAD_TERMS      = 10;
+
+  real spread [4][SPREAD_TERMS];
 
   typedef real state_t [STATES];
 
@@ -194,10 +213,21 @@ module glemira_model #(
     real vin;
     real v1;
     real v2;
+    real main_k3;
+    real main_tau;
+    real cancel_k3;
+    real cancel_tau;
     real sum1;
     real sum2;
     real loss1;
     real loss2;
+    real offsets [SPREAD_TERMS];
+
+    main_k3    = pick(range, GC_MAIN_K3_A, GC_MAIN_K3_B);
+    main_tau   = pick(range, GC_MAIN_TAU_A, GC_MAIN_TAU_B);
+    cancel_k3  = pick(range, GC_CANCEL_K3_A, GC_CANCEL_K3_B);
+    cancel_tau = pick(range, GC_CANCEL_TAU_A, GC_CANCEL_TAU_B);
+
     for (int section = 0; section < 2; section++) begin
       for (int path = 0; path < 2; path++) begin
         at = base(section, path);
@@ -207,41 +237,43 @@ module glemira_model #(
         else vin = path == 0 ? vin_i : vin_q;
         v1 = x[at + V1];
         v2 = x[at + V2];
+        offsets = spread[2 * section + path];
 
-        dx[at + GM1] = (drive(gm1(range, section), gm1_k3(range, section), vin, cubic) - x[at + GM1])
-                       / gm1_tau(range, section);
-        dx[at + GM2] = (drive(gm2(range, section), gm2_k3(range, section), v2, cubic) - x[at + GM2])
-                       / gm2_tau(range, section);
-        dx[at + GQ] = (drive(gq(range, section), gq_k3(range, section), v1, cubic) - x[at + GQ])
-                      / gq_tau(range, section);
-        dx[at + GM4] = (drive(gm4(range, section), gm4_k3(range, section), v1, cubic) - x[at + GM4])
-                       / gm4_tau(range, section);
+        // transconductors
+        dx[at + GM1] = (drive(gm1(range, section) * (1.0 + offsets[SPREAD_GM1]), gm1_k3(range, section),
+                              vin, cubic) - x[at + GM1]) / gm1_tau(range, section);
+        dx[at + GM2] = (drive(gm2(range, section) * (1.0 + offsets[SPREAD_GM2]), gm2_k3(range, section),
+                              v2, cubic) - x[at + GM2]) / gm2_tau(range, section);
+        dx[at + GQ] = (drive(gq(range, section) * (1.0 + offsets[SPREAD_GQ]), gq_k3(range, section),
+                             v1, cubic) - x[at + GQ]) / gq_tau(range, section);
+        dx[at + GM4] = (drive(gm4(range, section) * (1.0 + offsets[SPREAD_GM4]), gm4_k3(range, section),
+                              v1, cubic) - x[at + GM4]) / gm4_tau(range, section);
+        dx[at + GC_MAIN1] = (drive(gc_main(range, section, 0) * (1.0 + offsets[SPREAD_GC_MAIN1]), main_k3,
+                                   x[other + V1], cubic) - x[at + GC_MAIN1]) / main_tau;
+        dx[at + GC_CANCEL1] = (drive(gc_cancel(range, section, 0) * (1.0 + offsets[SPREAD_GC_CANCEL1]),
+                                     cancel_k3, x[other + V1], cubic) - x[at + GC_CANCEL1]) / cancel_tau;
+        dx[at + GC_MAIN2] = (drive(gc_main(range, section, 1) * (1.0 + offsets[SPREAD_GC_MAIN2]), main_k3,
+                                   x[other + V2], cubic) - x[at + GC_MAIN2]) / main_tau;
+        dx[at + GC_CANCEL2] = (drive(gc_cancel(range, section, 1) * (1.0 + offsets[SPREAD_GC_CANCEL2]),
+                                     cancel_k3, x[other + V2], cubic) - x[at + GC_CANCEL2]) / cancel_tau;
 
-        dx[at + GC_MAIN1] = (drive(gc_main(range, section, 0), pick(range, GC_MAIN_K3_A, GC_MAIN_K3_B),
-                                   x[other + V1], cubic) - x[at + GC_MAIN1]) / pick(range, GC_MAIN_TAU_A, GC_MAIN_TAU_B);
-        dx[at + GC_CANCEL1] = (drive(gc_cancel(range, section, 0), pick(range, GC_CANCEL_K3_A, GC_CANCEL_K3_B),
-                                     x[other + V1], cubic) - x[at + GC_CANCEL1])
-                              / pick(range, GC_CANCEL_TAU_A, GC_CANCEL_TAU_B);
-        dx[at + GC_MAIN2] = (drive(gc_main(range, section, 1), pick(range, GC_MAIN_K3_A, GC_MAIN_K3_B),
-                                   x[other + V2], cubic) - x[at + GC_MAIN2]) / pick(range, GC_MAIN_TAU_A, GC_MAIN_TAU_B);
-        dx[at + GC_CANCEL2] = (drive(gc_cancel(range, section, 1), pick(range, GC_CANCEL_K3_A, GC_CANCEL_K3_B),
-                                     x[other + V2], cubic) - x[at + GC_CANCEL2])
-                              / pick(range, GC_CANCEL_TAU_A, GC_CANCEL_TAU_B);
-
+        // summing nodes and cascodes
         sum1 = x[at + GM1] - x[at + GM2] - x[at + GQ] + sign * (x[at + GC_MAIN1] - x[at + GC_CANCEL1]);
         sum2 = x[at + GM4] + sign * (x[at + GC_MAIN2] - x[at + GC_CANCEL2]);
-
         dx[at + CASCODE1] = TWO_PI * node_phf(range, section, 0)
                             * (sum1 / (1.0 + node_gamma(range, section, 0)) - x[at + CASCODE1]);
         dx[at + CASCODE2] = TWO_PI * node_phf(range, section, 1)
                             * (sum2 / (1.0 + node_gamma(range, section, 1)) - x[at + CASCODE2]);
 
+        // integrator nodes
         loss1 = (v1 - x[at + LOSS1]) / node_r_loss(range, section, 0);
         loss2 = (v2 - x[at + LOSS2]) / node_r_loss(range, section, 1);
         dx[at + LOSS1] = loss1 / node_c_loss(range, section, 0);
         dx[at + LOSS2] = loss2 / node_c_loss(range, section, 1);
-        dx[at + V1] = (x[at + CASCODE1] - node_g(range, section, 0) * v1 - loss1) / node_c(range, section, 0);
-        dx[at + V2] = (x[at + CASCODE2] - node_g(range, section, 1) * v2 - loss2) / node_c(range, section, 1);
+        dx[at + V1] = (x[at + CASCODE1] - node_g(range, section, 0) * v1 - loss1)
+                      / (node_c(range, section, 0) * (1.0 + offsets[SPREAD_C1]));
+        dx[at + V2] = (x[at + CASCODE2] - node_g(range, section, 1) * v2 - loss2)
+                      / (node_c(range, section, 1) * (1.0 + offsets[SPREAD_C2]));
       end
     end
   endfunction
@@ -263,6 +295,17 @@ module glemira_model #(
     real    swap;
     real    scale;
     real    factor;
+    int     file;
+
+    // The mismatch is read here, ahead of the step matrices that depend on it.
+    foreach (spread[path, term]) spread[path][term] = 0.0;
+    if (SPREAD_FILE != "") begin
+      file = $fopen(SPREAD_FILE, "r");
+      if (file == 0) $fatal(1, "cannot open %s", SPREAD_FILE);
+      foreach (spread[path, term])
+        if ($fscanf(file, "%f", spread[path][term]) != 1) $fatal(1, "%s: too few values", SPREAD_FILE);
+      $fclose(file);
+    end
 
     for (int range = 0; range < 2; range++) begin
       for (int col = 0; col < STATES; col++) begin

@@ -6,7 +6,9 @@
 // impulse.txt, one row a step, from which glemira/model.py forms the
 // quadrature responses. The input is small so that the cubic terms stay
 // out of the linear response.
-module glemira_model_tb;
+module glemira_model_tb #(
+  parameter string SPREAD_FILE = ""
+);
 
   localparam real DT_S    = 1.0 / 256.0e6;
   localparam real IMPULSE = 1.0e-3;
@@ -17,13 +19,13 @@ module glemira_model_tb;
   real  out_i [4];
   real  out_q [4];
 
-  glemira_model #(.DT_S(DT_S)) range_a_i (.clk, .range_b(1'b0), .in_i(drive), .in_q(0.0),
+  glemira_model #(.DT_S(DT_S), .SPREAD_FILE(SPREAD_FILE)) range_a_i (.clk, .range_b(1'b0), .in_i(drive), .in_q(0.0),
                                            .out_i(out_i[0]), .out_q(out_q[0]));
-  glemira_model #(.DT_S(DT_S)) range_a_q (.clk, .range_b(1'b0), .in_i(0.0), .in_q(drive),
+  glemira_model #(.DT_S(DT_S), .SPREAD_FILE(SPREAD_FILE)) range_a_q (.clk, .range_b(1'b0), .in_i(0.0), .in_q(drive),
                                            .out_i(out_i[1]), .out_q(out_q[1]));
-  glemira_model #(.DT_S(DT_S)) range_b_i (.clk, .range_b(1'b1), .in_i(drive), .in_q(0.0),
+  glemira_model #(.DT_S(DT_S), .SPREAD_FILE(SPREAD_FILE)) range_b_i (.clk, .range_b(1'b1), .in_i(drive), .in_q(0.0),
                                            .out_i(out_i[2]), .out_q(out_q[2]));
-  glemira_model #(.DT_S(DT_S)) range_b_q (.clk, .range_b(1'b1), .in_i(0.0), .in_q(drive),
+  glemira_model #(.DT_S(DT_S), .SPREAD_FILE(SPREAD_FILE)) range_b_q (.clk, .range_b(1'b1), .in_i(0.0), .in_q(drive),
                                            .out_i(out_i[3]), .out_q(out_q[3]));
 
   initial begin

@@ -2,15 +2,18 @@
 # =============================================================================
 # model_records.py: records of the real-number model outside CI
 # =============================================================================
-"""Two records, each a short text and a PNG under doc/:
+"""Three records, each a short text and a PNG under doc/:
 
     python3 scripts/model_records.py response RUNS STEM RUN_NAME
     python3 scripts/model_records.py twotone PARAMS STEM RUN_NAME
+    python3 scripts/model_records.py mismatch PARAMS,OTA_RUNS,RATIOS_RUNS STEM RUN_NAME
 
 response reads the model bench's run folders (RUNS/CORNER) and sets the
 model's I+jQ response from -8 to +8 MHz beside the transistors' at every
 corner. twotone builds the model with one parameter file and sweeps the
-level of the complex two-tone of the im3 testbench in range A.
+level of the complex two-tone of the im3 testbench in range A. mismatch
+draws each path's Gm and C errors from the spread of the ota and ratios
+testbenches' mismatch runs and gives the model's image rejection.
 """
 
 import subprocess
@@ -32,6 +35,14 @@ from glemira.data import MeasurementError, column, read_table  # noqa: E402
 SWEEP = np.linspace(5e3, 8e6, 1600)
 LEVELS_MV = (10, 20, 35, 50, 70, 100)   # each tone, peak differential
 TWOTONE_SOURCES = ("model/glemira_model_twotone_tb.sv", "model/glemira_model.sv")
+IMPULSE_SOURCES = ("model/glemira_model_tb.sv", "model/glemira_model.sv")
+MISMATCH_SAMPLES = 100
+MISMATCH_SEED = 1
+# the ota testbench's size for each transconductor of the model; Gm4's pair
+# is twice as wide and long as the unit's, so its spread is overstated
+OTA_SIZE = {"gm1": "fed", "gm2": "fed", "gq_1": "q1", "gq_2": "q2", "gm4": "unit", "gc": "gc"}
+# columns of the model's spread file, as glemira_model.sv reads them
+SPREAD_COLUMNS = ("gm1", "gm2", "gq", "gm4", "gc_main1", "gc_cancel1", "gc_main2", "gc_cancel2", "c1", "c2")
 
 
 # ------------------------------------------------------------------ response at every corner
@@ -118,7 +129,97 @@ def twotone_record(params, stem, run_name):
     return lines
 
 
-RECORDS = {"response": response_record, "twotone": twotone_record}
+# ------------------------------------------------------------------ image rejection under mismatch
+
+def sample_folders(runs):
+    folders = sorted(path for path in Path(runs).iterdir() if "_sample_" in path.name)
+    if len(folders) < 10:
+        raise MeasurementError(f"{runs}: {len(folders)} mismatch samples, too few for a spread")
+    return folders
+
+
+def spreads(ota_runs, ratios_runs):
+    """Relative sigma of each ota size's Gm and of the node capacitance, per range."""
+    found = {}
+    ota = [benches.ota(folder) for folder in sample_folders(ota_runs)]
+    ratios = [benches.ratios(folder) for folder in sample_folders(ratios_runs)]
+    for key in model.RANGE_KEYS:
+        for size in sorted(set(OTA_SIZE.values())):
+            values = np.array([figures[f"gm_{size}_{key}_us"] for figures in ota])
+            found[(size, key)] = float(np.std(values, ddof=1) / np.mean(values))
+        relative = [np.std(values, ddof=1) / np.mean(values) for values in
+                    (np.array([figures[f"ct_{node}_{key}_pf"] for figures in ratios]) for node in model.NODE_KEYS)]
+        found[("c", key)] = float(np.mean(relative))
+    return found, len(ota), len(ratios)
+
+
+def spread_rows(sigma, key, generator):
+    """Four rows (section 1 I and Q, section 2 I and Q) of relative errors for the model."""
+    rows = []
+    for section in (1, 2):
+        for _ in ("i", "q"):
+            draws = {"gm1": sigma[("fed", key)], "gm2": sigma[("fed", key)],
+                     "gq": sigma[(OTA_SIZE[f"gq_{section}"], key)], "gm4": sigma[("unit", key)]}
+            row = [generator.normal(0, draws[name]) for name in ("gm1", "gm2", "gq", "gm4")]
+            for _ in (1, 2):
+                gc = generator.normal(0, sigma[("gc", key)])
+                row += [gc, gc]
+            row += [generator.normal(0, sigma[("c", key)]) for _ in (1, 2)]
+            rows.append(row)
+    return rows
+
+
+def mismatch_record(sources, stem, run_name):
+    params, ota_runs, ratios_runs = sources.split(",")
+    sigma, ota_count, ratios_count = spreads(ota_runs, ratios_runs)
+    generator = np.random.default_rng(MISMATCH_SEED)
+    results = {key: [] for key in model.RANGE_KEYS}
+    with tempfile.TemporaryDirectory(dir=ROOT / "build") as work:
+        work = Path(work)
+        (work / "glemira_params.svh").write_text(Path(params).read_text())
+        command = ["verilator", "--binary", "--timing", "-Wall", "--unroll-count", "1", f"-I{work}",
+                   "-Mdir", str(work / "obj"), "--top-module", "glemira_model_tb", '-GSPREAD_FILE="spread.txt"',
+                   *(str(ROOT / name) for name in IMPULSE_SOURCES)]
+        subprocess.run(command, check=True, capture_output=True)
+        for _ in range(MISMATCH_SAMPLES):
+            for key in model.RANGE_KEYS:
+                rows = spread_rows(sigma, key, generator)
+                (work / "spread.txt").write_text("\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                           for row in rows) + "\n")
+                subprocess.run([str(work / "obj" / "Vglemira_model_tb")], cwd=work, check=True, capture_output=True)
+                results[key].append(min(model.image_rejection(work / "impulse.txt", key)))
+    lines = [f"Glemira real-number model, image rejection under mismatch, from {run_name}.", "",
+             f"Each of {MISMATCH_SAMPLES} samples (seed {MISMATCH_SEED}) draws every path's Gm1, Gm2, Gq, Gm4, Gc"
+             " and node", "capacitance error from a normal spread: sigma(Gm)/Gm of each size from the ota"
+             f" testbench's {ota_count}", f"mismatch samples (Gm4 from the unit size), sigma(C_T)/C_T from the"
+             f" ratios testbench's {ratios_count} samples.", "The rejection is the worse of the I and Q outputs,"
+             " |H(+f_IF)| over |H(-f_IF)|.", "",
+             f"{'range':<6} {'sigma fed':>9} {'sigma q1':>9} {'sigma q2':>9} {'sigma unit':>10} {'sigma gc':>9}"
+             f" {'sigma C':>8}", f"{'':<6} {'(%)':>9} {'(%)':>9} {'(%)':>9} {'(%)':>10} {'(%)':>9} {'(%)':>8}"]
+    for key in model.RANGE_KEYS:
+        lines.append(f"{key.upper():<6} " + " ".join(
+            f"{sigma[(size, key)] * 100:{width}.3f}" for size, width in
+            (("fed", 9), ("q1", 9), ("q2", 9), ("unit", 10), ("gc", 9), ("c", 8))))
+    lines += ["", f"{'range':<6} {'median (dB)':>12} {'10th pct (dB)':>14} {'worst (dB)':>11} {'worst of 30, median':>20}"]
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for key in model.RANGE_KEYS:
+        values = np.array(results[key])
+        thirty = [float(np.min(values[start:start + 30])) for start in range(0, len(values) - 29, 10)]
+        lines.append(f"{key.upper():<6} {np.median(values):12.1f} {np.percentile(values, 10):14.1f}"
+                     f" {np.min(values):11.1f} {np.median(thirty):20.1f}")
+        axes.hist(values, bins=20, alpha=0.6, label=f"range {key.upper()}")
+    lines += ["", "The last column is the median over sliding sets of 30 of the worst in each set."]
+    axes.set_xlabel("image rejection, worse output (dB)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    axes.set_title(f"Model under mismatch, {run_name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(f"{stem}.png")
+    Path(f"{stem}.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+RECORDS = {"response": response_record, "twotone": twotone_record, "mismatch": mismatch_record}
 
 
 def main(argv):

@@ -203,6 +203,39 @@ def write_impulse(path, pole_hz, step=1 / 256e6, steps=8192, decay=2e5, sign=1):
     write_table(path, "step", index, columns)
 
 
+def write_leaky_impulse(path, pole_hz, leak, step=1 / 256e6, steps=8192, decay=2e5):
+    """Three complex resonators at +pole_hz in cascade, fed with I and Q gains of 1 +- leak.
+
+    The cascade alone rejects its image by about 78 dB, so the input's gain
+    imbalance sets the rejection at 1 / leak on either output.
+    """
+    amplitude = 1e-3
+    index = np.arange(steps)
+    columns = {"dt_s": np.full(steps, step), "impulse_v": np.full(steps, amplitude)}
+    for key, scale in (("a", 1), ("b", 2)):
+        pole = np.exp((-decay + 1j * scale * pole_hz) * 2 * math.pi * step)
+        shape = (index + 1) * (index + 2) / 2 * pole ** index
+        shape = np.concatenate(([0], shape[:-1]))
+        from_i = amplitude * (1 + leak) * shape
+        from_q = 1j * amplitude * (1 - leak) * shape
+        columns[f"{key}_i_i"], columns[f"{key}_i_q"] = from_i.real, from_i.imag
+        columns[f"{key}_q_i"], columns[f"{key}_q_q"] = from_q.real, from_q.imag
+    write_table(path, "step", index, columns)
+
+
+@pytest.mark.parametrize("leak, expected", [(0.01, 40.0), (0.03, 30.46)])
+def test_image_rejection_of_a_known_leak(tmp_path, leak, expected):
+    write_leaky_impulse(tmp_path / "impulse.txt", 2e6, leak)
+    irr_i, irr_q = model.image_rejection(tmp_path / "impulse.txt", "a")
+    assert irr_i == pytest.approx(expected, abs=0.3)
+    assert irr_q == pytest.approx(expected, abs=0.3)
+
+
+def test_image_rejection_of_a_filter_on_the_image_side(tmp_path):
+    write_impulse(tmp_path / "impulse.txt", 2e6, sign=-1)
+    assert max(model.image_rejection(tmp_path / "impulse.txt", "a")) < -20
+
+
 def test_impulse_response_centre(tmp_path):
     write_impulse(tmp_path / "impulse.txt", 1.9e6)
     found = model.impulse_responses(tmp_path / "impulse.txt", SWEEP)
