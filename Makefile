@@ -20,7 +20,7 @@ REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout schematics sim mc test unit signoff core model model-response model-twotone datasheet clean
+.PHONY: all netlist layout schematics sim mc test unit signoff core model model-response model-twotone model-mismatch datasheet clean
 
 all: netlist
 
@@ -136,6 +136,18 @@ model-twotone: model
 	mkdir -p doc
 	$(PYTHON) scripts/model_records.py twotone build/model_$(CORNER)/spec/model/$(CORNER)/glemira_params.svh \
 	  doc/model_twotone_$(CORNER)_$(REVISION) "make model-twotone CORNER=$(CORNER) at $(REVISION)"
+
+# make model-mismatch: the model's image rejection over 100 draws of every
+# path's Gm and C errors, with the spread of the model bench's block runs over
+# 10 mismatch samples at tt
+model-mismatch: netlist
+	mkdir -p build doc
+	rm -rf build/model_mc
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j $(JOBS) --out build/model_mc > build/model_mc.log 2>&1 || true
+	cat build/model_mc.log
+	$(PYTHON) scripts/model_records.py mismatch \
+	  build/model_mc/spec/model/tt/glemira_params.svh,build/model_mc/spec/model doc/model_mismatch_$(REVISION) \
+	  "make model-mismatch at $(REVISION)"
 
 # ---------------------------------------------------------------- not built yet
 datasheet:

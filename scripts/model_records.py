@@ -6,14 +6,15 @@
 
     python3 scripts/model_records.py response RUNS STEM RUN_NAME
     python3 scripts/model_records.py twotone PARAMS STEM RUN_NAME
-    python3 scripts/model_records.py mismatch PARAMS,OTA_RUNS,RATIOS_RUNS STEM RUN_NAME
+    python3 scripts/model_records.py mismatch PARAMS,SAMPLE_RUNS STEM RUN_NAME
 
 response reads the model bench's run folders (RUNS/CORNER) and sets the
 model's I+jQ response from -8 to +8 MHz beside the transistors' at every
 corner. twotone builds the model with one parameter file and sweeps the
 level of the complex two-tone of the im3 testbench in range A. mismatch
-draws each path's Gm and C errors from the spread of the ota and ratios
-testbenches' mismatch runs and gives the model's image rejection.
+draws each path's Gm and C errors from the spread of the model bench's own
+block runs over a mismatch run (SAMPLE_RUNS/CORNER_sample_N) and gives the
+model's image rejection.
 """
 
 import subprocess
@@ -38,11 +39,6 @@ TWOTONE_SOURCES = ("model/glemira_model_twotone_tb.sv", "model/glemira_model.sv"
 IMPULSE_SOURCES = ("model/glemira_model_tb.sv", "model/glemira_model.sv")
 MISMATCH_SAMPLES = 100
 MISMATCH_SEED = 1
-# the ota testbench's size for each transconductor of the model; Gm4's pair
-# is twice as wide and long as the unit's, so its spread is overstated
-OTA_SIZE = {"gm1": "fed", "gm2": "fed", "gq_1": "q1", "gq_2": "q2", "gm4": "unit", "gc": "gc"}
-# columns of the model's spread file, as glemira_model.sv reads them
-SPREAD_COLUMNS = ("gm1", "gm2", "gq", "gm4", "gc_main1", "gc_cancel1", "gc_main2", "gc_cancel2", "c1", "c2")
 
 
 # ------------------------------------------------------------------ response at every corner
@@ -138,40 +134,38 @@ def sample_folders(runs):
     return folders
 
 
-def spreads(ota_runs, ratios_runs):
-    """Relative sigma of each ota size's Gm and of the node capacitance, per range."""
+def spreads(runs):
+    """Relative sigma of each transconductor's Gm and of the node capacitance, per range."""
+    folders = sample_folders(runs)
+    otas = [model.transconductors(folder / "transconductors") for folder in folders]
+    node_values = [model.nodes(folder / "nodes") for folder in folders]
     found = {}
-    ota = [benches.ota(folder) for folder in sample_folders(ota_runs)]
-    ratios = [benches.ratios(folder) for folder in sample_folders(ratios_runs)]
     for key in model.RANGE_KEYS:
-        for size in sorted(set(OTA_SIZE.values())):
-            values = np.array([figures[f"gm_{size}_{key}_us"] for figures in ota])
-            found[(size, key)] = float(np.std(values, ddof=1) / np.mean(values))
-        relative = [np.std(values, ddof=1) / np.mean(values) for values in
-                    (np.array([figures[f"ct_{node}_{key}_pf"] for figures in ratios]) for node in model.NODE_KEYS)]
+        for name in model.OTA_KEYS:
+            values = np.array([sample[(name, key)]["g"] for sample in otas])
+            found[(name, key)] = float(np.std(values, ddof=1) / np.mean(values))
+        relative = []
+        for node in model.NODE_KEYS:
+            values = np.array([sample[(node, key)]["c_t"] for sample in node_values])
+            relative.append(np.std(values, ddof=1) / np.mean(values))
         found[("c", key)] = float(np.mean(relative))
-    return found, len(ota), len(ratios)
+    return found, len(folders)
 
 
 def spread_rows(sigma, key, generator):
-    """Four rows (section 1 I and Q, section 2 I and Q) of relative errors for the model."""
+    """Four rows (section 1 I and Q, section 2 I and Q) of relative errors, as glemira_model.sv reads them."""
     rows = []
     for section in (1, 2):
         for _ in ("i", "q"):
-            draws = {"gm1": sigma[("fed", key)], "gm2": sigma[("fed", key)],
-                     "gq": sigma[(OTA_SIZE[f"gq_{section}"], key)], "gm4": sigma[("unit", key)]}
-            row = [generator.normal(0, draws[name]) for name in ("gm1", "gm2", "gq", "gm4")]
-            for _ in (1, 2):
-                gc = generator.normal(0, sigma[("gc", key)])
-                row += [gc, gc]
-            row += [generator.normal(0, sigma[("c", key)]) for _ in (1, 2)]
-            rows.append(row)
+            names = [f"gm1_{section}", f"gm2_{section}", f"gq_{section}", f"gm4_{section}",
+                     "gc_main", "gc_cancel", "gc_main", "gc_cancel", "c", "c"]
+            rows.append([generator.normal(0, sigma[(name, key)]) for name in names])
     return rows
 
 
 def mismatch_record(sources, stem, run_name):
-    params, ota_runs, ratios_runs = sources.split(",")
-    sigma, ota_count, ratios_count = spreads(ota_runs, ratios_runs)
+    params, runs = sources.split(",")
+    sigma, count = spreads(runs)
     generator = np.random.default_rng(MISMATCH_SEED)
     results = {key: [] for key in model.RANGE_KEYS}
     with tempfile.TemporaryDirectory(dir=ROOT / "build") as work:
@@ -189,17 +183,15 @@ def mismatch_record(sources, stem, run_name):
                 subprocess.run([str(work / "obj" / "Vglemira_model_tb")], cwd=work, check=True, capture_output=True)
                 results[key].append(min(model.image_rejection(work / "impulse.txt", key)))
     lines = [f"Glemira real-number model, image rejection under mismatch, from {run_name}.", "",
-             f"Each of {MISMATCH_SAMPLES} samples (seed {MISMATCH_SEED}) draws every path's Gm1, Gm2, Gq, Gm4, Gc"
-             " and node", "capacitance error from a normal spread: sigma(Gm)/Gm of each size from the ota"
-             f" testbench's {ota_count}", f"mismatch samples (Gm4 from the unit size), sigma(C_T)/C_T from the"
-             f" ratios testbench's {ratios_count} samples.", "The rejection is the worse of the I and Q outputs,"
-             " |H(+f_IF)| over |H(-f_IF)|.", "",
-             f"{'range':<6} {'sigma fed':>9} {'sigma q1':>9} {'sigma q2':>9} {'sigma unit':>10} {'sigma gc':>9}"
-             f" {'sigma C':>8}", f"{'':<6} {'(%)':>9} {'(%)':>9} {'(%)':>9} {'(%)':>10} {'(%)':>9} {'(%)':>8}"]
+             f"Each of {MISMATCH_SAMPLES} samples (seed {MISMATCH_SEED}) draws every path's Gm1, Gm2, Gq, Gm4,"
+             " both Gc parts", "and both node capacitances from a normal spread, whose sigma is that of the"
+             f" model bench's", f"own block runs over {count} mismatch samples. The rejection is the worse of"
+             " the I and Q", "outputs, |H(+f_IF)| over |H(-f_IF)|.", "",
+             f"{'range':<6} " + " ".join(f"{name:>9}" for name in model.OTA_KEYS) + f" {'C_T':>7}",
+             "sigma (%)"]
     for key in model.RANGE_KEYS:
-        lines.append(f"{key.upper():<6} " + " ".join(
-            f"{sigma[(size, key)] * 100:{width}.3f}" for size, width in
-            (("fed", 9), ("q1", 9), ("q2", 9), ("unit", 10), ("gc", 9), ("c", 8))))
+        lines.append(f"{key.upper():<6} " + " ".join(f"{sigma[(name, key)] * 100:9.3f}" for name in model.OTA_KEYS)
+                     + f" {sigma[('c', key)] * 100:7.3f}")
     lines += ["", f"{'range':<6} {'median (dB)':>12} {'10th pct (dB)':>14} {'worst (dB)':>11} {'worst of 30, median':>20}"]
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     for key in model.RANGE_KEYS:
