@@ -20,6 +20,7 @@ model's image rejection.
 import subprocess
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -118,7 +119,7 @@ def twotone_record(params, stem, run_name):
     axes.set_xlabel("each tone, peak differential (mV)")
     axes.set_ylabel("IM3 (dBc)")
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"Model two-tone, range A, {run_name}", fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(f"Model two-tone, range A, {run_name}", 70)), fontsize=7)
     figure.tight_layout()
     figure.savefig(f"{stem}.png")
     Path(f"{stem}.txt").write_text("\n".join(lines) + "\n")
@@ -204,7 +205,7 @@ def mismatch_record(sources, stem, run_name):
     axes.set_xlabel("image rejection, worse output (dB)")
     axes.set_ylabel("samples")
     axes.legend(fontsize=8)
-    axes.set_title(f"Model under mismatch, {run_name}", fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(f"Model under mismatch, {run_name}", 80)), fontsize=7)
     figure.tight_layout()
     figure.savefig(f"{stem}.png")
     Path(f"{stem}.txt").write_text("\n".join(lines) + "\n")
