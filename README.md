@@ -165,8 +165,14 @@ the level of the im3 testbench's complex two-tone in range A
 (`doc/model_twotone_tt_f6f2fb5.txt` and `.png`). At 50 mV a tone the model
 reads -39.1 dBc against the transistors' -36.1 dBc (`signoff run` at
 f780100), so its cubic terms, taken from each transconductor alone, are
-about 3 dB optimistic. An image-rejection record over a mismatch set is not
-built, because the model has one parameter set for both paths.
+about 3 dB optimistic. `make model-mismatch` draws every path's Gm and C
+errors 100 times from the spread of the model bench's own block runs over 10
+mismatch samples at tt (`doc/model_mismatch_9d14a38.txt` and `.png`). The
+median over sets of 30 of the worst image rejection is 40.7 dB in range A
+and 39.9 dB in range B, against 47.0 dB and 49.1 dB for the worst of the
+transistors' 30 samples (`signoff run` at f780100). The model is 6 to 9 dB
+pessimistic there. Its sigmas rest on 10 samples and every part is drawn
+alone, and the cause is not isolated.
 
 ## 5. Ports
 
