@@ -107,7 +107,7 @@ slice A's bias lines is caught by model_fc_a, because the model's block runs
 bias every transconductor as its leaf intends: at tt the transistors read
 fc_a = 2.462 MHz against the model's 1.933 MHz, an error of 21.5%
 (`signoff sim signoff/glemira.toml model --corner tt` on a patched copy at
-1532be0), while range B stays within 0.01%.
+ca41157), while range B stays within 0.01%.
 
 ## 3. Sizing method
 
