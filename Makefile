@@ -20,7 +20,7 @@ REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout schematics sim mc test unit signoff core model datasheet clean
+.PHONY: all netlist layout schematics sim mc test unit signoff core model model-response model-twotone model-mismatch datasheet clean
 
 all: netlist
 
@@ -129,10 +129,49 @@ signoff: netlist layout $(PEX)
 datasheet:
 	$(PYTHON) -m glemira.datasheet --output doc/datasheet.rst
 
-# ---------------------------------------------------------------- not built yet
-model:
-	@echo "make $@: not built yet (the real-number model comes later)" >&2
-	@exit 1
+# ---------------------------------------------------------------- model
+# make model CORNER=tt: block runs, the model under Verilator and the whole
+# filter's ac at one corner; prints the parameters and both fc errors. At tt
+# the run's parameters replace model/glemira_params.svh.
+model: netlist
+	mkdir -p build
+	rm -rf build/model_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER) > build/model_$(CORNER).log 2>&1 || true
+	cat build/model_$(CORNER).log
+	grep -q '^model_fc_a,$(CORNER),' build/model_$(CORNER)/spec/values.csv || { echo "make model: the model bench at $(CORNER) gave no figures" >&2; exit 1; }
+	grep -q '^model_fc_b,$(CORNER),' build/model_$(CORNER)/spec/values.csv || { echo "make model: the model bench at $(CORNER) gave no figures" >&2; exit 1; }
+	sed -n 's/^parameter //p' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
+	grep -E '^(model_)?fc_(err_)?[ab]_(mhz|pct) = ' build/model_$(CORNER)/spec/model/$(CORNER)/command.log
+	if [ "$(CORNER)" = tt ]; then cp build/model_tt/spec/model/tt/glemira_params.svh model/glemira_params.svh; fi
+
+# Records too long for CI, each a text and a PNG under doc/ named by revision.
+# make model-response: the model's and the transistors' I+jQ response from -8
+# to +8 MHz, both ranges, every corner.
+model-response: netlist
+	mkdir -p build doc
+	rm -rf build/model_all
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model_all > build/model_all.log 2>&1 || true
+	cat build/model_all.log
+	$(PYTHON) scripts/model_records.py response build/model_all/spec/model doc/model_response_$(REVISION) \
+	  "make model-response at $(REVISION) (signoff sim $(CONFIG) model, every corner)"
+
+# make model-twotone CORNER=tt: range A IM3 of the model over the tone level
+model-twotone: model
+	mkdir -p doc
+	$(PYTHON) scripts/model_records.py twotone build/model_$(CORNER)/spec/model/$(CORNER)/glemira_params.svh \
+	  doc/model_twotone_$(CORNER)_$(REVISION) "make model-twotone CORNER=$(CORNER) at $(REVISION)"
+
+# make model-mismatch: the model's image rejection over 100 draws of every
+# path's Gm and C errors, with the spread of the model bench's block runs over
+# 10 mismatch samples at tt
+model-mismatch: netlist
+	mkdir -p build doc
+	rm -rf build/model_mc
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j $(JOBS) --out build/model_mc > build/model_mc.log 2>&1 || true
+	cat build/model_mc.log
+	$(PYTHON) scripts/model_records.py mismatch \
+	  build/model_mc/spec/model/tt/glemira_params.svh,build/model_mc/spec/model doc/model_mismatch_$(REVISION) \
+	  "make model-mismatch at $(REVISION)"
 
 clean:
 	rm -rf build

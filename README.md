@@ -73,7 +73,12 @@ earlier circuit at 230b72f) and the runs in section 5.
 | cm_pm_b (deg) | at least 45 | 61.7 | 56.7 | 63.0 | met |
 | startup_a, CM error (mV) | at most 50 | 1.46 | 0.98 | 0.96 | met |
 | startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
-| model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
+| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.008 | 0.056 | 0.167 | met (model bench) |
+| model_fc_b (%) | at most 3 | 0.007 | 0.016 | 0.147 | met (model bench) |
+| ctrl_*, flow_* | | | | | not built yet (pending) |
+
+The model rows come from `signoff sim signoff/glemira.toml model` at
+1532be0, on the same circuit and drawn pair (section 4 describes the model).
 
 The project's own rows, from the plan and its reviews, at the same run:
 
@@ -103,10 +108,15 @@ The I output's response of range A at tt with the drawn pair, from
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Two faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+Three faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
-caught by LVS of the drawn pair.
+caught by LVS of the drawn pair. Gm2 of each biquad with slice B wired to
+slice A's bias lines is caught by model_fc_a, because the model's block runs
+bias every transconductor as its leaf intends: at tt the transistors read
+fc_a = 2.462 MHz against the model's 1.933 MHz, an error of 21.5%
+(`signoff sim signoff/glemira.toml model --corner tt` on a patched copy at
+ca41157), while range B stays within 0.01%.
 
 ## 3. Sizing method
 
@@ -118,7 +128,62 @@ path with its own loads, opens the filter's loops around it, and measures all
 three, with C_T, from AC admittances. The first-cut values are given in
 `doc/design_notes.rst`.
 
-## 4. Ports
+## 4. Real-number model
+
+The model (`model/glemira_model.sv`) integrates the state equations of both
+biquads with one trapezoidal step a rising edge of clk. Each transconductor is
+its Gm with a first-order lag for its excess phase at f_IF and a cubic term.
+Each node is its capacitance, a shunt loss and a series R-C loss branch that
+gives the measured rise of the loss with frequency, fed through the cascode's
+current transfer 1/((1 + gamma)(1 + s/w_phf)). The cross-coupling at each node
+is the drawn pair's own net Gc, split into its main and cancelling parts with
+the lags of their leaf sizes. The model has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | one state update a rising edge, step DT_S (default 3.90625 ns) |
+| range_b | input | 0 selects range A, 1 range B |
+| in_i, in_q | input, real | differential input voltages (V) |
+| out_i, out_q | output, real | differential output voltages (V) |
+
+The parameters sit in `glemira_params.svh`, one `localparam real` a line,
+found through the include path. The committed copy in `model/` is the
+typical set, written by `make model CORNER=tt`. The model bench writes its
+own copy at each corner from two block runs, both typed out from the netlists
+in `spice/` so that sizes and padding follow the circuit:
+
+| Block run | Parameters |
+|---|---|
+| every transconductor size alone, both ranges | Gm, lag and cubic term of Gm1, Gm2, Gq and Gm4 of each section, lag and cubic term of each Gc part |
+| the filter with its loops opened and the extracted pair, both ranges | each node's capacitance, loss and loss slope, gamma, phf, and the pair's net Gc |
+
+The bench then builds the model under Verilator, forms the I output's
+response to a positive- and a negative-frequency input from impulse
+responses, takes fc by the ac testbench's rule, and runs the ac testbench on
+the whole filter at the same corner. Note that the drawn pair's net Gc is
+3.5% under that of the leaf at the same sizes (66.96 uS against 69.36 uS in
+range A at tt, `make model CORNER=tt` at 1532be0), so the model takes Gc from
+the pair in place.
+
+Two records use the model outside CI. `make model-response` sets the model's
+response from -8 to +8 MHz beside the transistors' at every corner
+(`doc/model_response_7f50904.txt` and `.png`). The centre frequencies agree
+within 0.17% and the bandwidths within 1.1%. The image side differs below
+-65 dB, because the model holds no I/Q mismatch. `make model-twotone` sweeps
+the level of the im3 testbench's complex two-tone in range A
+(`doc/model_twotone_tt_f6f2fb5.txt` and `.png`). At 50 mV a tone the model
+reads -39.1 dBc against the transistors' -36.1 dBc (`signoff run` at
+f780100), so its cubic terms, taken from each transconductor alone, are
+about 3 dB optimistic. `make model-mismatch` draws every path's Gm and C
+errors 100 times from the spread of the model bench's own block runs over 10
+mismatch samples at tt (`doc/model_mismatch_9d14a38.txt` and `.png`). The
+median over sets of 30 of the worst image rejection is 40.7 dB in range A
+and 39.9 dB in range B, against 47.0 dB and 49.1 dB for the worst of the
+transistors' 30 samples (`signoff run` at f780100). The model is 6 to 9 dB
+pessimistic there. Its sigmas rest on 10 samples and every part is drawn
+alone, and the cause is not isolated.
+
+## 5. Ports
 
 The top cell `glemira` has the ports below.
 
@@ -137,7 +202,7 @@ baseband must hold each new range_req value until range_b equals it and ready
 is high, because a request withdrawn within the synchroniser would otherwise
 still switch the filter a cycle later.
 
-## 5. Use
+## 6. Use
 
 Two commands cover daily work:
 
@@ -149,7 +214,9 @@ make test                      # unit tests and the whole sign-off
 `make mc RANGE=B` runs the ac testbench over the fixed-seed 30-sample mismatch
 run and prints each sample's image rejection and the worst. `make core` draws
 the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
-and runs DRC and LVS through the sign-off. `make model` is not built yet and stops with an error that says so.
+and runs DRC and LVS through the sign-off. `make model CORNER=tt` runs the
+model bench at one corner, prints the model's parameters and both fc errors,
+and at tt writes the parameters to `model/glemira_params.svh`.
 
 `make datasheet` writes `doc/datasheet.rst` and its plots from the reports in
 `build/signoff` and the revision files that `make signoff` writes beside them
@@ -172,13 +239,14 @@ off. While rows stay in
 `signoff/pending`, the run ends SIGNOFF OPEN, and the list says why each row
 is open.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols, typed out by `scripts/schematics` |
 | spice | glemira_integrator, glemira_biquad and glemira |
 | benches | ngspice testbenches, one a file |
+| model | real-number SystemVerilog model, its testbench and typical parameters |
 | glemira | measurements that turn the testbenches' tables into figures |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
