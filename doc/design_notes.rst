@@ -1229,6 +1229,8 @@ short:
   4.0 to 16.5 mV over the 30 typical samples under mismatch (section 2.19,
   three attempts). No sample's operating point falls back any more.
 - range_settle, section 2.16: 12.0 to 21.4 us at f780100.
+- The drawn pair's net Gc is 3.5% under the leaf's at the same sizes
+  (section 8); the cause is not isolated.
 - The kick overshoot found by the CMFB design review (2.13.7).
 - Not built yet: the control logic, the real-number model, their rows and
   faults.
@@ -2261,3 +2263,31 @@ ss_cold (section 2.17); with the grounded MIM of section 2.18 it reads 0.416
 and 0.427 there. Every other row holds; fc_a comes within 10% of its
 limits at x_ss_lowrc (2.537 MHz) and x_ff_highrc (1.514 MHz, 8% over 1.4),
 and noise_a at x_ff_lowv is 281.3 uVrms against 300.
+
+8. Real-number model
+====================
+
+The model and its bench are described in the README (section 4). Three
+faults of the first model were found against the transistors with the
+model bench at tt, ss_cold and ff_hot, each with its cause and fix.
+
+- A constant node loss put the model's range B centre 2.83% off at ff_hot.
+  The loss of each node rises with frequency, by about 70 to 80 nS/MHz,
+  and shifts the -3 dB edges. Fix: a series R-C loss branch at each node,
+  fitted to the measured slope.
+- The mean of the two rotations, which the ratios bench uses to cancel the
+  pair's Gc, misreads the node admittance near the pair's resonance and
+  gave range B losses of up to 3.15 uS. Fix: the model bench solves the
+  pair's whole 2 x 2 admittance matrix from the I and Q node voltages. The
+  ratios bench still takes the mean; whether that moves its alpha and
+  gamma figures has not been checked.
+- With the leaf's Gc the model put fc about 4% high at tt. The drawn pair's
+  net Gc is 3.5% under the leaf's at the same sizes (66.96 against 69.36 uS
+  in range A at tt, ``make model CORNER=tt`` at 1532be0), so the model takes
+  Gc from the pair in place. The cause of the difference is not isolated.
+  LVS does not compare resistor bodies, so the degeneration resistors of the
+  drawn Gc are the first suspect; it is listed in section 4.
+
+Verilator 5.046 stopped with an internal fault on a conditional expression
+whose two arms call a function, inside a function called from an always
+block; the model writes those as if and else.
