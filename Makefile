@@ -9,6 +9,7 @@ LVS     := $(DRAWN:%=build/lvs/%.spice) build/lvs/glemira_integrator.spice
 GDS     := build/gds/glemira_integrator.gds
 PEX     := build/extracted/glemira_integrator.merged.spice
 WIRED   := build/sch/glemira_integrator.spice
+COSIM   := build/cosim/glemira_ctrl.vvp
 CONFIG  := signoff/glemira.toml
 CORE    := signoff/glemira_integrator.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -20,7 +21,7 @@ REVISION = $(shell git rev-parse --short HEAD 2>/dev/null || echo unversioned)
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist layout schematics sim mc test unit signoff core model datasheet clean
+.PHONY: all netlist layout schematics sim mc test unit signoff core model datasheet cosim ctrl flow clean
 
 all: netlist
 
@@ -95,13 +96,30 @@ mc: netlist
 	grep -q 'sample' build/mc/spec/values.csv || { echo "make mc: the mismatch run gave no figures" >&2; exit 1; }
 	$(PYTHON) scripts/mismatch_table.py build/mc/spec/ac $(RANGE)
 
+# ---------------------------------------------------------------- control logic
+# glemira_ctrl compiled for Icarus, which the range_step deck runs through
+# ngspice's d_cosim. The wrapper comes first so that its timescale holds.
+cosim: $(COSIM)
+
+$(COSIM): benches/glemira_ctrl_cosim.sv rtl/glemira_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+# make ctrl: the Verilator testbench around the model and the Icarus reset test
+ctrl:
+	bash benches/ctrl.sh
+
+# make flow: the stock OpenROAD flow on sky130hd, slacks and violations
+flow:
+	bash flow/run.sh
+
 # ---------------------------------------------------------------- tests
 test: unit signoff
 
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout $(PEX)
+signoff: netlist layout $(PEX) $(COSIM)
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
 

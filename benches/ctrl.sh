@@ -13,12 +13,13 @@ work=$(cd "$work" && pwd)
 for file in rtl/glemira_ctrl.sv "$model/glemira_model.sv" "$model/glemira_params.svh"; do
   [ -f "$file" ] || { echo "ctrl: $file is missing" >&2; exit 1; }
 done
+model=$(cd "$model" && pwd)
 
 # ---------------------------------------------------------------- Verilator bench
 rm -rf "$work/verilator"
 verilator --binary --timing --no-sched-zero-delay -Wno-BLKSEQ -j 2 \
-  --timescale 1ns/1fs --top-module glemira_ctrl_tb -I"$root/$model" \
-  "$root/rtl/glemira_ctrl.sv" "$root/$model/glemira_model.sv" "$root/benches/glemira_ctrl_tb.sv" \
+  --timescale 1ns/1fs --top-module glemira_ctrl_tb -I"$model" \
+  "$root/rtl/glemira_ctrl.sv" "$model/glemira_model.sv" "$root/benches/glemira_ctrl_tb.sv" \
   --Mdir "$work/verilator" -o glemira_ctrl_tb > "$work/verilator.log" 2>&1 \
   || { tail -20 "$work/verilator.log" >&2; echo "ctrl: Verilator build failed" >&2; exit 1; }
 "$work/verilator/glemira_ctrl_tb" > "$work/bench.log" 2>&1 \

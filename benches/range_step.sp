@@ -1,4 +1,4 @@
-* range_step.sp: output settling after range_b changes, in both directions
+* range_step.sp: output settling after range changes, glemira_ctrl in the loop
 .include ../spice/glemira.spice
 .include fixture.spice
 .param vdd=1.8
@@ -8,16 +8,36 @@ vsupref vddref 0 {vdd}
 
 * ------------------------------------------------------------------ stimulus
 * A positive-frequency tone at 2.5 MHz, 50 mV peak differential, sits inside
-* both passbands' skirts; range_b rises at 20 us and falls at 40 us.
-.param t_up=20u
-.param t_down=40u
-.param t_stop=100u
+* both passbands' skirts. range_req rises at t_up and falls at t_down, each
+* after ready has risen from the change before.
+.param t_reset=1u
+.param t_up=45u
+.param t_down=90u
+.param t_stop=150u
+.param t_edge=1n
+.param t_clock=31.25n
 vsi_p si_p vcm dc 0 sin(0 25m 2.5meg 0 0 90)
 vsi_n si_n vcm dc 0 sin(0 -25m 2.5meg 0 0 90)
 vsq_p sq_p vcm dc 0 sin(0 25m 2.5meg 0 0 0)
 vsq_n sq_n vcm dc 0 sin(0 -25m 2.5meg 0 0 0)
-vrange rangesrc 0 pwl(0 0 {t_up} 0 {t_up+5n} {vdd} {t_down} {vdd} {t_down+5n} 0)
+
+* ------------------------------------------------------------------ control logic
+* The 32 MHz clock, reset and request are analog edges into bridges. The
+* request moves a third of a period after a rising clock edge.
+vclk clk 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {t_clock/2-t_edge} {t_clock})
+vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
+vreq range_req 0 pwl(0 0 {t_up} 0 {t_up+t_edge} {vdd} {t_down} {vdd} {t_down+t_edge} 0)
+aread [clk rst_n range_req] [clk_d rst_n_d range_req_d] ctrl_in
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+actrl [clk_d rst_n_d range_req_d] [range_b_d ready_d] ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/glemira_ctrl.vvp"]
+
+adrive [range_b_d ready_d] [rangesrc readysrc] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 rrange rangesrc range_b 1k
+rready readysrc ready 1k
+cready ready 0 10f
 
 .control
 set num_threads=1
@@ -41,13 +61,16 @@ let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
 let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
 wrdata op_a.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7
 
-save out_i_p out_i_n out_q_p out_q_n vcm
-tran 10n 100u 0 10n
+save out_i_p out_i_n out_q_p out_q_n vcm range_req range_b ready
+tran 10n 150u 0 10n
 let vi = v(out_i_p) - v(out_i_n)
 let vq = v(out_q_p) - v(out_q_n)
 let cmi = (v(out_i_p) + v(out_i_n)) / 2
 let cmq = (v(out_q_p) + v(out_q_n)) / 2
 let vref = v(vcm)
-wrdata range_step.txt vi vq cmi cmq vref
+let request = v(range_req)
+let range = v(range_b)
+let vready = v(ready)
+wrdata range_step.txt vi vq cmi cmq vref request range vready
 .endc
 .end

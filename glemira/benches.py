@@ -33,8 +33,8 @@ STARTUP_TOLERANCE = 5e-3        # node common mode, volts, for the recovery time
 STARTUP_LONG_RAMPS = {"short": 1e-6, "long": 1e-3}
 STARTUP_LONG_WINDOWS = {"short": (20e-6, 30e-6), "long": (1030e-6, 1050e-6), "down": (52e-6, 62e-6)}
 STARTUP_LONG_KICK = (30e-6, 32e-6)
-STEP_EVENTS = {"ab": 20e-6, "ba": 40e-6}
-STEP_END = 100e-6
+STEP_END = 150e-6
+STEP_LATENCY = 3 * 31.25e-9 + 10e-9   # range_b follows within three clock cycles and the bridges' edges
 STEP_TAIL = 2e-6                # averaged for the final value
 STEP_TOLERANCE = 0.01           # of the input tone's amplitude
 STEP_AMPLITUDE = 0.05           # input tone, peak differential
@@ -269,15 +269,32 @@ def pair(folder):
     return figures | operating_point(folder, tuple(RANGES), nodes=2)
 
 
+def _one_edge(times, after, before, what):
+    inside = times[(times > after) & (times < before)]
+    if len(inside) != 1:
+        raise MeasurementError(f"{len(inside)} edges of {what} between {after * 1e6:g} and {before * 1e6:g} us, not one")
+    return float(inside[0])
+
+
 def range_step(folder):
     path = folder / "range_step.txt"
     table = read_table(path)
     time = table["time"]
     envelope = np.hypot(column(table, "vi", path), column(table, "vq", path))
     common = [column(table, name, path) - column(table, "vref", path) for name in ("cmi", "cmq")]
-    ends = {"ab": STEP_EVENTS["ba"], "ba": STEP_END}
-    figures = {}
-    for key, event in STEP_EVENTS.items():
+    request_up, request_down = transient.edges(time, column(table, "request", path))
+    range_up, range_down = transient.edges(time, column(table, "range", path))
+    ready_up, ready_down = transient.edges(time, column(table, "vready", path))
+
+    # events: range_b's own edges, each within the control logic's latency of its request
+    requests, events = {}, {}
+    for key, (request_edges, range_edges) in {"ab": (request_up, range_up), "ba": (request_down, range_down)}.items():
+        requests[key] = _one_edge(request_edges, 0.0, STEP_END, f"range_req ({key})")
+        events[key] = _one_edge(range_edges, requests[key], requests[key] + STEP_LATENCY, f"range_b ({key})")
+    ends = {"ab": requests["ba"], "ba": time[-1]}
+
+    figures, falls = {}, []
+    for key, event in events.items():
         end = ends[key]
         inside = time <= end
         final = transient.average(time, envelope, end - STEP_TAIL, end)
@@ -288,8 +305,16 @@ def range_step(folder):
         figures[f"settle_{key}_us"] = max(times) * 1e6
         relative = transient.settle_time(time[inside], envelope[inside], event, final, STEP_RELATIVE * final)
         figures[f"settle_1pct_{key}_us"] = relative * 1e6
+
+        # ready: down within the latency of the request, up once the filter has settled
+        falls.append(_one_edge(ready_down, requests[key], requests[key] + STEP_LATENCY, f"ready ({key})") - requests[key])
+        rise = _one_edge(ready_up, event, end, f"ready after the change ({key})")
+        settled = max(figures[f"settle_{key}_us"], figures[f"settle_1pct_{key}_us"])
+        figures[f"ready_margin_{key}_us"] = (rise - event) * 1e6 - settled
     figures["settle_us"] = max(figures["settle_ab_us"], figures["settle_ba_us"])
     figures["settle_1pct_us"] = max(figures["settle_1pct_ab_us"], figures["settle_1pct_ba_us"])
+    figures["ready_margin_us"] = min(figures["ready_margin_ab_us"], figures["ready_margin_ba_us"])
+    figures["ready_fall_ns"] = max(falls) * 1e9
     return figures | operating_point(folder, ("a",))
 
 

@@ -28,3 +28,19 @@ def settle_time(time, values, event, final, tolerance):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return float(time[after][last + 1] - event)
+
+
+def edges(time, values):
+    """Rising and falling crossings of a logic record's mid level, interpolated.
+
+    Returns two arrays of times (rising, falling).
+    """
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low < 0.1:
+        raise MeasurementError(f"the record never switches (from {low:g} to {high:g})")
+    level = (low + high) / 2
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    crossing = time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    rising = above[index + 1]
+    return crossing[rising], crossing[~rising]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import butterworth_band, probe_records, write_operating_point, write_table
-from glemira import benches, loop
+from glemira import benches, loop, transient
 from glemira.data import MeasurementError, read_table
 
 FREQ = np.linspace(5e3, 8e6, 1600)
@@ -341,21 +341,39 @@ def write_cross(folder, key, freq, peaks):
         write_table(folder / f"cross_{key}_{node}.txt", "frequency", freq, columns, complex_data=True)
 
 
-def write_range_step(folder, tail=0.0):
+STEP_REQUESTS = (45e-6, 90e-6)     # range_req edges of the deck
+STEP_FOLLOW = 80e-9                # range_b and ready after range_req
+
+
+def logic(time, *edges, high=1.8):
+    """A logic record that toggles at each of edges, starting low."""
+    return high * (np.searchsorted(np.asarray(edges), time, side="right") % 2)
+
+
+def write_range_step(folder, tail=0.0, ready_after=(40e-6, 40e-6), follow=STEP_FOLLOW):
     """Envelope steps with time constants of 0.4 us (to range B) and 0.8 us (back to range A).
 
     tail adds a slow part after the change to range B, 5 us long, of that many volts.
+    ready rises ready_after each change of range_b; None leaves it low.
     """
-    time = np.linspace(0, 100e-6, 100001)
+    time = np.linspace(0, 150e-6, 150001)
     level_a, level_b = 0.05, 0.02
-    after_ab, after_ba = time - 20e-6, time - 40e-6
-    envelope = np.where(time < 20e-6, level_a,
-                        np.where(time < 40e-6,
+    up, down = (request + follow for request in STEP_REQUESTS)
+    after_ab, after_ba = time - up, time - down
+    envelope = np.where(time < up, level_a,
+                        np.where(time < down,
                                  level_b + (level_a - level_b) * np.exp(-after_ab / 0.4e-6) + tail * np.exp(-after_ab / 5e-6),
                                  level_a + (level_b - level_a) * np.exp(-after_ba / 0.8e-6)))
     phase = 2 * np.pi * 2.5e6 * time
+    ready_edges = [41e-6, up]
+    if ready_after[0] is not None:
+        ready_edges.append(up + ready_after[0])
+    ready_edges.append(down)
+    if ready_after[1] is not None:
+        ready_edges.append(down + ready_after[1])
     columns = {"vi": envelope * np.cos(phase), "vq": envelope * np.sin(phase), "cmi": 0 * time + 0.52,
-               "cmq": 0 * time + 0.52, "vref": 0 * time + 0.52}
+               "cmq": 0 * time + 0.52, "vref": 0 * time + 0.52, "request": logic(time, *STEP_REQUESTS),
+               "range": logic(time, up, down), "vready": logic(time, *sorted(ready_edges))}
     write_table(folder / "range_step.txt", "time", time, columns)
     write_operating_point(folder, ("a",))
 
@@ -380,10 +398,70 @@ def test_range_step_relative_figure_sees_a_slow_tail(tmp_path):
     assert figures["settle_1pct_us"] == figures["settle_1pct_ab_us"]
 
 
+def test_range_step_ready_margin_and_fall(tmp_path):
+    write_range_step(tmp_path)
+    figures = benches.range_step(tmp_path)
+    settled_ab = 0.4 * np.log(0.03 / (0.01 * 0.02))
+    settled_ba = 0.8 * np.log(0.03 / (0.01 * 0.05))
+    assert figures["ready_margin_ab_us"] == pytest.approx(40 - settled_ab, abs=0.01)
+    assert figures["ready_margin_ba_us"] == pytest.approx(40 - settled_ba, abs=0.01)
+    assert figures["ready_margin_us"] == figures["ready_margin_ba_us"]
+    assert figures["ready_fall_ns"] == pytest.approx(80, abs=1.5)
+
+
+@pytest.mark.parametrize("early", [0, 1])
+def test_range_step_early_ready_is_negative_in_either_direction(tmp_path, early):
+    ready_after = [40e-6, 40e-6]
+    ready_after[early] = 1e-6
+    write_range_step(tmp_path, ready_after=tuple(ready_after))
+    figures = benches.range_step(tmp_path)
+    key = ("ab", "ba")[early]
+    assert figures[f"ready_margin_{key}_us"] < -0.5
+    assert figures["ready_margin_us"] == figures[f"ready_margin_{key}_us"]
+
+
+def test_range_step_ready_that_never_rises_fails(tmp_path):
+    write_range_step(tmp_path, ready_after=(40e-6, None))
+    with pytest.raises(MeasurementError, match="ready after the change"):
+        benches.range_step(tmp_path)
+
+
+def test_range_step_late_range_b_fails(tmp_path):
+    write_range_step(tmp_path, follow=200e-9)
+    with pytest.raises(MeasurementError, match="range_b"):
+        benches.range_step(tmp_path)
+
+
+def test_range_step_without_logic_records_fails(tmp_path):
+    write_range_step(tmp_path)
+    table = (tmp_path / "range_step.txt").read_text().splitlines()
+    header = table[0].split()
+    keep = [index for index, name in enumerate(header) if name != "vready"]
+    (tmp_path / "range_step.txt").write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in table))
+    with pytest.raises(MeasurementError, match="vready"):
+        benches.range_step(tmp_path)
+
+
+def test_edges_interpolate_and_tell_rising_from_falling():
+    time = np.linspace(0, 10e-9, 11)
+    values = np.interp(time, [0, 2e-9, 3e-9, 7e-9, 8e-9, 10e-9], [0, 0, 1.8, 1.8, 0, 0])
+    rising, falling = transient.edges(time, values)
+    assert rising == pytest.approx([2.5e-9])
+    assert falling == pytest.approx([7.5e-9])
+
+
+def test_edges_of_a_flat_record_fail():
+    with pytest.raises(MeasurementError, match="never switches"):
+        transient.edges(np.linspace(0, 1, 5), np.full(5, 0.9))
+
+
 def test_range_step_unsettled_fails(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    ramp = 0.05 * time / 100e-6
-    columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vref": 0 * time}
+    time = np.linspace(0, 150e-6, 15001)
+    ramp = 0.05 * time / 150e-6
+    up, down = (request + STEP_FOLLOW for request in STEP_REQUESTS)
+    columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vref": 0 * time,
+               "request": logic(time, *STEP_REQUESTS), "range": logic(time, up, down),
+               "vready": logic(time, 41e-6, up, up + 40e-6, down, down + 40e-6)}
     write_table(tmp_path / "range_step.txt", "time", time, columns)
     with pytest.raises(MeasurementError):
         benches.range_step(tmp_path)

@@ -76,9 +76,10 @@ def test_im3_window_matches_the_deck():
 
 
 def test_range_step_events_match_the_deck():
-    assert benches.STEP_EVENTS["ab"] == pytest.approx(deck_param("benches/range_step.sp", "t_up"))
-    assert benches.STEP_EVENTS["ba"] == pytest.approx(deck_param("benches/range_step.sp", "t_down"))
     assert benches.STEP_END == pytest.approx(deck_param("benches/range_step.sp", "t_stop"))
+    assert benches.STEP_LATENCY > 3 * deck_param("benches/range_step.sp", "t_clock")
+    stop = re.search(r"(?m)^tran \S+ (\S+)u ", text("benches/range_step.sp"))
+    assert stop and float(stop[1]) * 1e-6 == pytest.approx(benches.STEP_END)
 
 
 @pytest.mark.parametrize("deck, prefix, ramps, windows, kick", [
