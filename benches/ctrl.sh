@@ -17,7 +17,7 @@ model=$(cd "$model" && pwd)
 
 # ---------------------------------------------------------------- Verilator bench
 rm -rf "$work/verilator"
-verilator --binary --timing --no-sched-zero-delay -Wno-BLKSEQ -j 2 \
+verilator --binary --timing --no-sched-zero-delay -Wno-BLKSEQ -j 1 \
   --timescale 1ns/1fs --top-module glemira_ctrl_tb -I"$model" \
   "$root/rtl/glemira_ctrl.sv" "$model/glemira_model.sv" "$root/benches/glemira_ctrl_tb.sv" \
   --Mdir "$work/verilator" -o glemira_ctrl_tb > "$work/verilator.log" 2>&1 \

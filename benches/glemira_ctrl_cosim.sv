@@ -4,11 +4,12 @@
 
 `timescale 1ns / 1ps
 
-// d_cosim hands the first node of each list to bit 0. One vector each way
-// keeps that order whatever the co-simulator does with separate ports.
+// d_cosim hands the first node of each list to the vector's leftmost bit, so
+// the vectors count up from the left to keep the deck's order. One vector each
+// way keeps that order whatever the co-simulator does with separate ports.
 module glemira_ctrl_cosim (
-  input  logic [2:0] inputs,
-  output logic [1:0] outputs
+  input  logic [0:2] inputs,
+  output logic [0:1] outputs
 );
 
   glemira_ctrl control (

@@ -341,7 +341,7 @@ def write_cross(folder, key, freq, peaks):
         write_table(folder / f"cross_{key}_{node}.txt", "frequency", freq, columns, complex_data=True)
 
 
-STEP_REQUESTS = (45e-6, 90e-6)     # range_req edges of the deck
+STEP_REQUESTS = (42e-6, 84e-6)     # range_req edges of the deck
 STEP_FOLLOW = 80e-9                # range_b and ready after range_req
 
 
@@ -356,7 +356,7 @@ def write_range_step(folder, tail=0.0, ready_after=(40e-6, 40e-6), follow=STEP_F
     tail adds a slow part after the change to range B, 5 us long, of that many volts.
     ready rises ready_after each change of range_b; None leaves it low.
     """
-    time = np.linspace(0, 150e-6, 150001)
+    time = np.linspace(0, 144e-6, 144001)
     level_a, level_b = 0.05, 0.02
     up, down = (request + follow for request in STEP_REQUESTS)
     after_ab, after_ba = time - up, time - down
@@ -456,8 +456,8 @@ def test_edges_of_a_flat_record_fail():
 
 
 def test_range_step_unsettled_fails(tmp_path):
-    time = np.linspace(0, 150e-6, 15001)
-    ramp = 0.05 * time / 150e-6
+    time = np.linspace(0, 144e-6, 14401)
+    ramp = 0.05 * time / 144e-6
     up, down = (request + STEP_FOLLOW for request in STEP_REQUESTS)
     columns = {"vi": ramp, "vq": 0 * time, "cmi": 0 * time, "cmq": 0 * time, "vref": 0 * time,
                "request": logic(time, *STEP_REQUESTS), "range": logic(time, up, down),

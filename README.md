@@ -122,11 +122,28 @@ The top cell `glemira` has the ports below.
 | range_b | input | 0 selects range A, 1 selects range B, CMOS levels |
 | vcm | output | common-mode reference (0.30 of vdd), high impedance |
 
-The control logic (glemira_ctrl, not built yet) will synchronise the
-baseband's range request and hold ready low while the filter settles. The
-baseband must hold each new range_req value until range_b equals it and ready
-is high, because a request withdrawn within the synchroniser would otherwise
-still switch the filter a cycle later.
+The control logic glemira_ctrl (`rtl/glemira_ctrl.sv`) sits in the
+baseband's 32 MHz clock domain and drives the filter's range_b pin. Its ports
+are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz baseband clock |
+| rst_n | input | reset, active low, asserted asynchronously and released through two flip-flops |
+| range_req | input | requested range, asynchronous to clk |
+| range_b | output | registered range select to the filter |
+| ready | output | high once the filter has settled in the range that range_b selects |
+
+range_req passes a two-flip-flop synchroniser. A new value is taken once both
+stages hold it, so range_b follows and ready falls on the third rising clock
+edge after range_req moves, more than two and at most three periods later. A
+request that the first stage holds for one cycle only, because it was
+withdrawn, leaves range_b and ready unchanged. ready rises 1280 cycles (40.0 us) after range_b last moved, and
+1282 cycles after rst_n rises, and a change during the count starts it again.
+The count is the longest measured range change (29.3 us for the envelope to
+come within 1% after a change to range A at tt) plus 36%. Because ready can
+stay high for up to three cycles after range_req moves, the baseband must
+trust ready only once range_b equals its request.
 
 ## 5. Use
 
@@ -140,11 +157,16 @@ make test                      # unit tests and the whole sign-off
 `make mc RANGE=B` runs the ac testbench over the fixed-seed 30-sample mismatch
 run and prints each sample's image rejection and the worst. `make core` draws
 the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
-and runs DRC and LVS through the sign-off. `make model` and `make datasheet`
+and runs DRC and LVS through the sign-off. `make ctrl` runs glemira_ctrl's
+Verilator testbench around the real-number model and its Icarus reset test,
+`make flow` takes it through the stock OpenROAD flow on sky130hd (about a
+minute, in `build/flow`), and `make cosim` compiles it for the range_step
+testbench, which runs it in ngspice through d_cosim. `make model` and `make datasheet`
 are not built yet and stop with an error that says so.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off
-command), ngspice 45, xschem 3.4, Magic and the sky130A PDK under `$PDK_ROOT`; and the
+command), ngspice 45, xschem 3.4, Magic, Icarus Verilog 13, Verilator 5, Yosys,
+OpenROAD with its flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`; and the
 Python packages of `requirements.txt`. `.ci/run` installs the Python packages
 in `build/venv` and runs `make test`, which runs the unit tests and then
 `signoff run` on `signoff/glemira.toml` (the filter with the extracted pair)
@@ -160,7 +182,9 @@ is open.
 |---|---|
 | xschem | leaf schematics and symbols, typed out by `scripts/schematics` |
 | spice | glemira_integrator, glemira_biquad and glemira |
-| benches | ngspice testbenches, one a file |
+| rtl | glemira_ctrl, the range synchroniser and settle timer |
+| benches | ngspice testbenches, one a file, and the logic's testbenches |
+| flow | OpenROAD flow settings, constraints and script for glemira_ctrl |
 | glemira | measurements that turn the testbenches' tables into figures |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
