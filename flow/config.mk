@@ -32,4 +32,4 @@ export POST_FINAL_REPORT_TCL = $(GLEMIRA_ROOT)/flow/corner_slacks.tcl
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 
-export NUM_CORES = 2
+export NUM_CORES = 1
