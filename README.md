@@ -64,7 +64,9 @@ earlier circuit at 230b72f) and the runs in section 5.
 | cm_pm_b (deg) | at least 45 | 61.7 | 56.7 | 63.0 | met |
 | startup_a, CM error (mV) | at most 50 | 1.46 | 0.98 | 0.96 | met |
 | startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
-| model_fc_a, model_fc_b, ctrl_*, flow_* | | | | | not built yet (pending) |
+| model_fc_a, model_fc_b | | | | | not built yet (pending) |
+| ctrl_bench, ctrl_reset | | | | | wait for the model (pending), see below |
+| flow_* | | | | | met, see below |
 
 The project's own rows, from the plan and its reviews, at the same run:
 
@@ -83,6 +85,24 @@ The project's own rows, from the plan and its reviews, at the same run:
 | op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.2 to 18.1 | | | missed (pending) |
 | op_fallbacks_ac_mc / _offset_mc | 0 | 3 / 2 in sample 14 | | | missed (pending) |
 
+The control logic's rows come from later runs. The range_step testbench
+now runs glemira_ctrl in the loop through d_cosim (`signoff sim
+signoff/glemira.toml range_step --corner C` at a21b793, one run for each
+corner). Its settling figures are timed from range_b's own edges over longer
+windows than at f780100, so range_settle reads differently. The flow figures
+come from `signoff sim signoff/glemira.toml flow --corner tt` at c990e89. The
+ctrl bench compiles the real-number model, which is not in this tree yet, so
+its rows stay pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| range_ready, ready after settling (us) | at least 0 | 10.72 | 22.12 | 18.71 | met |
+| range_settle with glemira_ctrl (us) | at most 5 | 14.40 | 12.01 | 21.29 | missed (pending) |
+| settle_1pct, envelope within 1% (us) | none | 29.28 | 17.88 | 12.49 | record |
+| flow_setup_slow / flow_setup_fast (ns) | at least 0 | 22.22 / 23.92 | | | met |
+| flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
+| flow_route, routing and antenna violations | 0 | 0 | | | met |
+
 The drawn pair (`doc/layout_glemira_integrator_f780100.png`) measures
 393.1 x 1303.6 um (512,420 um2), passes DRC with no error and matches its LVS
 reference (`make core` at f780100).
@@ -94,10 +114,12 @@ The I output's response of range A at tt with the drawn pair, from
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Two faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+Three faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
-caught by LVS of the drawn pair.
+caught by LVS of the drawn pair. glemira_ctrl's settle counter one bit short
+lets ready rise after 8 us and is caught by ctrl_bench (failures = 1 in a
+patched copy, ctrl bench at c990e89 with a model of the same ports).
 
 ## 3. Sizing method
 
