@@ -116,7 +116,7 @@ module glemira_ctrl_tb;
   end
 
   // ---------------------------------------------------------------- settled output
-  // After ready rises, nothing changes for HOLD_US; the envelope must stay
+  // Nothing changes for HOLD_US after ready rises. The envelope must stay
   // within 1% of its mean over the last FINAL_US of that hold.
   task automatic expect_settled;
     real largest, smallest, total;
@@ -222,9 +222,9 @@ module glemira_ctrl_tb;
     request(1'b0, 0.7 * PERIOD);
     expect_settled();
 
-    // every phase of the clock, both directions
-    for (int step = 0; step < 16; step++) begin
-      request(~range_req, (step + 0.5) * PERIOD / 16);
+    // sixteen phases of the clock, each in both directions
+    for (int step = 0; step < 32; step++) begin
+      request(~range_req, ((step / 2) + 0.5) * PERIOD / 16);
       expect_settled();
     end
 
