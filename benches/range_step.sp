@@ -22,10 +22,11 @@ vsq_p sq_p vcm dc 0 sin(0 25m 2.5meg 0 0 0)
 vsq_n sq_n vcm dc 0 sin(0 -25m 2.5meg 0 0 0)
 
 * ------------------------------------------------------------------ control logic
-* The 32 MHz clock is a full-swing sine, as from a clipped-sine oscillator.
-* A pulse's corners cut the time step at every edge and made the run seven
-* times longer, so the bridge sees each sine edge at the first time point past
-* its threshold instead, up to one 10 ns step late.
+* Clock, reset and request reach glemira_ctrl as analog edges through bridges.
+* The 32 MHz clock is a full-swing sine, as from a clipped-sine oscillator,
+* because a pulse's corners cut the time step at every edge and made the run
+* seven times longer. The bridge sees each sine edge at the first time point
+* past its threshold, up to one 10 ns step late.
 vclk clk 0 sin({vdd/2} {vdd/2} {1/t_clock} 0 0 -90)
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
 vreq range_req 0 pwl(0 0 {t_up} 0 {t_up+t_edge} {vdd} {t_down} {vdd} {t_down+t_edge} 0)
