@@ -27,8 +27,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export POST_FINAL_REPORT_TCL = $(GLEMIRA_ROOT)/flow/corner_slacks.tcl
 
 # ---------------------------------------------------------------- floorplan
-# The cells fill about a quarter of this core. A smaller one would hold fewer
-# than two met4 and met5 straps of the power grid, whose pitch is 27.1 um.
+# The cells fill about a quarter of this core, which is set by hand so that
+# it holds three met4 and met5 straps of the power grid (pitch 27.1 um).
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 
