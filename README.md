@@ -75,7 +75,7 @@ earlier circuit at 230b72f) and the runs in section 5.
 | startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
 | model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.008 | 0.056 | 0.167 | met (model bench) |
 | model_fc_b (%) | at most 3 | 0.007 | 0.016 | 0.147 | met (model bench) |
-| ctrl_*, flow_* | | | | | not built yet (pending) |
+| ctrl_bench, ctrl_reset, flow_* | | | | | see below |
 
 The model rows come from `signoff sim signoff/glemira.toml model` at
 1532be0, on the same circuit and drawn pair (section 4 describes the model).
@@ -97,6 +97,24 @@ The project's own rows, from the plan and its reviews, at the same run:
 | op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.2 to 18.1 | | | missed (pending) |
 | op_fallbacks_ac_mc / _offset_mc | 0 | 3 / 2 in sample 14 | | | missed (pending) |
 
+The control logic's rows come from later runs. The range_step testbench
+now runs glemira_ctrl in the loop through d_cosim (`signoff sim
+signoff/glemira.toml range_step --corner C` at a21b793, one run for each
+corner). Its settling figures are timed from range_b's own edges over longer
+windows than at f780100, so range_settle reads differently. The flow figures
+come from `signoff sim signoff/glemira.toml flow --corner tt` at c990e89. The
+ctrl bench compiles the real-number model, which is not in this tree yet, so
+its rows stay pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| range_ready, ready after settling (us) | at least 0 | 10.72 | 22.12 | 18.71 | met |
+| range_settle with glemira_ctrl (us) | at most 5 | 14.40 | 12.01 | 21.29 | missed (pending) |
+| settle_1pct, envelope within 1% (us) | none | 29.28 | 17.88 | 12.49 | record |
+| flow_setup_slow / flow_setup_fast (ns) | at least 0 | 22.22 / 23.92 | | | met |
+| flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
+| flow_route, routing and antenna violations | 0 | 0 | | | met |
+
 The drawn pair (`doc/layout_glemira_integrator_f780100.png`) measures
 393.1 x 1303.6 um (512,420 um2), passes DRC with no error and matches its LVS
 reference (`make core` at f780100).
@@ -108,10 +126,11 @@ The I output's response of range A at tt with the drawn pair, from
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Three faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+Four faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
-caught by LVS of the drawn pair. Gm2 of each biquad with slice B wired to
+caught by LVS of the drawn pair. glemira_ctrl's settle counter one bit short
+lets ready rise after 8 us and is caught by ctrl_bench. Gm2 of each biquad with slice B wired to
 slice A's bias lines is caught by model_fc_a, because the model's block runs
 bias every transconductor as its leaf intends: at tt the transistors read
 fc_a = 2.462 MHz against the model's 1.933 MHz, an error of 21.5%
@@ -196,11 +215,28 @@ The top cell `glemira` has the ports below.
 | range_b | input | 0 selects range A, 1 selects range B, CMOS levels |
 | vcm | output | common-mode reference (0.30 of vdd), high impedance |
 
-The control logic (glemira_ctrl, not built yet) will synchronise the
-baseband's range request and hold ready low while the filter settles. The
-baseband must hold each new range_req value until range_b equals it and ready
-is high, because a request withdrawn within the synchroniser would otherwise
-still switch the filter a cycle later.
+The control logic glemira_ctrl (`rtl/glemira_ctrl.sv`) sits in the
+baseband's 32 MHz clock domain and drives the filter's range_b pin. Its ports
+are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz baseband clock |
+| rst_n | input | reset, active low, asserted asynchronously and released through two flip-flops |
+| range_req | input | requested range, asynchronous to clk |
+| range_b | output | registered range select to the filter |
+| ready | output | high once the filter has settled in the range that range_b selects |
+
+range_req passes a two-flip-flop synchroniser. A new value is taken once both
+stages hold it, so range_b follows and ready falls on the third rising clock
+edge after range_req moves, more than two and at most three periods later. A
+request that the first stage holds for one cycle only, because it was
+withdrawn, leaves range_b and ready unchanged. ready rises 1280 cycles (40.0 us) after range_b last moved, and
+1282 cycles after rst_n rises, and a change during the count starts it again.
+The count is the longest measured range change (29.3 us for the envelope to
+come within 1% after a change to range A at tt) plus 36%. Because ready can
+stay high for up to three cycles after range_req moves, the baseband must
+trust ready only once range_b equals its request.
 
 ## 6. Use
 
@@ -216,7 +252,11 @@ run and prints each sample's image rejection and the worst. `make core` draws
 the integrator pair with Magic (`layout/glemira_integrator.tcl`), extracts it,
 and runs DRC and LVS through the sign-off. `make model CORNER=tt` runs the
 model bench at one corner, prints the model's parameters and both fc errors,
-and at tt writes the parameters to `model/glemira_params.svh`.
+and at tt writes the parameters to `model/glemira_params.svh`. `make ctrl` runs glemira_ctrl's
+Verilator testbench around the real-number model and its Icarus reset test,
+`make flow` takes it through the stock OpenROAD flow on sky130hd (about a
+minute, in `build/flow`), and `make cosim` compiles it for the range_step
+testbench, which runs it in ngspice through d_cosim.
 
 `make datasheet` writes `doc/datasheet.rst` and its plots from the reports in
 `build/signoff` and the revision files that `make signoff` writes beside them
@@ -229,7 +269,8 @@ counts as from another run. The layout plot of a new run is drawn with
 `$PYTHON_EXE`, which has KLayout's Python module.
 
 The checks need these tools on the machine: `signoff` (the project's sign-off
-command), ngspice 45, xschem 3.4, Magic and the sky130A PDK under `$PDK_ROOT`; and the
+command), ngspice 45, xschem 3.4, Magic, Icarus Verilog 13, Verilator 5, Yosys,
+OpenROAD with its flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`; and the
 Python packages of `requirements.txt`. `.ci/run` installs the Python packages
 in `build/venv` and runs `make test`, which runs the unit tests and then
 `signoff run` on `signoff/glemira.toml` (the filter with the extracted pair)
@@ -245,8 +286,10 @@ is open.
 |---|---|
 | xschem | leaf schematics and symbols, typed out by `scripts/schematics` |
 | spice | glemira_integrator, glemira_biquad and glemira |
-| benches | ngspice testbenches, one a file |
+| rtl | glemira_ctrl, the range synchroniser and settle timer |
+| benches | ngspice testbenches, one a file, and the logic's testbenches |
 | model | real-number SystemVerilog model, its testbench and typical parameters |
+| flow | OpenROAD flow settings, constraints and script for glemira_ctrl |
 | glemira | measurements that turn the testbenches' tables into figures |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults (tests/faults) |
