@@ -2291,3 +2291,43 @@ model bench at tt, ss_cold and ff_hot, each with its cause and fix.
 Verilator 5.046 stopped with an internal fault on a conditional expression
 whose two arms call a function, inside a function called from an always
 block; the model writes those as if and else.
+
+9. Control logic
+================
+
+glemira_ctrl, its benches and its flow are described in the README
+(section 4). The figures below are from ``signoff sim signoff/glemira.toml
+ctrl`` and ``signoff sim signoff/glemira.toml flow`` on the tree of 07a9b57.
+
+- Settle count. The longest measured range change is the B-to-A change at
+  tt, whose envelope comes within 1% of its final value 29.3 us after
+  range_b moves (range_step bench, ``signoff run`` at f780100). The count
+  is 1280 cycles of 31.25 ns, 40.0 us, which covers it with 36%, more than
+  the 25% that the specification's control logic asks for. ctrl bench:
+  142 checks, 0 failures, settle_count_us 40, ready falling 2.03 to 2.97
+  cycles after the request; reset test: 2931 samples, 0 unknowns.
+- Withdrawn request. A new range is taken only while both flops of the
+  synchroniser hold it, so a request withdrawn within the synchroniser
+  leaves range_b and ready unchanged. The first stage then has one period
+  less the compare's delay to resolve (about 30 ns at 32 MHz), and the
+  latency from the request to range_b stays at three cycles.
+- Flow. Stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and the
+  ff -40 C 1.95 V libraries, a 5% derate and 0.25 ns of clock uncertainty:
+  setup slack 22.22 ns slow and 23.92 ns fast, hold slack 0.84 ns slow and
+  0.10 ns fast, no route violations.
+
+Two faults of the first cut, each with its cause and fix:
+
+- Bit order across d_cosim. The co-simulation wrapper declared its vectors
+  [2:0] and [1:0]; d_cosim gives the first node of a port list to the
+  leftmost bit, so the clock drove the request input and range_b came out
+  on ready. range_step showed the filter never leaving range A. Fix: the
+  wrapper declares [0:2] and [0:1] (benches/glemira_ctrl_cosim.sv, a21b793).
+- Run time of range_step. A 32 MHz pulse clock made ngspice cut its step
+  at every edge, and the bench ran about seven times longer than with a
+  sine. The clock is now a full-swing sine, as from a clipped-sine
+  oscillator, read through the same adc_bridge at vdd/2; the bridge sees
+  each edge at the first time point past the threshold, up to one 10 ns
+  step late. This is a deviation from a square clock, taken because the
+  filter, not the clock's edge, sets the time step that the bench needs;
+  the logic's own timing is judged by the ctrl bench and the flow.
