@@ -1134,6 +1134,73 @@ current in smaller, strongly inverted loads, whose gm is a smaller part of
 the pair's, with CI scaled to keep the integral gain, checked against the
 start-up ramps before it is drawn.
 
+2.20 Summing-node conductance
+-----------------------------
+
+Gamma is the current lost in the summing node's own conductance, read as
+the shortfall of the cascode's current transfer at 10 kHz. It comes out as
+g_sum / (gm5 + gmb5 + gds5). The operating point of node 1 of section 1 in
+range A at tt (schematic pair, the ratios deck stopped after its operating
+point, on a copy of 19bd2fb) gives gm5 + gmb5 + gds5 = 300 uS at 12 uA, and
+the parts of g_sum below, each drain conductance reduced by its source
+degeneration. Their sum, 10.7 uS, is within 6% of the 11.4 uS that the
+measured gamma of 0.038 implies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device on the summing node
+     - Current (uA)
+     - Conductance (uS)
+   * - Gc, sink (28 fingers)
+     - 28
+     - 3.0
+   * - Gc, input pair drain
+     - 28
+     - 2.9
+   * - Gq, sink and pair
+     - 7
+     - 1.7
+   * - M4
+     - 12
+     - 1.1
+   * - Gm1 and Gm2, sink and pair
+     - 5 each
+     - 1.7
+   * - cancelling Gc
+     - 3
+     - 0.4
+
+The row's 0.005 needs g_sum under 1.5 uS at this gm5. Gc carries the
+largest current on the node, and its conductance scales with that current,
+so the gap cannot be closed by sizing. A cascode on each transconductor
+output would close it, but the node sits at 0.34 V and the sinks below it
+already use 0.21 V of drain voltage and 0.13 V of degeneration, so there is
+no room for one at the 1.62 V supply. Three attempts were run with the
+ratios bench at tt on the schematic pair (``signoff sim
+signoff/glemira.toml ratios --corner tt`` with the schematic-pair defines,
+on a copy of 19bd2fb with the change named), against 0.0380 (A), 0.0381
+(B), epsilon 0.0523 (A) and 0.0516 (B) and epsilon_match 2.6% without it.
+
+1. Every transconductor sink, and its copy in glemira_bias, at L = 2 um
+   and twice the width: gamma 0.0307 in both ranges, epsilon 0.072 (A) and
+   0.081 (B), and epsilon_match 12.8%, over its 10% row. The longer sinks
+   halve their own part but add their drain capacitance to the summing
+   node. Rejected.
+2. As 1, and M4 at L = 2 um and twice the width: gamma 0.0295, epsilon
+   0.076 (A) and 0.088 (B), epsilon_match 15.3%. Rejected.
+3. M5 of every cascode, and its copy in glemira_bias, twice as wide (W =
+   16 um): gamma 0.0314, epsilon 0.0501 (A) and 0.0497 (B), epsilon_match
+   1.6%, and M5's V_DS falls from 196 to 169 mV. Four times as wide gave
+   gamma 0.0277, epsilon 0.052 and V_DS 143 mV, so gm5 is near its weak
+   inversion limit at 12 uA. Not drawn in this revision: it moves gamma by
+   17% and epsilon by 4%, neither row would be met, and the drawn pair,
+   the saturation margins and the crossings would all be rerun.
+
+gamma_a and gamma_b stay open. They scale every transconductance of a node
+alike, so fc_ratio, main_gain and the model's centre frequency already
+carry their effect (model bench, section 8).
+
 3. First-cut ratios
 ===================
 
