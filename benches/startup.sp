@@ -20,7 +20,8 @@ vsq_p sq_p vcm dc 0
 vsq_n sq_n vcm dc 0
 
 * Kick: 20 uA into both sides of section 1 node 1 I drives that pair to the
-* upper rail, where it starves the Gc tails of the Q node.
+* upper rail, where it starves the Gc tails of the Q node. On release the Q
+* node overshoots, and the Gc tail that reads it (xgc_i) loses headroom.
 .param t_kick=40u
 .param t_kick_len=2u
 .param t_edge=10n
@@ -40,7 +41,8 @@ set num_threads=1
 optran 1 1 1 1u 1m 0
 set wr_vecnames
 set wr_singlescale
-save vsup#branch vcm vdd xdut.xsec1.xgm1_i.tail_a xdut.xsec1.n1_i_p xdut.xsec1.n1_i_n xdut.xsec1.n1_q_p
+* The schematic run's pair brings each Gc tail out under the extracted name.
+save vsup#branch vcm vdd xdut.xsec1.xgm1_i.tail_a xdut.xsec1.xint1.xgc_i_tail_a xdut.xsec1.n1_i_p xdut.xsec1.n1_i_n xdut.xsec1.n1_q_p
 + xdut.xsec1.n1_q_n xdut.mid_i_p xdut.mid_i_n xdut.mid_q_p xdut.mid_q_n xdut.xsec2.n1_i_p xdut.xsec2.n1_i_n
 + xdut.xsec2.n1_q_p xdut.xsec2.n1_q_n out_i_p out_i_n out_q_p out_q_n
 
@@ -57,7 +59,8 @@ let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
 let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
 let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
 let vsd_unit = v(vdd) - v(xdut.xsec1.xgm1_i.tail_a)
-wrdata startup_a_fast.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_unit
+let vsd_gc = v(vdd) - v(xdut.xsec1.xint1.xgc_i_tail_a)
+wrdata startup_a_fast.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_unit vsd_gc
 
 * range A, slow ramp
 alterparam t_ramp=t_slow
@@ -93,7 +96,8 @@ let cm_5 = (v(xdut.xsec2.n1_q_p) + v(xdut.xsec2.n1_q_n)) / 2
 let cm_6 = (v(out_i_p) + v(out_i_n)) / 2
 let cm_7 = (v(out_q_p) + v(out_q_n)) / 2
 let vsd_unit = v(vdd) - v(xdut.xsec1.xgm1_i.tail_a)
-wrdata startup_b_fast.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_unit
+let vsd_gc = v(vdd) - v(xdut.xsec1.xint1.xgc_i_tail_a)
+wrdata startup_b_fast.txt idd vref cm_0 cm_1 cm_2 cm_3 cm_4 cm_5 cm_6 cm_7 vsd_unit vsd_gc
 
 * range B, slow ramp
 alterparam t_ramp=t_slow

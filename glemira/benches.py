@@ -30,6 +30,7 @@ STARTUP_RAMPS = {"fast": 10e-6, "slow": 200e-6}
 STARTUP_WINDOWS = {"fast": (30e-6, 40e-6), "slow": (230e-6, 250e-6), "kick": (62e-6, 72e-6)}
 STARTUP_KICK = (40e-6, 42e-6)   # start, end
 STARTUP_TOLERANCE = 5e-3        # node common mode, volts, for the recovery time
+KICKED_Q = 1                    # the Q node of the kicked pair among the deck's cm_ columns
 STARTUP_LONG_RAMPS = {"short": 1e-6, "long": 1e-3}
 STARTUP_LONG_WINDOWS = {"short": (20e-6, 30e-6), "long": (1030e-6, 1050e-6), "down": (52e-6, 62e-6)}
 STARTUP_LONG_KICK = (30e-6, 32e-6)
@@ -195,7 +196,18 @@ def startup(folder):
         figures[f"recovery_{key}_us"] = recovery * 1e6
         figures[f"vsd_unit_{key}_v"] = transient.average(fast["time"], column(fast, "vsd_unit", fast_path),
                                                          *STARTUP_WINDOWS["fast"])
+        figures |= kick_overshoot(fast, fast_path, fast_modes, key)
     return figures
+
+
+def kick_overshoot(table, path, modes, key):
+    """Rise of the kicked pair's Q node over vcm after the kick, and the least V_SD of the Gc tail reading it."""
+    time = table["time"]
+    after = time >= STARTUP_KICK[1]
+    if after.sum() < 2:
+        raise MeasurementError(f"{path}: the transient ends before the kick does")
+    return {f"kick_overshoot_{key}_mv": float(np.max(modes[KICKED_Q][after])) * 1e3,
+            f"vsd_gc_min_{key}_v": float(np.min(column(table, "vsd_gc", path)[after]))}
 
 
 def startup_long(folder):

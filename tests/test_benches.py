@@ -165,7 +165,8 @@ def write_startup(folder, fast_errors, slow_errors, keys=("a", "b"), currents=(0
     fast_time = np.linspace(0, 72e-6, 7201)
     slow_time = np.linspace(0, 250e-6, 2501)
     for key, current in zip(keys, currents):
-        fast = startup_columns(fast_time, fast_errors, current) | {"vsd_unit": np.full(fast_time.shape, 0.3)}
+        fast = startup_columns(fast_time, fast_errors, current) | {"vsd_unit": np.full(fast_time.shape, 0.3),
+                                                                    "vsd_gc": np.full(fast_time.shape, 0.6)}
         write_table(folder / f"startup_{key}_fast.txt", "time", fast_time, fast)
         write_table(folder / f"startup_{key}_slow.txt", "time", slow_time, startup_columns(slow_time, slow_errors))
     return fast_time
@@ -194,6 +195,22 @@ def test_startup_known_figures(tmp_path):
     assert figures["recovery_a_us"] == pytest.approx(np.log(0.6 / 5e-3), abs=0.02)
     assert figures["recovery_b_us"] == pytest.approx(0.0)
     assert figures["vsd_unit_b_v"] == pytest.approx(0.3)
+    assert figures["kick_overshoot_b_mv"] == pytest.approx(2.0)
+    assert figures["vsd_gc_min_b_v"] == pytest.approx(0.6)
+
+
+def test_startup_kick_overshoot_reads_the_q_node_after_the_kick(tmp_path):
+    fast_time = write_startup(tmp_path, [1e-3] * 8, [1e-3] * 8)
+    errors = [1e-3] * 8
+    errors[0] = kick_response(fast_time, 0.0, 1.2, 1e-6)
+    errors[1] = np.where(fast_time < benches.STARTUP_KICK[1], -0.45, 0.0)
+    errors[1] = errors[1] + 0.3 * np.exp(-np.clip(fast_time - 43e-6, 0, None) / 1e-6) * (fast_time >= 43e-6)
+    columns = startup_columns(fast_time, errors) | {"vsd_unit": np.full(fast_time.shape, 0.3)}
+    columns["vsd_gc"] = np.where(fast_time < benches.STARTUP_KICK[1], 1.1, 0.6 - 0.5 * errors[1])
+    write_table(tmp_path / "startup_a_fast.txt", "time", fast_time, columns)
+    figures = benches.startup(tmp_path)
+    assert figures["kick_overshoot_a_mv"] == pytest.approx(300, rel=1e-3)
+    assert figures["vsd_gc_min_a_v"] == pytest.approx(0.45, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
