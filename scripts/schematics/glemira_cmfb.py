@@ -18,6 +18,7 @@ DIODE = (4.2, 2, 1)
 MIRROR = (4, 2, 1)
 MD = (4, 1, 1)
 TAIL_SMALL = (0.42, 20, 1)
+GATE = (0.42, 3.2, 1)
 INT_PAIR = (6, 6, 1)
 INT_LOAD = (1, 4, 1)
 INT_STAGE = (2, 4, 2)
@@ -70,9 +71,9 @@ def draw(folder):
                "path can always bring the node back, whatever the integrator holds.", 1600, 560)
 
     sheet.title("Integrator", 1000, 1000)
-    sheet.fet("MTI0", "pfet_01v8", 1040, 1200, "tis", "vbp_a", "vdd", "vdd", *TAIL_SMALL,
-              "two 0.42 x 20 um in series, 32 nA at tt:\nnarrow fingers carry twice their share")
-    sheet.fet("MTI1", "pfet_01v8", 1040, 1380, "ti", "vbp_a", "tis", "vdd", *TAIL_SMALL, "saturated half of the stack")
+    sheet.fet("MTI0", "pfet_01v8", 1040, 1200, "tis", "gp", "vdd", "vdd", *TAIL_SMALL,
+              "two 0.42 x 20 um in series, mirrors\nthe gate below: about 32 nA at balance")
+    sheet.fet("MTI1", "pfet_01v8", 1040, 1380, "ti", "gp", "tis", "vdd", *TAIL_SMALL, "saturated half of the stack")
     sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "ti", *INT_PAIR,
               "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error")
     sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "ti", *INT_PAIR, "matches MIA, gate on vs")
@@ -86,6 +87,15 @@ def draw(folder):
     sheet.mim("CI", 1840, 1200, "ib", "q", *CI,
               "0.15 pF Miller, bottom plate on q: the\nintegral path meets the proportional one\n"
               "near 140 kHz at tt, over eight times\nunder the crossover at every corner")
+
+    sheet.title("Gate", 1000, 2300)
+    sheet.fet("MGP0", "pfet_01v8", 1040, 2500, "gps", "gp", "vdd", "vdd", *TAIL_SMALL, "diode copy of MTI0 and MTI1")
+    sheet.fet("MGP1", "pfet_01v8", 1040, 2680, "gp", "gp", "gps", "vdd", *TAIL_SMALL)
+    sheet.fet("MGA", "nfet_01v8", 1440, 2500, "gp", "da", "gm", "vss", *GATE,
+              "MNA and MNB copies in series at 1/30:\nthe integrator's tail follows the smaller\n"
+              "of the two pair currents, so it stops\nwhile vs is far from vcm and the trim\n"
+              "keeps its state through a kick")
+    sheet.fet("MGB", "nfet_01v8", 1440, 2680, "gm", "db", "vss", "vss", *GATE)
 
     sheet.title("Trim", 2200, 1000)
     sheet.fet("MTQ", "pfet_01v8", 2240, 1200, "tq", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "65 nA at tt")
@@ -103,7 +113,7 @@ def draw(folder):
     sheet.title("Wire loads", 3200, -400)
     internal = ["vs", "tp", "da", "db", "md", "sd1", "sd2", "sd3", "sd4"]
     internal += [f"r{side}{index}" for side in "pn" for index in range(1, SENSE_SEGMENTS)]
-    internal += ["tis", "ti", "ia", "ib", "pss", "q", "tq", "ta", "tb"]
+    internal += ["tis", "ti", "ia", "ib", "pss", "q", "tq", "ta", "tb", "gp", "gps", "gm"]
     for index, net in enumerate(internal):
         sheet.wire_load(f"CW{index}", 3240 + 260 * (index // 7), -200 + 140 * (index % 7), net)
     sheet.write(folder, PINS)
