@@ -340,10 +340,14 @@ N 1060 1590 1060 1610 {lab=ia}
 C {devices/lab_pin.sym} 1060 1610 0 1 {name=l120 lab=ia}
 N 1020 1560 1000 1560 {lab=vcm}
 C {devices/lab_pin.sym} 1000 1560 0 0 {name=l121 lab=vcm}
-N 1060 1560 1080 1560 {lab=ti}
-C {devices/lab_pin.sym} 1080 1560 0 1 {name=l122 lab=ti}
+N 1060 1560 1080 1560 {lab=vdd}
+C {devices/lab_pin.sym} 1080 1560 0 1 {name=l122 lab=vdd}
 T {weak inversion at 16 nA; 36 um2 of gate:
-its offset moves the settled node error} 1130 1540 0 0 0.25 0.25 {}
+its offset moves the settled node error.
+Well on vdd: on ti, the gate-well
+capacitance carried each swing of vs into
+the first stage, which then integrated
+with its tail gated off} 1130 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1560 0 0 {name=MIB W=6 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 1530 1460 1510 {lab=ti}
 C {devices/lab_pin.sym} 1460 1510 0 1 {name=l123 lab=ti}
@@ -351,8 +355,8 @@ N 1460 1590 1460 1610 {lab=ib}
 C {devices/lab_pin.sym} 1460 1610 0 1 {name=l124 lab=ib}
 N 1420 1560 1400 1560 {lab=vs}
 C {devices/lab_pin.sym} 1400 1560 0 0 {name=l125 lab=vs}
-N 1460 1560 1480 1560 {lab=ti}
-C {devices/lab_pin.sym} 1480 1560 0 1 {name=l126 lab=ti}
+N 1460 1560 1480 1560 {lab=vdd}
+C {devices/lab_pin.sym} 1480 1560 0 1 {name=l126 lab=vdd}
 T {matches MIA, gate on vs} 1530 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1740 0 0 {name=MNIA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 1710 1060 1690 {lab=ia}

@@ -74,9 +74,11 @@ def draw(folder):
     sheet.title("Integrator", 1000, 1000)
     sheet.fet("MTI", "pfet_01v8", 1040, 1380, "ti", "gp", "vdd", "vdd", *GATE_MIRROR,
               "mirrors the gate below, about 32 nA\nat balance; small, so gp follows\nthe gate within 0.3 us")
-    sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "ti", *INT_PAIR,
-              "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error")
-    sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "ti", *INT_PAIR, "matches MIA, gate on vs")
+    sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "vdd", *INT_PAIR,
+              "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error.\n"
+              "Well on vdd: on ti, the gate-well\ncapacitance carried each swing of vs into\n"
+              "the first stage, which then integrated\nwith its tail gated off")
+    sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "vdd", *INT_PAIR, "matches MIA, gate on vs")
     sheet.fet("MNIA", "nfet_01v8", 1040, 1740, "ia", "ia", "vss", "vss", *INT_LOAD,
               "small gates keep the pole at ib\nabove 1 MHz")
     sheet.fet("MNIB", "nfet_01v8", 1440, 1740, "ib", "ia", "vss", "vss", *INT_LOAD)
