@@ -18,8 +18,6 @@ DIODE = (4.2, 2, 1)
 MIRROR = (4, 2, 1)
 MD = (4, 1, 1)
 TAIL_SMALL = (0.42, 20, 1)
-GATE = (0.42, 3.2, 1)
-GATE_MIRROR = (0.42, 4, 1)
 INT_PAIR = (6, 6, 1)
 INT_LOAD = (1, 4, 1)
 INT_STAGE = (2, 4, 2)
@@ -72,32 +70,22 @@ def draw(folder):
                "path can always bring the node back, whatever the integrator holds.", 1600, 560)
 
     sheet.title("Integrator", 1000, 1000)
-    sheet.fet("MTI", "pfet_01v8", 1040, 1380, "ti", "gp", "vdd", "vdd", *GATE_MIRROR,
-              "mirrors the gate below, about 32 nA\nat balance; small, so gp follows\nthe gate within 0.3 us")
-    sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "vdd", *INT_PAIR,
-              "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error.\n"
-              "Well on vdd: on ti, the gate-well\ncapacitance carried each swing of vs into\n"
-              "the first stage, which then integrated\nwith its tail gated off")
-    sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "vdd", *INT_PAIR, "matches MIA, gate on vs")
+    sheet.fet("MTI0", "pfet_01v8", 1040, 1200, "tis", "vbp_a", "vdd", "vdd", *TAIL_SMALL,
+              "two 0.42 x 20 um in series, 32 nA at tt:\nnarrow fingers carry twice their share")
+    sheet.fet("MTI1", "pfet_01v8", 1040, 1380, "ti", "vbp_a", "tis", "vdd", *TAIL_SMALL, "saturated half of the stack")
+    sheet.fet("MIA", "pfet_01v8_lvt", 1040, 1560, "ia", "vcm", "ti", "ti", *INT_PAIR,
+              "weak inversion at 16 nA; 36 um2 of gate:\nits offset moves the settled node error")
+    sheet.fet("MIB", "pfet_01v8_lvt", 1440, 1560, "ib", "vs", "ti", "ti", *INT_PAIR, "matches MIA, gate on vs")
     sheet.fet("MNIA", "nfet_01v8", 1040, 1740, "ia", "ia", "vss", "vss", *INT_LOAD,
               "small gates keep the pole at ib\nabove 1 MHz")
     sheet.fet("MNIB", "nfet_01v8", 1440, 1740, "ib", "ia", "vss", "vss", *INT_LOAD)
-    sheet.fet("MPS0", "pfet_01v8", 1040, 1920, "pss", "vbp_a", "vdd", "vdd", *TAIL_SMALL,
-              "two 0.42 x 20 um in series, 32 nA at tt:\nnarrow fingers carry twice their share")
+    sheet.fet("MPS0", "pfet_01v8", 1040, 1920, "pss", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "as MTI0 and MTI1")
     sheet.fet("MPS1", "pfet_01v8", 1040, 2100, "q", "vbp_a", "pss", "vdd", *TAIL_SMALL)
     sheet.fet("MNS", "nfet_01v8", 1440, 2100, "q", "ib", "vss", "vss", *INT_STAGE,
               "two MNIA fingers at twice the current:\nib rests at ia, so the stages add no offset")
     sheet.mim("CI", 1840, 1200, "ib", "q", *CI,
               "0.15 pF Miller, bottom plate on q: the\nintegral path meets the proportional one\n"
               "near 140 kHz at tt, over eight times\nunder the crossover at every corner")
-
-    sheet.title("Gate", 1000, 2300)
-    sheet.fet("MGP", "pfet_01v8", 1040, 2500, "gp", "gp", "vdd", "vdd", *GATE_MIRROR, "diode copy of MTI")
-    sheet.fet("MGA", "nfet_01v8", 1440, 2500, "gp", "da", "gm", "vss", *GATE,
-              "MNA and MNB copies in series at 1/30:\nthe integrator's tail follows the smaller\n"
-              "of the two pair currents, so it stops\nwhile vs is far from vcm and the trim\n"
-              "keeps its state through a kick")
-    sheet.fet("MGB", "nfet_01v8", 1440, 2680, "gm", "db", "vss", "vss", *GATE)
 
     sheet.title("Trim", 2200, 1000)
     sheet.fet("MTQ", "pfet_01v8", 2240, 1200, "tq", "vbp_a", "vdd", "vdd", *TAIL_SMALL, "65 nA at tt")
@@ -115,7 +103,7 @@ def draw(folder):
     sheet.title("Wire loads", 3200, -400)
     internal = ["vs", "tp", "da", "db", "md", "sd1", "sd2", "sd3", "sd4"]
     internal += [f"r{side}{index}" for side in "pn" for index in range(1, SENSE_SEGMENTS)]
-    internal += ["ti", "ia", "ib", "pss", "q", "tq", "ta", "tb", "gp", "gm"]
+    internal += ["tis", "ti", "ia", "ib", "pss", "q", "tq", "ta", "tb"]
     for index, net in enumerate(internal):
         sheet.wire_load(f"CW{index}", 3240 + 260 * (index // 7), -200 + 140 * (index % 7), net)
     sheet.write(folder, PINS)
