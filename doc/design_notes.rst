@@ -796,6 +796,253 @@ The recovery is longer than with the proportional path alone (2.7 to
 5.9 us), because the last millivolts follow the trim's unwinding; the
 5 mV window of the recovery figure is reached within 12.5 us everywhere.
 
+The CMFB review found that the kick of the startup bench makes the Q node of
+the kicked pair overshoot vcm far more than 2.13.7 gave, which starves the
+Gc tail that reads that node, and that the trim then holds a node off vcm
+for several microseconds (design review, C1). The startup bench now prints
+two more figures per range, with no row: the largest rise of the kicked
+pair's Q node over vcm after the kick (kick_overshoot_a_mv,
+kick_overshoot_b_mv) and the least V_SD of the tail of xgc_i, the Gc that
+reads that node, after the kick (vsd_gc_min_a_v, vsd_gc_min_b_v). The
+schematic run's pair brings the tail of each transconductor out under the
+extracted pair's net name (``scripts/wired_pair.py``), so that one deck
+probes both. The figures with the drawn pair are below (``signoff sim
+signoff/glemira.toml startup --corner C`` at cc0de08, with the pair of
+``make core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - overshoot A, B (mV)
+     - least Gc tail V_SD A, B (V)
+     - recovery A, B (us)
+   * - tt
+     - 246, 295
+     - 0.418, 0.369
+     - 17.1, 14.6
+   * - ss_cold
+     - 254, 255
+     - 0.102, 0.101
+     - 14.9, 11.8
+   * - ff_hot
+     - 274, 344
+     - 0.709, 0.641
+     - 18.0, 16.2
+
+Every case recovers, with a settled error of at most 1.9 mV. The schematic
+pair of the same commit reads 208 to 234 mV (A) and 161 to 204 mV (B) of
+overshoot, a least V_SD of 0.131 V at ss_cold and a recovery of 8.4 to
+12.0 us (the same command with ``-D pair_layout= -D
+pair_schematic=<the wired pair of cc0de08> -D pair_extracted=``).
+
+The overshoot was taken apart on copies of the tt run of the startup deck
+(drawn pair, range A kick only), with probes on the kicked pair and with the
+trim node q of its CMFBs held at its level before the kick by a switch to a
+source from 39.9 us. The figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Q overshoot (mV)
+     - least Gc tail V_SD (V)
+     - I node after the kick
+   * - trims free
+     - 246
+     - 0.418
+     - 37 to 42 mV under vcm from 48 to 53 us, within 5 mV at 57.4 us
+   * - Q trim held
+     - 157
+     - 0.506
+     - as with the trims free, within 5 mV at 57.6 us
+   * - both trims held
+     - 160
+     - 0.504
+     - within 5 mV at 47.7 us
+
+- I-to-Q coupling. The kick holds the I node 1.22 V over vcm, which takes
+  the tail of xgc_q (the Gc reading the I node) to 0 V of V_SD. Its net
+  output current into the Q summing node falls from +0.20 to -31 uA, and
+  the Q node is pulled 0.45 V under vcm. That static pull is what the Q node
+  recovers from. The charge of the Gc tails as the I node falls adds about
+  0.55 uA over the settled current, for under 1 us after the release.
+- Proportional loop. On release the Q node rises at about 0.7 V/us, and vs
+  of its CMFB follows with a lag: with both trims held, at 42.5 us the node
+  is 48 mV under vcm while vs is still 152 mV under, so vs has taken 0.56 of
+  the node's rise.
+  M4A therefore sinks less than at balance as the node passes vcm, and the
+  node overshoots by 160 mV with both trims held. 2.13.7 estimated 0.8 of a
+  step at once. The 6/6 um MIB on vs (section 2.15) is the likely cause of
+  the difference, which has not been isolated.
+- Trim. The Q trim adds 86 mV to the overshoot. During the 2 us kick its q
+  falls from 0.555 to 0.20 V, and it reaches 0.06 V, where the steering
+  pair takes the whole trim current out of vcmfb. The I trim adds nothing to
+  the overshoot but winds to q = 1.12 V after the release. The I node then
+  sits 37 to 42 mV under vcm while q unwinds at 0.05 V/us, and that sets the
+  recovery time (15.4 us against 5.7 us with both trims held).
+
+The trim winds for two reasons. Whenever vs is more than about 0.1 V from
+vcm, the first stage drives CI with its whole 32 nA (0.2 V/us), and a fast
+swing of vs also drives the first stage through the gate-to-well
+capacitance of MIB, whose well is ti. On the schematic pair the 1 V rise of
+vs at the kick lifted ti by 0.17 V within 0.15 us, MIA passed that charge to
+ia, and MNIB pulled ib from 0.50 to 0.01 V. q first fell with ib through CI
+and then wound up while ib recovered (diagnostic deck of attempt 2).
+
+Three attempts on the schematic of glemira_cmfb are recorded below. Each was
+committed first, then run through a diagnostic deck (a copy of the range A
+kick of the startup deck at tt with the schematic pair of the commit) and,
+for attempt 3, through the benches. None is kept. The committed cell is
+again that of cc0de08, which matches the drawn pair.
+
+- Attempt 1 (879795a). The integrator tail is taken from a gate. MGA (gate
+  da) and MGB (gate db), nfet_01v8 0.42/3.2 um in series, copy the error
+  pair's diodes at about 1/30 into a PMOS diode copy (MGP0, MGP1) of MTI0
+  and MTI1, whose gates move from vbp_a to gp. The tail then follows the
+  smaller of the two pair currents and stops while vs is far from vcm. The
+  deck read an overshoot of 218 mV and a recovery of the kicked pair of
+  11.1 us, against 210 mV and 9.5 us for the schematic pair of cc0de08.
+  Cause: gp carries the four 0.42 x 20 um gates (about 0.3 pF), and once the
+  stack stops it rises only as the diode's own current decays. That leaves
+  an estimated 10 nA in the tail 1 us after the kick's edge, and q of the
+  Q trim still fell from 0.555 to 0.15 V.
+- Attempt 2 (c7cbb08). One 0.42/4 um tail (MTI) mirrors one 0.42/4 um
+  diode (MGP), so gp follows the gate within 0.3 us. The deck read 215 mV
+  and 9.2 us, and q of the I trim still fell to 0.08 V at the kick's edge
+  and wound to 0.99 V. Cause: the swing of vs reached the first stage
+  through ti, as described above, with the tail already off.
+- Attempt 3 (4bcf74a). Attempt 2 with the well of MIA and MIB on vdd. The
+  deck read 172 mV and 4.3 us, with q of both trims inside 0.48 to 0.64 V.
+  A control copy of cc0de08 with only the well moved read 219 mV and 8.5 us,
+  so the well alone does not help, because the first stage still slews on
+  its tail. The benches with the schematic pair of 4bcf74a read the
+  figures below (``signoff sim signoff/glemira.toml startup --corner C -D
+  pair_layout= -D pair_schematic=build/sch/glemira_integrator.spice -D
+  pair_extracted=``), against the schematic pair of cc0de08 in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - overshoot A, B (mV)
+     - least Gc tail V_SD A, B (V)
+     - recovery A, B (us)
+     - cm_err A, B (mV)
+   * - tt
+     - 169 (208), 144 (174)
+     - 0.498 (0.460), 0.520 (0.492)
+     - 4.3 (9.5), 3.9 (8.5)
+     - 0.026 (0.003), 0.034 (0.001)
+   * - ss_cold
+     - 157 (215), 121 (161)
+     - 0.180 (0.131), 0.213 (0.173)
+     - 5.2 (8.5), 4.5 (8.4)
+     - 0.198 (0.013), 0.187 (0.016)
+   * - ff_hot
+     - 198 (234), 193 (204)
+     - 0.785 (0.753), 0.793 (0.786)
+     - 4.0 (12.0), 5.6 (9.3)
+     - 0.165 (0.014), 0.172 (0.016)
+
+Attempt 3 is not kept, for two faults.
+
+- The cmloop post refuses every corner: the loop gain at 1 Hz is negative
+  (-1.4e5 at tt, -8.3e4 at ss_cold, -1.2e5 at ff_hot), and the phase comes
+  back to that of the integrator only above about 1 kHz. The gate of
+  attempt 2 alone gives the same (-1.4e5 at tt), and the well alone does not
+  (117.6 dB, as the schematic pair of cc0de08 with 117.3 dB). With the
+  gate of MGA also moved to db (a diagnostic copy of 4bcf74a), the bench
+  reads 118.3 dB and 96.9 degrees in range A at tt, so the fault is the
+  path through da: MNTD takes the trim current out of MNA, which moves da,
+  the gate's tail current and so the first stage's output. That local loop
+  turns the sign of the trim's DC gain. The start-up transients still
+  settle, but the trim holds a positive feedback at DC, which 2.13.7 rules
+  out.
+- The headroom row of the CMFB misses: MGB, the lower device of the gate
+  stack, works in its linear region (-41.7 mV at ss_cold, -54.0 at tt,
+  -64.9 at ff_hot). The bench leaves out only a lower device that shares the
+  upper one's gate, and MGA and MGB have gates of their own. Every other
+  CMFB device keeps at least 0.23 V at these corners, and MTI, with ti now
+  at 1.08 V at tt, is not the least.
+
+The gated tail carries 24, 33 and 42 nA at ss_cold, tt and ff_hot, where
+MPS carries 42, 32 and 29 nA, so ib no longer rests at ia, and the settled
+error rises to 0.2 mV at ss_cold. The supply current rises by 0.3 uA.
+
+The ac and offset benches at tt (``signoff sim signoff/glemira.toml ac
+offset -j 1 --samples 0`` with the schematic pair of 4bcf74a) read the
+same centre, gain and image rejection as the schematic pair of cc0de08
+(2.2893 MHz, 0.152 dB and 69.6 dB in range A), and an offset under 1e-9 mV
+without mismatch. The mismatch samples of the offset and ac rows were not
+run.
+
+The fix proposed for review is attempt 3 with the gate changed as below.
+The gate must not read a node that the trim drives, and its lower device
+must stay saturated. Neither change has been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - MIA, MIB
+     - as now, well on vdd
+     - a swing of vs no longer reaches the first stage through ti
+   * - MGB
+     - nfet_01v8 0.42/6.4 um, gate db
+     - sets the tail at about 32 nA from the MB current, and stops it when
+       vs is far under vcm
+   * - MGA
+     - nfet_01v8 4.2/3.2 um, its gate on a node that follows the MA current
+       but not the trim (a small copy of MA into a diode of its own, to be
+       sized), not on da
+     - ten times as wide as MGB, so MGB stays saturated under it; it stops
+       the tail when vs is far over vcm, and the trim does not reach it
+   * - MGP, MTI
+     - pfet_01v8 0.42/4 um each
+     - diode and tail mirror, gp follows the gate within 0.3 us
+
+The figures expected are those of attempt 3 above. Before it is drawn, the
+changed gate needs the startup, cmloop and headroom benches at every
+corner, the mismatch samples of the ac and offset benches (MIA and MIB set
+the trim's offset, and their well moves), and the crossings. The tail
+follows the MB current while MPS follows vbp_a, so the settled error of
+0.2 mV at ss_cold is expected to stay. The proportional part of the
+overshoot (160 mV at tt with the drawn pair) is left, and with it a least
+Gc tail V_SD of about 0.18 V at ss_cold on the schematic pair.
+
+The runs behind these figures are listed below. The diagnostic decks and
+the wired pairs of the copies are under build/ and are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and commit
+   * - drawn
+     - ``signoff sim signoff/glemira.toml startup --corner C`` at cc0de08
+       (tt again at 4bcf74a, whose drawn pair and startup deck are those of
+       cc0de08)
+   * - schematic before
+     - the same, and cmloop, ac and offset at tt, with ``-D pair_layout= -D
+       pair_schematic=P -D pair_extracted=``, P being the wired pair made
+       by ``scripts/wired_pair.py`` of cc0de08 from its glemira_cmfb
+   * - kick decks
+     - copies of the tt run deck of the startup bench, range A kick only,
+       with probes and switched holds of q: on the drawn pair, and on the
+       schematic pairs of cc0de08, 879795a, c7cbb08, 4bcf74a and of a copy
+       of cc0de08 with the well of MIA and MIB on vdd
+   * - attempt 3
+     - ``signoff sim signoff/glemira.toml B --corner C`` with the schematic
+       pair of 4bcf74a, for startup, cmloop and headroom at tt, ss_cold and
+       ff_hot, and ac and offset at tt with ``-j 1 --samples 0``
+   * - cause of the sign
+     - cmloop at tt with the schematic pairs of c7cbb08, of the copy of
+       cc0de08 with the well on vdd, and of a copy of 4bcf74a with the gate
+       of MGA on db
+
 2.14 Bias cell
 --------------
 
