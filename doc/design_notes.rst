@@ -919,7 +919,8 @@ again that of cc0de08, which matches the drawn pair.
   its tail. The benches with the schematic pair of 4bcf74a read the
   figures below (``signoff sim signoff/glemira.toml startup --corner C -D
   pair_layout= -D pair_schematic=build/sch/glemira_integrator.spice -D
-  pair_extracted=``), against the schematic pair of cc0de08 in brackets.
+  pair_extracted=`` after ``make netlist`` at 4bcf74a), against the
+  schematic pair of cc0de08 in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -947,7 +948,8 @@ again that of cc0de08, which matches the drawn pair.
 
 Attempt 3 is not kept, for two faults.
 
-- The cmloop post refuses every corner: the loop gain at 1 Hz is negative
+- The cmloop post refuses tt, ss_cold and ff_hot (the same command with
+  cmloop): the loop gain at 1 Hz is negative
   (-1.4e5 at tt, -8.3e4 at ss_cold, -1.2e5 at ff_hot), and the phase comes
   back to that of the integrator only above about 1 kHz. The gate of
   attempt 2 alone gives the same (-1.4e5 at tt), and the well alone does not
