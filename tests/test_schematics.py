@@ -52,3 +52,18 @@ def test_wired_pair_writes_each_cmfb_flat(tmp_path):
     for instance in ("xcmfb_i", "xcmfb_q"):
         assert sum(name.endswith("_" + instance) for name in names) == len(devices)
     assert " glemira_cmfb_wired" not in target.read_text().split(".ends")[0]
+
+
+def test_wired_pair_brings_the_gc_tails_out_only_in_the_schematic_run(tmp_path):
+    leaves = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("glemira_ota", "glemira_cascode", "glemira_cmfb")]
+    if not all(path.is_file() for path in leaves):
+        pytest.fail("make netlist first: the leaf netlists are missing")
+    written = {}
+    for suffix in ("_wired", "_bare"):
+        target = tmp_path / f"pair{suffix}.spice"
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "wired_pair.py"), "--suffix", suffix, str(target),
+                        str(ROOT / "spice" / "glemira_integrator.spice"), *map(str, leaves)], check=True)
+        written[suffix] = target.read_text().splitlines()
+    gc = next(line.split() for line in written["_wired"] if line.startswith("xgc_i "))
+    assert gc[gc.index("glemira_ota_wired") - 1] == "xgc_i_tail_a"
+    assert not any("_tail_a" in line for line in written["_bare"] if line.startswith("xgc"))
