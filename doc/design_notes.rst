@@ -1254,7 +1254,7 @@ couples more of one path's common mode into the other's tails), and IM3,
 1.1 to 2.8 dB less margin than before.
 
 2.18 Common-mode coupling after the offset repair
-------------------------------------------------
+-------------------------------------------------
 
 The wider Gc input pairs of section 2.17 raised cm_cross_b to 0.521 at
 ss_cold (``signoff run signoff/glemira.toml -j 8`` at f780100), over the
