@@ -15,11 +15,11 @@ xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q ct
 + vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss glemira_integrator
 
 * ------------------------------------------------------------------ node 1
-* Gm1 and Gm2 read full-swing nodes, so their tails run at 0.8 V x Gm for IM3.
-xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.8
-xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.8
-xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.8
-xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.8
+* Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
+xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
 xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 

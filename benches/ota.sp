@@ -27,7 +27,7 @@ xgcx gc_in inn gc_n gc_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tai
 vgc_p gc_p hold dc 0 ac 0
 vgc_n gc_n hold dc 0
 vifed fed_in inp dc 0
-xfed fed_in inn fed_p fed_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.8
+xfed fed_in inn fed_p fed_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
 vfed_p fed_p hold dc 0 ac 0
 vfed_n fed_n hold dc 0
 viunit unit_in inp dc 0
