@@ -2264,6 +2264,201 @@ and 0.427 there. Every other row holds; fc_a comes within 10% of its
 limits at x_ss_lowrc (2.537 MHz) and x_ff_highrc (1.514 MHz, 8% over 1.4),
 and noise_a at x_ff_lowv is 281.3 uVrms against 300.
 
+7.1 IM3 at x_ff_lowv
+--------------------
+
+``signoff sim records/crossings.toml im3 --corner x_ff_lowv`` on the tree
+of 07a9b57 reads im3_a -28.81 dBc with tones of 59.3 mV at the output, and
+``signoff sim signoff/glemira.toml im3 --corner ff_hot`` on the same tree
+reads -36.20 dBc with 52.7 mV. The table gives the same nodes at both
+corners from those two runs and from ``signoff sim records/crossings.toml
+headroom --corner x_ff_lowv`` on the same tree and ``signoff sim
+signoff/glemira.toml headroom --corner ff_hot`` at 752d135, which holds the
+same circuit (single leaves, range A, at rest). A swing is the largest
+peak excursion of any side of the nodes named.
+
+.. list-table:: Nodes at ff_hot and x_ff_lowv (07a9b57)
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+     - x_ff_lowv
+   * - V_CM (V)
+     - 0.594
+     - 0.486
+   * - M5 V_DS, mean over the two-tone (mV)
+     - 280 to 282
+     - 159 to 161
+   * - M5 least V_DS in the two-tone (mV)
+     - 220.7
+     - 91.7
+   * - M5, M4 and Gc sink V_DS less V_DSAT at rest (mV)
+     - 200, 56, 72
+     - 78, 52, 71
+   * - Gc tail V_DS less V_DSAT at rest (mV)
+     - 815
+     - 554
+   * - swing at section 1 node 1, section 1 output (mV)
+     - 18.2, 52.1
+     - 26.0, 49.0
+   * - swing at section 2 node 1, section 2 output (mV)
+     - 19.4, 58.6
+     - 37.0, 66.7
+   * - output product at 1.85 and 2.15 MHz (mV)
+     - 0.59, 0.82
+     - 0.80, 2.15
+   * - ota bench cubic_gc_a, cubic_unit_a, cubic_fed_a
+     - -2.57, -13.7, -7.7
+     - -1.06, -12.9, -6.7
+
+V_SUM is held near 0.33 V by the bias while V_CM follows vdd, so at 1.62 V
+M5 keeps about 9 mV over its V_DSAT at the trough of the output node. It is
+not the cause, and neither is any other margin. Each row of the next table
+comes from a copy of the x_ff_lowv deck of 07a9b57 with the one change
+named, run directly in ngspice.
+
+.. list-table:: One change at a time on the x_ff_lowv deck of 07a9b57
+   :header-rows: 1
+
+   * - Change
+     - im3_a (dBc)
+     - tone (mV)
+   * - none
+     - -28.81
+     - 59.3
+   * - vcm 40 mV higher (M5 least V_DS 127 mV)
+     - -28.68
+     - 60.1
+   * - vnc_a 40 mV lower (V_SUM, so M4 and the sinks lose 40 mV)
+     - -27.93
+     - 62.0
+   * - vdd 1.8 V (ff, 85 C, nominal passives)
+     - -29.88
+     - 59.4
+   * - Gm4 tails at 0.6 V x Gm
+     - -28.33
+     - 60.5
+   * - Gq tails at 0.6 V x Gm
+     - -29.03
+     - 59.2
+   * - Gm1 and Gm2 tails at 0.8 V x Gm
+     - -29.92
+     - 59.3
+   * - cancelling Gc pairs 15% wider, 15% narrower
+     - -29.39, -28.56
+     - 59.4, 59.2
+   * - section 2 node 1 scaled down 1.5 times (its Gm1 and Gm2 over 1.5,
+       its Gm4 times 1.5)
+     - -29.33
+     - 60.2
+   * - inputs 22.5 mV in place of 25 mV a side
+     - -31.31
+     - 53.1
+   * - section 2 Gq 0.85, 0.95 and 1.1 units in place of 0.765
+     - -30.15, -31.27, -32.76
+     - 58.7, 55.9, 51.4
+
+Moving M5, M4 and the sinks 40 mV either way changes the figure by under
+1 dB, and the same deck at 1.8 V still misses by 5 dB, so neither headroom
+nor the supply sets it. The transconductors are no less linear than at
+ff_hot, and making any one group more linear, or scaling down the busiest
+internal node, gains at most 1.1 dB. IM3 falls 2.5 dB for 0.92 dB less
+drive, so the distortion stays close to cubic. Only the damping of
+section 2 moves it by more than that.
+
+The cause is the shape of the passband. Its response rises towards the
+upper band edge at every corner, where section 2's upper pole peaks, and
+the tables below come from ``signoff sim signoff/glemira.toml ac --samples
+0`` at tt and ff_hot and ``signoff sim records/crossings.toml ac --corner
+x_ff_lowv --samples 0`` at 752d135 (the circuit of 07a9b57).
+
+.. list-table:: Range A response at the tones and products (dB, 752d135)
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - tt
+     - ff_hot
+     - x_ff_lowv
+   * - 1.85
+     - +0.37
+     - +0.04
+     - +0.96
+   * - 1.95
+     - +0.66
+     - +0.27
+     - +1.41
+   * - 2.05
+     - +0.95
+     - +0.53
+     - +1.86
+   * - 2.15
+     - +1.26
+     - +0.92
+     - +1.45
+   * - 2.25
+     - +1.42
+     - +1.42
+     - -2.61
+   * - peak, at (MHz)
+     - +1.43 at 2.235
+     - +3.18 at 2.565
+     - +1.93 at 2.085
+   * - fc_a, bw_a (MHz)
+     - 1.931, 0.931
+     - 2.303, 0.794
+     - 1.826, 0.791
+
+At ff and 85 C with nominal passives the centre is low and the band is
+narrow (Gc runs 4.10 times the unit transconductor there against 3.93 at
+tt, from the ota bench at both corners on the circuit of 07a9b57), so the
+peak of the upper edge falls at 2.085 MHz, between the tones and the upper
+product, and the edge beyond it falls 4 dB in 0.1 MHz. Section 2 then rings
+at the tones (node 1 swings twice as far as at ff_hot), and the small
+amplitude-dependent Gm of every transconductor moves a steep edge under the
+upper product, which is 2.7 times the lower one. At ff_hot the peak lies at
+2.565 MHz, well above the product. The schematic pair, which runs about 18%
+fast for want of its wiring (section 6.3), meets the row at the crossing:
+``signoff sim records/crossings.toml im3 --corner x_ff_lowv`` on the
+schematic pair (the options of section 5, tree of 07a9b57) reads
+-39.26 dBc with tones of 48.1 mV. The rising passband is taken to be the
+excess Q from the summing-node lag (section 6.4.1, and epsilon in section
+4). A fix must either lower that Q or keep the upper edge well above
+2.15 MHz for fast, hot devices at every passive corner, without a centre
+over 2.6 MHz at x_ss_lowrc.
+
+Attempts:
+
+1. Gm1 and Gm2 tails at 0.8 V x Gm in place of 0.6 (8001d43, seven tail
+   fingers in place of five, with every bench copy of them).
+   ``signoff sim records/crossings.toml im3 --corner x_ff_lowv`` at
+   8001d43 reads -29.92 dBc, and ``signoff sim signoff/glemira.toml im3``
+   at 8001d43 reads -38.01 dBc at tt, -36.93 at ss_cold and -36.26 at
+   ff_hot, with op_idd_a 0.980 mA at tt. Not kept (752d135 restores the
+   tails): 1.1 dB at the crossing for 32 uA of the 52 uA left under the
+   idd_a row.
+2. Every prototype transconductor 10% stronger (Gm1, Gm2 and Gm4 at 1.1
+   units, Gq at 2.033 units in section 1) and section 2's Q lowered further
+   (its Gq at 1.045 units, which is 0.95 units scaled by 1.1), on
+   copies of the im3 and ac decks of 07a9b57 and 8001d43 (the latter with
+   its tails at 0.6 again). The wider band lifts the upper edge and the
+   lower Q flattens it. im3_a reads -32.42 dBc at x_ff_lowv (tones
+   56.0 mV), -37.23 at tt, -40.58 at ss_cold and -35.91 at ff_hot, with
+   op_idd_a 0.972 mA at tt. The ac deck at tt reads fc_a 1.935 MHz, bw_a
+   0.917 MHz, gain_a 0.60 dB and ripple_a 2.14 dB. Noise, start-up and
+   headroom were not run. Not kept: it misses the row by 2.6 dB, leaves
+   ff_hot 0.3 dB closer to it, takes main_bw_a_typ within 17 kHz of its
+   limit, and would need the model and every bench copy of the
+   transconductors to follow.
+3. As 2 with section 2's Q lowered more. With section 2's Gq at 1.21 units
+   the crossing reads -33.39 dBc and bw_a at tt 0.821 MHz. With every
+   prototype transconductor 20% stronger (section 1 Gq 2.218, section 2 Gq
+   1.32 units) it reads -33.19 dBc and 0.891 MHz, with op_idd_a 0.986 mA at
+   x_ff_lowv. Both miss main_bw_a_typ (at least 0.9 MHz at tt). Not kept.
+
+No attempt reaches -35 dBc. The best figure that keeps main_bw_a_typ met
+is -32.42 dBc (attempt 2), and the circuit stays as at 07a9b57. The figures
+of attempts 2 and 3 come from copies of the decks, not from a commit.
+
 8. Real-number model
 ====================
 
