@@ -906,6 +906,122 @@ and the 1% envelope 3.7 to 29.3 us, the slowest after a change to range A at
 tt; the larger trim input pair (MIA, MIB) and the slower cancelling Gc pairs
 are the suspects, and neither has been isolated.
 
+The causes were isolated on a copy of the range_step deck of ``signoff sim
+signoff/glemira.toml range_step`` at 62452a7, with range_b driven by a
+source at 42.1 and 84.1 us, where glemira_ctrl moves it, and with the bias
+lines, the CMFB nodes and the Gc tails saved. A run takes about 4 minutes
+against more than 10 with the control logic. At tt the copy reads 13.65 us
+after the change to range B (output common mode) and 13.58 us after the
+change to range A (envelope), with the 1% envelope at 29.2 us, and at ff_hot
+21.36 us, against 14.40, 29.3 and 21.29 us of the bench at a21b793. Three
+causes add.
+
+- Floating slice B tails. In range A nothing drives the tail of a slice B
+  pair. After the change to range A the tail discharges through the pair
+  below threshold and then through leakage, so it falls by about n U_T for
+  every e-fold of time: the Gc main tail reads 0.69, 0.62 and 0.54 V at 1, 5
+  and 55 us, the cancelling one 0.83, 0.74 and 0.65 V, and their DC points
+  are 0.37 and 0.43 V. The pair's bulk is its tail, so the gate-to-bulk
+  capacitance of the slice B pairs, whose gates sit on the integrator nodes,
+  follows the tail voltage, and with the Gc pairs of section 2.17 it is a
+  visible part of C_T. Range A's envelope at 2.5 MHz reads 21.99 mV at the
+  operating point, 24.44 mV 16 us after the change back and 24.02 mV at the
+  end of the record, so the final value that the bench averages is itself
+  still moving. With every slice B tail held by an ideal switch in range A
+  the envelope reads 15.31, 19.10 and 21.71 mV with the tail at 0, 0.2 and
+  0.37 V, and with the crowbar below also removed it settles within 4.4 us.
+  The pairs' subthreshold Gm at these tail voltages is estimated at under
+  0.1% of Gc, so the drift is capacitive. What was listed as the slower
+  cancelling Gc pairs is the floating tail of both Gc parts. The schematic
+  pair carries no well capacitance, which is the likely reason for its
+  shorter figures.
+- Crowbar in the M4B gate switch. At the change to range B, rb rises within
+  0.2 us and MSN connects g4b to vcmfb, but rbn, which holds MSD on, falls
+  under 0.5 V only after about 0.7 us, because the third range inverter
+  drives about 1 pF from 2 uA. MSN and MSD in series short vcmfb to vss for
+  about 0.5 us. Every vcmfb falls to 0.01 V, M4A turns off, every node runs
+  0.94 V over vcm and then 0.36 V under it, and the trim's q swings from
+  0.555 V to 0.38 and 0.81 V and unwinds over 8 us. With MSD released by an
+  ideal source 50 ns before the change, the common mode after the change to
+  range B settles in 7.5 us instead of 13.7 us.
+- Ringing of the trim. With both faults removed by ideal means the output
+  common mode still settles in 7.5 us in both directions, and in 4.8 and
+  3.1 us with CI replaced by 100 pF, which freezes the trim. The slice B
+  devices do not switch together: M7B and the B tails follow rb, while the B
+  sinks, M5B and MSD follow rbn, 0.2 to 0.5 us later. The nodes kick by
+  about 0.3 V, q tilts by 50 to 70 mV, and the trim loop rings back with a
+  7 mV overshoot at 5 to 6 us. With CI at 6 um it settles in 11.5 and
+  14.7 us, at 12 um in 5.6 and 5.1 us. MIA and MIB at their former 2/2 um
+  change the figures by under 0.5 us, so the larger trim input pair is not a
+  cause.
+
+Three attempts were made, each on a copy of 62452a7 with the change written
+into the netlists of the diagnostic deck (the extracted pair, glemira_ota and
+glemira_bias), and none is kept. The table below gives the row's figure of
+each copy in us, with the change that settles last and the signal that sets
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - none (the copy of 62452a7)
+     - 13.65 (to B, common mode)
+     - not run
+     - 21.36 (to A, envelope)
+   * - 1. MSD 0.42/20 um, CI 12 um
+     - 13.48 (to B, common mode)
+     - not run
+     - not run
+   * - 2. B tails clamped, MSN removed, CI 12 um
+     - 14.30 (to B, common mode)
+     - 10.37 (to B, common mode)
+     - not run
+   * - 3. B tails clamped, MSD in series with an rs switch, CI 12 um
+     - 10.17 (to A, common mode)
+     - 9.37 (to B, common mode)
+     - 12.39 (to A, common mode)
+
+1. Resizes only. MSD at 0.42/20 um should limit the crowbar, and CI at
+   12 um damps the trim. The long MSD still carries a few uA against the 4 uA
+   of MP, every vcmfb falls to 0.65 V during the overlap and the nodes kick
+   by up to 1.1 V. The envelope after the change to range A still reads
+   10.97 us (1% at 28.0 us), because the tails still float.
+2. Every slice B tail (every glemira_ota and both Gc parts of the pair) is
+   pulled to vss in range A by an nfet_01v8 of 1/0.5 um gated by rbn. MSN
+   is removed and MSP widened to 8/0.35 um, so that g4b is switched by rbn
+   alone and MSD cannot overlap it, and CI is 12 um. The envelope after the
+   change to range A settles in 5.3 us, but M4B now joins only when rbn falls,
+   0.5 us after M7B, and the kick at the change to range B grows.
+3. The clamp and CI as in attempt 2, MSN and MSP kept, and MSD in series with
+   an nfet_01v8 of 1/0.5 um gated by rs, the first range inverter's output.
+   The pull-down then conducts only while both rs and rbn are high, so it
+   opens before MSN closes at the change to range B and closes after MSN
+   opens at the change to range A. The change to range B settles in 5.6 us
+   at tt, 9.4 us at ss_cold and 7.0 us at ff_hot, and the envelope after the
+   change to range A in 5.3 us at tt and 7.5 us at ff_hot. What is left is
+   the common mode and the trim's ringing. After the change to range A the B
+   tails and M7B leave 0.2 to 0.3 us before the B sinks, M5B and MSD, the
+   nodes fall by 0.33 V and the trim rings for 10 us. A stronger MDNB
+   (1/1 um, run at tt and ff_hot) or M7B slowed through MUMB and MBMN (run at
+   tt and ss_cold) moved the figures by at most 0.2 us, because every line
+   switched by rbn still lags rb. The third range inverter at four times its
+   current and width, so that rbn follows rb sooner, gives 9.36 us at tt and
+   11.37 us at ff_hot, still set by the common mode after the change to
+   range A.
+
+The clamp and the series switch change the architecture (a device in every
+transconductor, with rbn brought into glemira_ota, and a new rs line into
+the pair), so they need a review before they are drawn. The clamp also
+moves range A: at tt the envelope at 2.5 MHz reads 15.21 mV with the tails at
+vss against 21.99 mV now, so the unit MIM must follow, and the clamp voltage
+sets how far. None of the attempts ran through signoff, so range_step's
+figure and the 1% envelope figure of the bench are unchanged, and so is the
+settle count of glemira_ctrl.
+
 2.17 Output offset
 ------------------
 
@@ -1228,7 +1344,9 @@ short:
 - The trim integrator's input offset leaves a settled common-mode error of
   4.0 to 16.5 mV over the 30 typical samples under mismatch (section 2.19,
   three attempts). No sample's operating point falls back any more.
-- range_settle, section 2.16: 12.0 to 21.4 us at f780100.
+- range_settle, section 2.16: 12.0 to 21.4 us at f780100. The floating
+  slice B tails and the crowbar of the M4B gate switch need changes of
+  architecture, which wait for review.
 - The drawn pair's net Gc is 3.5% under the leaf's at the same sizes
   (section 8); the cause is not isolated.
 - The kick overshoot found by the CMFB design review (2.13.7).
