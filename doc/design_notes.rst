@@ -970,7 +970,7 @@ it.
      - ff_hot
    * - none (the copy of 62452a7)
      - 13.65 (to B, common mode)
-     - not run
+     - 12.47 (to B, common mode)
      - 21.36 (to A, envelope)
    * - 1. MSD 0.42/20 um, CI 12 um
      - 13.48 (to B, common mode)
@@ -1009,9 +1009,10 @@ it.
    (1/1 um, run at tt and ff_hot) or M7B slowed through MUMB and MBMN (run at
    tt and ss_cold) moved the figures by at most 0.2 us, because every line
    switched by rbn still lags rb. The third range inverter at four times its
-   current and width, so that rbn follows rb sooner, gives 9.36 us at tt and
-   11.37 us at ff_hot, still set by the common mode after the change to
-   range A.
+   current and width, so that rbn follows rb sooner, gives 9.36, 9.10 and
+   11.37 us at tt, ss_cold and ff_hot, still set by the common mode after the
+   change to range A. The longest 1% envelope time of that copy is 7.8 us
+   (tt), against 29.2, 17.8 and 12.5 us of the copy of 62452a7.
 
 The clamp and the series switch change the architecture (a device in every
 transconductor, with rbn brought into glemira_ota, and a new rs line into
