@@ -1661,9 +1661,12 @@ short:
 - The trim integrator's input offset leaves a settled common-mode error of
   4.0 to 16.5 mV over the 30 typical samples under mismatch (section 2.19,
   three attempts). No sample's operating point falls back any more.
-- range_settle, section 2.16: 12.0 to 21.4 us at f780100. The floating
+- range_settle, section 2.16: 12.1 to 21.4 us at 9ac5ba2. The floating
   slice B tails and the crowbar of the M4B gate switch need changes of
-  architecture, which wait for review.
+  architecture. Their plan was reviewed (design review, section 6): a clamp
+  to vss would spread the range ratio over its window and forward-bias the
+  idle pairs' drains, so the revised plan holds the tails near the summing
+  node from a source of their own, and sequences M7B after M5B.
 - The drawn pair's net Gc is 3.5% under the leaf's at the same sizes
   (section 8); the cause is not isolated.
 - The kick overshoot found by the CMFB design review (2.13.7).
@@ -1709,7 +1712,13 @@ their output is committed.
   and 608ec3d with the one-line changes named in section 2.17: its attempts.
 - ``signoff run signoff/glemira.toml -j 8`` at 608ec3d (attempt 3 with the
   cancelling pairs at 3/3) and at f780100, the circuit that section 2.17
-  keeps; the README's results come from the run at f780100.
+  keeps.
+- ``signoff run signoff/glemira.toml`` and ``signoff run
+  signoff/glemira_integrator.toml`` at 9ac5ba2, the runs of ``.ci/run`` on a
+  clean clone (25.6 minutes in all), with the CMFB loads of section 2.19, the
+  control logic and the model: the README's results and the datasheet come
+  from these runs. Both end SIGNOFF OPEN, with every failing row listed in
+  ``signoff/pending``, and every planted fault caught.
 
 6. Layout
 =========
@@ -1720,7 +1729,7 @@ DRC and LVS through the sign-off. Every device is a kit generator cell
 (``magic::gencell``), placed and strapped by explicit coordinates. The
 extracted pair replaces all four integrator instances of the filter in every
 testbench of ``signoff/glemira.toml``. A plot of the cell, made from the GDS by
-``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_f780100.png``.
+``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_9ac5ba2.png``.
 
 6.1 Floorplan
 -------------

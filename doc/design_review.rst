@@ -358,10 +358,10 @@ pair. Its two faults are below.
      - moderate
      - Not fixed yet. The argument of design notes 2.13.7 held for
        the proportional loop alone and is marked there as not holding with
-       the trim. The fix proposed is a clamp of q near its balance range or
-       a first stage that is gated off while vs is far from vcm, with the
-       overshoot and the Gc tail's V_SD added to the startup bench's figures.
-       Listed in ``signoff/pending`` (cmfb_kick_overshoot).
+       the trim. The startup bench now prints the overshoot and the Gc
+       tail's least V_SD. Three attempts at a gated trim first stage are
+       recorded in design notes 2.13.10, none kept. Listed in
+       ``signoff/pending`` (cmfb_kick_overshoot).
      - reviewer's runs; ``benches/startup.sp`` (recovery figure)
    * - C2
      - At ss, 1.62 V, -40 C in range A the DC operating point falls back to
@@ -374,3 +374,95 @@ pair. Its two faults are below.
        bench's fallback count is held to zero by op_fallbacks_cmloop
        (0 at tt, ss_cold and ff_hot).
      - ``benches/cmloop.sp`` (``op_fallbacks``)
+
+6. Review of the range-change plan
+==================================
+
+The causes of the slow range change (design notes, section 2.16) led to a
+plan: an nfet in every glemira_ota that clamps the idle slice B tail to vss
+in range A, a break-before-make switch for the gate of M4B (MSD in series
+with a device gated by rs, the first range inverter's output), CI at
+12 x 12 um, and the third range inverter four times stronger. The plan was
+reviewed before anything was drawn, with only the specification, the plan
+and the four leaf netlists. The review rebuilt the range change from the
+leaf netlists, reproduced the plan's own figures (idle tail 0.377 V at the
+operating point, vcmfb pulled to 0.013 V at the change to range B), and
+worked the cases below with decks of its own. None of the plan is drawn,
+and the floating tail stays listed in ``signoff/pending``
+(floating_tail_b), with range_settle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - With the tail at vss the idle pair is only weakly accumulated, and its
+       input capacitance per pin of a units=1 transconductor reads 58.2 fF in
+       range A against 49.2 fF in range B at ss, -40 C, 1.62 V and 54.1
+       against 59.1 fF at ff, 85 C, 1.62 V. The range A less range B
+       capacitance spans 19.6 fF over the corners against 5.4 fF with
+       today's floating tail, which by the review's estimate spreads the
+       range ratio by 6.5 to 10.4%, wider than its 1.94 to 2.06 window.
+     - serious
+     - The clamp is not drawn. A revised plan holds the tail at a defined
+       level near 0.45 to 0.55 V from a source of its own (the vcm divider,
+       about 134 kOhm, cannot take the idle pairs' leakage), re-centres the
+       ratio with slice B's size, and runs fc_ratio at every corner before
+       it is drawn.
+     - review decks; fc_ratio once built
+   * - D2
+     - The outputs sit at the summing node (0.32 to 0.40 V), so a tail at
+       vss forward-biases every idle pair's drain junction. The clamp
+       carries 120 nA per units=1 transconductor at fs, 85 C, 1.62 V, and
+       one integrator's differential output resistance falls by 20%.
+     - moderate
+     - As D1: a clamp level at or above the summing node.
+     - review decks
+   * - D3
+     - The break-before-make order at the change to range B rests on a
+       threshold race: rb moves when rs crosses the second inverter's trip
+       point while the series device still conducts. With 200 fF on rs the
+       stack carries 0.84 uA for 85 ns, vcmfb dips by 21 mV and the
+       common-mode kick grows from 0.65 to 0.79 V (ff, 85 C, 1.98 V).
+     - moderate
+     - A structural order: a lower trip point for the second inverter, or
+       MSN gated by a NOR of rs and a delayed copy, and rs buffered in each
+       pair.
+     - review decks; range_step once built
+   * - D4
+     - rs loads the first inverter, which is starved to 0.5 uA, and each
+       change starts 0.16 to 0.6 us later.
+     - minor
+     - As D3.
+     - review decks
+   * - D5
+     - CI at 12 x 12 um slows the common mode once the overlap is gone: 2.07
+       to 3.15 us (change to range B) and 1.96 to 2.98 us (change to range
+       A) at tt with 1.4 pF per node. The halving of the plan was measured
+       with the kick still present.
+     - moderate
+     - CI stays at 8.5 um, to be tuned with the new switch in place.
+     - review decks
+   * - D6
+     - The change to range B still kicks the common mode, because M7B is
+       enabled about 0.25 us before M5B (vbm_b at 1.02 V while vnc_b is
+       still at 0 V, 0.30 us after the edge at tt). The kick is +0.18 V with
+       1.4 pF loads even with no switch overlap.
+     - moderate
+     - M7B enabled after M5B, from a late signal derived from rbn or vnc_b.
+       Needed because the plan's own range_settle figures (9.4 to 11.4 us)
+       still miss the row.
+     - review decks; range_step once built
+
+The review found sound: the clamp's off-state leakage in range B (4.8 pA,
+range B Gm unchanged), its charge injection (about 5 fC), the voltage on
+every device at 1.98 V, the short float of g4b at both edges, the change to
+range A, rbn's load with the third inverter four times stronger, and the
+supply start-up with range_b at either level. It did not check the whole
+filter, the Gm-ratio spread over corners, the wire loads of the range lines,
+the sf and fs transients, or noise, IM3 and image rejection under the clamp.

@@ -39,10 +39,11 @@ figure is marked extracted core, schematic or model from the deck that its
 testbench ran, and the open rows are listed with their reasons from
 `signoff/pending`. The committed datasheet is generated from
 `signoff run signoff/glemira.toml` and `signoff run signoff/glemira_integrator.toml`
-at f780100, with its curves in `doc/sheet_*_f780100.png`. The tables below
-summarise the same run.
+at 9ac5ba2 (the runs of `.ci/run` on a clean clone, 25.6 minutes in all), with
+its curves in `doc/sheet_*_9ac5ba2.png`. The tables below summarise the same
+runs.
 
-`signoff run signoff/glemira.toml` at f780100 made every figure below, with
+`signoff run signoff/glemira.toml` at 9ac5ba2 made every figure below, with
 the drawn and extracted glemira_integrator in all four positions of the
 filter (every row that is not met stands in `signoff/pending` with its
 reason). Rows limited to tt by the specification show the other corners for
@@ -55,30 +56,36 @@ earlier circuit at 230b72f) and the runs in section 5.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.931 | (1.683) | (2.297) | met |
-| fc_a (MHz) | 1.4 to 2.6 | 1.931 | 1.683 | 2.297 | met |
-| fc_ratio, B over A | 1.94 to 2.06 | 1.991 | 1.996 | 1.991 | met |
-| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.932 | | | met |
-| main_gain_a (dB) | -2 to 2 | 0.60 | 0.13 | 1.68 | met |
-| main_gain_b (dB) | -2 to 2 | -0.09 | -0.50 | 1.17 | met |
-| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.0 worst of 30 | | | met, stretch met |
-| irr_b (dB) | at least 30 (stretch 40) | 49.1 worst of 30 | | | met, stretch met |
-| offset_i_a / offset_q_a (mV) | at most 10 | 7.04 / 7.23 (mean + 3 sigma); -8.52 / -8.82 (mean - 3 sigma) | | | met |
-| offset_i_b / offset_q_b (mV) | at most 10 | 4.24 / 4.82 (mean + 3 sigma); -6.15 / -5.10 (mean - 3 sigma) | | | met |
+| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.931 | (1.683) | (2.303) | met |
+| fc_a (MHz) | 1.4 to 2.6 | 1.931 | 1.683 | 2.303 | met |
+| fc_ratio, B over A | 1.94 to 2.06 | 1.991 | 1.996 | 1.989 | met |
+| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.931 | | | met |
+| main_gain_a (dB) | -2 to 2 | 0.60 | 0.13 | 1.71 | met |
+| main_gain_b (dB) | -2 to 2 | -0.08 | -0.49 | 1.20 | met |
+| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.5 worst of 30 | | | met, stretch met |
+| irr_b (dB) | at least 30 (stretch 40) | 51.2 worst of 30 | | | met, stretch met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 4.81 / 8.64 (mean + 3 sigma); -4.59 / -8.01 (mean - 3 sigma) | | | met |
+| offset_i_b / offset_q_b (mV) | at most 10 | 4.46 / 5.59 (mean + 3 sigma); -5.26 / -6.27 (mean - 3 sigma) | | | met |
 | im3_a (dBc) | at most -35 (stretch -45) | -36.1 | -37.2 | -36.2 | met, stretch missed |
-| noise_a, input-referred (uVrms) | at most 300 | 261.9 | 199.3 | 255.8 | met |
+| noise_a, input-referred (uVrms) | at most 300 | 261.9 | 199.3 | 254.7 | met |
 | idd_a (mA) | at most 1.0 at tt | 0.948 | (0.903) | (0.979) | met |
 | idd_b (mA) | at most 2.0 at tt | 1.887 | (1.798) | (1.947) | met |
-| cm_pm_a, CM loop margin (deg) | at least 45 | 82.4 | 85.5 | 80.5 | met |
-| cm_pm_b (deg) | at least 45 | 61.7 | 56.7 | 63.0 | met |
-| startup_a, CM error (mV) | at most 50 | 1.46 | 0.98 | 0.96 | met |
-| startup_b (mV) | at most 50 | 0.84 | 0.07 | 1.28 | met |
-| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.008 | 0.056 | 0.167 | met (model bench) |
-| model_fc_b (%) | at most 3 | 0.007 | 0.016 | 0.147 | met (model bench) |
-| ctrl_bench, ctrl_reset, flow_* | | | | | see below |
+| cm_pm_a, CM loop margin (deg) | at least 45 | 83.5 | 88.1 | 80.6 | met |
+| cm_pm_b (deg) | at least 45 | 64.3 | 61.2 | 64.8 | met |
+| startup_a, CM error (mV) | at most 50 | 1.87 | 0.90 | 1.27 | met |
+| startup_b (mV) | at most 50 | 0.89 | 0.10 | 1.79 | met |
+| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.009 | 0.056 | 0.180 | met |
+| model_fc_b (%) | at most 3 | 0.009 | 0.013 | 0.141 | met |
+| ctrl_bench, failures of the self-checking testbench | 0 | 0 | | | met |
+| ctrl_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_setup_slow / flow_setup_fast (ns) | at least 0 | 22.22 / 23.92 | | | met |
+| flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
+| flow_route, routing and antenna violations | 0 | 0 | | | met |
 
-The model rows come from `signoff sim signoff/glemira.toml model` at
-1532be0, on the same circuit and drawn pair (section 4 describes the model).
+The model rows come from the model bench of the same run, on the same
+circuit and drawn pair (section 4 describes the model). The ctrl rows come
+from the Verilator testbench around the model and the Icarus reset test,
+and the flow rows from the stock OpenROAD flow (section 5).
 
 The project's own rows, from the plan and its reviews, at the same run:
 
@@ -88,45 +95,44 @@ The project's own rows, from the plan and its reviews, at the same run:
 | epsilon_a / epsilon_b (largest) | at most 0.04 | 0.076 / 0.074 | 0.069 / 0.067 | 0.083 / 0.082 | missed (pending) |
 | epsilon_match, B against A (%) | at most 10 | 3.7 | 3.5 | 2.3 | met |
 | gamma_a / gamma_b (largest) | at most 0.005 | 0.038 / 0.038 | 0.029 / 0.029 | 0.058 / 0.058 | missed (pending) |
-| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.08 / 0.46 | 0.51 / 0.52 | 0.42 / 0.74 | met |
-| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 117.2 / 116.8 | 117.3 / 117.5 | 113.0 / 112.4 | met |
-| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.14 / 0.45 | 0.17 / 0.52 | 0.14 / 0.43 | B missed at ss_cold (pending) |
+| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.09 / 0.47 | 0.50 / 0.51 | 0.43 / 0.79 | met |
+| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 117.2 / 116.7 | 117.3 / 117.5 | 113.0 / 112.2 | met |
+| cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.12 / 0.36 | 0.15 / 0.42 | 0.12 / 0.36 | met |
 | gm_ratio_gc / gm_ratio_unit | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
-| range_settle (us) | at most 5 | 13.7 | 12.0 | 21.4 | missed (pending) |
-| headroom of every leaf (mV over V_DSAT) | at least 50 | 96 | 75 | 56 | met |
-| op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.2 to 18.1 | | | missed (pending) |
-| op_fallbacks_ac_mc / _offset_mc | 0 | 3 / 2 in sample 14 | | | missed (pending) |
+| range_settle with glemira_ctrl (us) | at most 5 | 14.22 | 12.08 | 21.39 | missed (pending) |
+| range_ready, ready after settling (us) | at least 0 | 10.80 | 22.14 | 18.61 | met |
+| headroom of every leaf (mV over V_DSAT) | at least 50 | 95.9 | 75.1 | 55.6 | met |
+| op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.0 to 16.5 | | | missed (pending) |
+| op_fallbacks_*, operating points from the transient fallback | 0 | 0 | 0 | 0 | met |
 
-The control logic's rows come from later runs. The range_step testbench
-now runs glemira_ctrl in the loop through d_cosim (`signoff sim
-signoff/glemira.toml range_step --corner C` at a21b793, one run for each
-corner). Its settling figures are timed from range_b's own edges over longer
-windows than at f780100, so range_settle reads differently. The flow figures
-come from `signoff sim signoff/glemira.toml flow --corner tt` at c990e89. The
-ctrl bench compiles the real-number model, which is not in this tree yet, so
-its rows stay pending.
+The same run prints figures that no row judges. The envelope after a range
+change comes within 1% of its final value in 29.2, 17.9 and 12.5 us at tt,
+ss_cold and ff_hot, inside glemira_ctrl's settle count of 40 us. The
+passband ripple is 2.05, 1.53 and 3.00 dB in range A and 2.22, 1.65 and
+4.44 dB in range B. After the common-mode kick of the startup testbench the
+kicked pair's Q node overshoots vcm by 246 to 344 mV and recovers to 5 mV in
+11.8 to 18.0 us (cmfb_kick_overshoot in `signoff/pending`).
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| range_ready, ready after settling (us) | at least 0 | 10.72 | 22.12 | 18.71 | met |
-| range_settle with glemira_ctrl (us) | at most 5 | 14.40 | 12.01 | 21.29 | missed (pending) |
-| settle_1pct, envelope within 1% (us) | none | 29.28 | 17.88 | 12.49 | record |
-| flow_setup_slow / flow_setup_fast (ns) | at least 0 | 22.22 / 23.92 | | | met |
-| flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
-| flow_route, routing and antenna violations | 0 | 0 | | | met |
+`signoff run signoff/glemira_integrator.toml` at 9ac5ba2 signs off the drawn
+pair alone: DRC with no error, an LVS match, the extraction, and the pair
+bench, whose common-mode loop margin reads 60.4, 56.4 and 61.3 deg at tt,
+ss_cold and ff_hot. Its rows stay open because the bench biases the pair
+with glemira_bias and loads it with glemira_ota, which are not drawn.
 
-The drawn pair (`doc/layout_glemira_integrator_f780100.png`) measures
+The drawn pair (`doc/layout_glemira_integrator_9ac5ba2.png`) measures
 393.1 x 1303.6 um (512,420 um2), passes DRC with no error and matches its LVS
-reference (`make core` at f780100).
+reference (`make core` at 9ac5ba2).
 
-![Drawn integrator pair](doc/layout_glemira_integrator_f780100.png)
+![Drawn integrator pair](doc/layout_glemira_integrator_9ac5ba2.png)
 
 The I output's response of range A at tt with the drawn pair, from
-`make sim` at dcf3524 (the circuit of `signoff run` at f780100):
+`make sim` at dcf3524 (the circuit of `signoff run` at f780100, whose
+range A centre differs from 9ac5ba2's by under 0.01 MHz):
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Four faults are planted as patches applied to a copy. The I path's Gm4 of each biquad with
+Four faults are planted as patches applied to a copy, and the runs at 9ac5ba2
+caught every one of them. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
 caught by LVS of the drawn pair. glemira_ctrl's settle counter one bit short
