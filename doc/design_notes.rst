@@ -1867,19 +1867,22 @@ fingers of one gate, bulk and channel length into 128 devices and drops 78
 dummies before the filter simulates it.
 
 The table gives the rows of ``signoff/glemira.toml`` for the circuit of
-f780100 (the repair of section 2.17): the extracted pair (``signoff run
-signoff/glemira.toml -j 8`` at f780100) beside the schematic pair with its
-estimated wire loads (``signoff sim signoff/glemira.toml ac ratios noise
-offset im3 startup cmloop range_step headroom rangepin ota -D pair_layout=
--D pair_schematic=build/sch/glemira_integrator.spice -D pair_extracted=`` at
-dbe6d18, which holds the same circuit). The unit MIM is set for 1.93 MHz
+9ac5ba2 (the repair of section 2.17 and the CMFB loads of section 2.19): the
+extracted pair (``signoff run signoff/glemira.toml`` at 9ac5ba2, in
+``.ci/run``) beside the schematic pair with its estimated wire loads
+(``signoff sim signoff/glemira.toml ac ratios noise offset im3 startup cmloop
+range_step headroom rangepin ota -D pair_layout= -D
+pair_schematic=build/sch/glemira_integrator.spice -D pair_extracted=`` at
+321d5d1, which holds the same circuit). The unit MIM is set for 1.93 MHz
 with the drawn pair, so the schematic pair, which lacks the wiring, runs
-about 18% fast and misses fc_a_typ and main_bw_a_typ there. A sample row
-gives the worst of its 30 samples (the least for irr, the largest for the
-rest); an offset row gives both 3-sigma bounds. The same comparison for the
-circuit of 230b72f, before the repair, is in the history of this file.
-The table was written from the two runs' ``spec/values.csv`` by a short
-script that is not kept; the figures are the runs' own.
+about 18% fast and misses fc_a_typ and main_bw_a_typ there. The headroom
+and ota benches simulate the leaves alone, so their figures are the same in
+both. A sample row gives the worst of its 30 samples (the least for irr,
+the largest for the rest), and an offset row gives both 3-sigma bounds. The
+model, ctrl and flow rows have no schematic counterpart and are left out.
+The comparison for the circuits of f780100 and 230b72f is in the history of
+this file. The table was written from the two runs' ``spec/values.csv`` by a
+short script that is not kept, and the figures are the runs' own.
 
 .. list-table::
    :header-rows: 1
@@ -1901,94 +1904,94 @@ script that is not kept; the figures are the runs' own.
    * - fc_a
      - 2.289
      - 1.931
-     - 1.983
+     - 1.984
      - 1.683
-     - 2.702
-     - 2.297
+     - 2.704
+     - 2.303
    * - fc_ratio
      - 1.991
      - 1.991
      - 1.997
      - 1.996
-     - 1.999
-     - 1.991
+     - 2
+     - 1.989
    * - irr_a
-     - 47.77 dB worst of 30
-     - 47.04 dB worst of 30
+     - 47.76 least of 30
+     - 47.53 least of 30
      -
      -
      -
      -
    * - irr_b
-     - 49.69 dB worst of 30
-     - 49.11 dB worst of 30
+     - 49.94 least of 30
+     - 51.24 least of 30
      -
      -
      -
      -
    * - irr_a_stretch
-     - 47.77 dB worst of 30
-     - 47.04 dB worst of 30
+     - 47.76 least of 30
+     - 47.53 least of 30
      -
      -
      -
      -
    * - irr_b_stretch
-     - 49.69 dB worst of 30
-     - 49.11 dB worst of 30
+     - 49.94 least of 30
+     - 51.24 least of 30
      -
      -
      -
      -
    * - offset_i_a
-     - -6.49 to 5.57 mV (mean -/+ 3 sigma)
-     - -8.52 to 7.04 mV (mean -/+ 3 sigma)
+     - 5.47 / -5.5
+     - 4.81 / -4.59
      -
      -
      -
      -
    * - offset_q_a
-     - -7.72 to 7.28 mV (mean -/+ 3 sigma)
-     - -8.82 to 7.23 mV (mean -/+ 3 sigma)
+     - 7.87 / -7.97
+     - 8.64 / -8.01
      -
      -
      -
      -
    * - offset_i_b
-     - -5.35 to 5.14 mV (mean -/+ 3 sigma)
-     - -6.15 to 4.24 mV (mean -/+ 3 sigma)
+     - 4.11 / -4.29
+     - 4.46 / -5.26
      -
      -
      -
      -
    * - offset_q_b
-     - -4.6 to 4.56 mV (mean -/+ 3 sigma)
-     - -5.1 to 4.82 mV (mean -/+ 3 sigma)
+     - 6.03 / -6.38
+     - 5.59 / -6.27
      -
      -
      -
      -
    * - im3_a
-     - -48.87
-     - -36.07
-     - -36.54
-     - -37.16
-     - -46.56
-     - -36.17
+     - -48.86
+     - -36.06
+     - -36.53
+     - -37.15
+     - -46.58
+     - -36.2
    * - im3_a_stretch
-     - -48.87
-     - -36.07
-     - -36.54
-     - -37.16
-     - -46.56
-     - -36.17
+     - -48.86
+     - -36.06
+     - -36.53
+     - -37.15
+     - -46.58
+     - -36.2
    * - noise_a
      - 241.4
      - 261.9
      - 221.8
      - 199.3
-     - 219.3
-     - 255.8
+     - 218.9
+     - 254.7
    * - idd_a
      - 0.9477
      - 0.9481
@@ -2005,67 +2008,67 @@ script that is not kept; the figures are the runs' own.
      -
    * - main_bw_a_typ
      - 1.083
-     - 0.9317
+     - 0.931
      -
      -
      -
      -
    * - main_gain_a
-     - 0.1502
-     - 0.6015
-     - -0.1926
-     - 0.1296
-     - 0.8687
-     - 1.676
+     - 0.1517
+     - 0.6033
+     - -0.1923
+     - 0.1301
+     - 0.8797
+     - 1.714
    * - main_gain_b
-     - -0.4409
-     - -0.08512
-     - -0.7166
-     - -0.4952
-     - 0.5167
-     - 1.17
+     - -0.4392
+     - -0.08286
+     - -0.7163
+     - -0.4946
+     - 0.5407
+     - 1.199
    * - cm_pm_a
-     - 95.63
-     - 82.44
-     - 95.95
-     - 85.55
-     - 95.68
-     - 80.48
+     - 98.59
+     - 83.47
+     - 103
+     - 88.12
+     - 95.47
+     - 80.64
    * - cm_pm_b
-     - 75.9
-     - 61.7
-     - 72.38
-     - 56.66
-     - 76.53
-     - 62.97
+     - 78.57
+     - 64.34
+     - 78.04
+     - 61.21
+     - 78.49
+     - 64.8
    * - startup_a
-     - 0.003175
-     - 1.459
-     - 0.01321
-     - 0.9808
-     - 0.01399
-     - 0.9562
+     - 0.002988
+     - 1.874
+     - 0.01333
+     - 0.9027
+     - 0.0144
+     - 1.266
    * - startup_b
-     - 0.006289
-     - 0.836
-     - 0.01441
-     - 0.07028
-     - 0.01305
-     - 1.278
+     - 0.001254
+     - 0.8862
+     - 0.0158
+     - 0.1003
+     - 0.01636
+     - 1.786
    * - cm_cross_a
-     - 0.1325
-     - 0.1386
-     - 0.1152
-     - 0.1734
-     - 0.1461
-     - 0.1443
+     - 0.0839
+     - 0.1153
+     - 0.07225
+     - 0.1469
+     - 0.09418
+     - 0.1221
    * - cm_cross_b
-     - 0.2129
-     - 0.4476
-     - 0.3181
-     - 0.5208
-     - 0.1905
-     - 0.4303
+     - 0.1361
+     - 0.3631
+     - 0.199
+     - 0.4191
+     - 0.1238
+     - 0.3579
    * - cm_gain_a
      - 117.3
      - 117.2
@@ -2075,11 +2078,11 @@ script that is not kept; the figures are the runs' own.
      - 113
    * - cm_gain_b
      - 116.7
-     - 116.8
+     - 116.7
      - 117.3
      - 117.5
-     - 112.4
-     - 112.4
+     - 112.2
+     - 112.2
    * - gm_ratio_gc
      - 2
      - 2
@@ -2095,19 +2098,19 @@ script that is not kept; the figures are the runs' own.
      - 2
      - 2
    * - alpha_a
-     - 52.2
-     - 60.3
+     - 52.21
+     - 60.31
      - 53.49
      - 61.07
-     - 42.26
-     - 49.5
+     - 42.27
+     - 49.51
    * - alpha_b
-     - 64.79
-     - 74.76
-     - 64.62
+     - 64.8
+     - 74.77
+     - 64.63
      - 73.78
-     - 52.08
-     - 60.8
+     - 52.1
+     - 60.82
    * - epsilon_a
      - 0.05232
      - 0.07571
@@ -2126,9 +2129,9 @@ script that is not kept; the figures are the runs' own.
      - 2.565
      - 3.711
      - 1.789
-     - 3.467
+     - 3.468
      - 1.365
-     - 2.314
+     - 2.315
    * - gamma_a
      - 0.03803
      - 0.03763
@@ -2144,26 +2147,33 @@ script that is not kept; the figures are the runs' own.
      - 0.0589
      - 0.05831
    * - node_ct_a
-     - 0.09034
-     - 0.07853
-     - 0.5762
-     - 0.5071
-     - 0.4879
-     - 0.4181
+     - 0.1053
+     - 0.0904
+     - 0.5628
+     - 0.4953
+     - 0.5037
+     - 0.4317
    * - node_ct_b
-     - 0.5273
-     - 0.458
-     - 0.5908
-     - 0.5203
-     - 0.8663
-     - 0.7432
+     - 0.5447
+     - 0.4732
+     - 0.5773
+     - 0.5086
+     - 0.9151
+     - 0.7852
    * - range_settle
-     - 6.12
-     - 13.67
-     - 7.499
-     - 12.01
-     - 5.503
-     - 21.37
+     - 6.049
+     - 14.22
+     - 7.515
+     - 12.08
+     - 5.164
+     - 21.39
+   * - range_ready
+     - 33.95
+     - 10.8
+     - 29.19
+     - 22.14
+     - 34.84
+     - 18.61
    * - headroom_bias
      - 113.9
      - 113.9
@@ -2186,12 +2196,12 @@ script that is not kept; the figures are the runs' own.
      - 71.11
      - 71.11
    * - headroom_cmfb
-     - 312.6
-     - 312.6
+     - 333.3
+     - 333.3
      - 214.4
      - 214.4
-     - 211.6
-     - 211.6
+     - 235.3
+     - 235.3
    * - range_crowbar
      - 0.3975
      - 0.3975
@@ -2200,19 +2210,19 @@ script that is not kept; the figures are the runs' own.
      - 0.5713
      - 0.5713
    * - rangepin_fc
-     - -9.181e-07
-     - -1.6e-07
-     - 8.406e-06
-     - -5.86e-06
-     - 5.135e-08
-     - 3.853e-07
+     - -3.471e-07
+     - 2.397e-07
+     - 8.604e-06
+     - 8.746e-06
+     - -4.127e-08
+     - 7.289e-09
    * - rangepin_idd
      - -3e-08
-     - 0
+     - 1e-08
      - -1.3e-07
-     - 4e-08
-     - -1e-08
-     - -5e-08
+     - 6e-08
+     - 2e-08
+     - 0
    * - op_fallbacks_ac
      - 0
      - 0
@@ -2270,15 +2280,15 @@ script that is not kept; the figures are the runs' own.
      - 0
      - 0
    * - op_fallbacks_ac_mc
-     - 3 worst of 30
-     - 3 worst of 30
+     - 0 worst of 30
+     - 0 worst of 30
      -
      -
      -
      -
    * - op_fallbacks_offset_mc
-     - 2 worst of 30
-     - 2 worst of 30
+     - 0 worst of 30
+     - 0 worst of 30
      -
      -
      -
@@ -2291,106 +2301,106 @@ script that is not kept; the figures are the runs' own.
      - 0
      - 0
    * - op_cm_cmloop_a
-     - 0.001232
-     - 0.00133
-     - 0.0128
-     - 0.01355
-     - 0.0111
-     - 0.01107
+     - 0.001103
+     - 0.0012
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_cmloop_b
-     - 7.84e-05
-     - 0.0001954
-     - 0.01156
-     - 0.01231
-     - 0.01287
-     - 0.0128
+     - 7.383e-05
+     - 6.008e-05
+     - 0.0116
+     - 0.01235
+     - 0.01324
+     - 0.01317
    * - op_cm_ac_a
-     - 0.001232
-     - 0.00133
-     - 0.0128
-     - 0.01355
-     - 0.0111
-     - 0.01107
+     - 0.001103
+     - 0.0012
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_ac_b
-     - 7.84e-05
-     - 0.0001954
-     - 0.01156
-     - 0.01231
-     - 0.01287
-     - 0.0128
+     - 7.384e-05
+     - 6.008e-05
+     - 0.0116
+     - 0.01235
+     - 0.01324
+     - 0.01317
    * - op_cm_noise_a
-     - 0.001232
-     - 0.00133
-     - 0.0128
-     - 0.01355
-     - 0.0111
-     - 0.01107
+     - 0.001103
+     - 0.0012
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_im3_a
-     - 0.001232
-     - 0.00133
-     - 0.0128
-     - 0.01355
-     - 0.0111
-     - 0.01107
+     - 0.001103
+     - 0.0012
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_range_step_a
-     - 0.001232
-     - 0.00133
-     - 0.0128
-     - 0.01355
-     - 0.0111
-     - 0.01107
+     - 0.001103
+     - 0.0012
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_ratios_a
-     - 0.001224
-     - 0.00132
-     - 0.0128
-     - 0.01355
-     - 0.01109
-     - 0.01106
+     - 0.001095
+     - 0.001191
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_ratios_b
-     - 7.733e-05
-     - 0.0001935
-     - 0.01156
-     - 0.01231
-     - 0.01287
-     - 0.0128
+     - 7.459e-05
+     - 5.894e-05
+     - 0.0116
+     - 0.01235
+     - 0.01324
+     - 0.01317
    * - op_cm_headroom_a
-     - 0.001224
-     - 0.001224
-     - 0.0128
-     - 0.0128
-     - 0.01098
-     - 0.01098
+     - 0.001095
+     - 0.001095
+     - 0.01284
+     - 0.01284
+     - 0.01133
+     - 0.01133
    * - op_cm_headroom_b
-     - 6.099e-05
-     - 6.099e-05
-     - 0.01141
-     - 0.01141
-     - 0.01283
-     - 0.01283
+     - 7.455e-05
+     - 7.455e-05
+     - 0.01145
+     - 0.01145
+     - 0.01319
+     - 0.01319
    * - op_cm_rangepin_open
-     - 0.001224
-     - 0.00132
-     - 0.0128
-     - 0.01355
-     - 0.01109
-     - 0.01106
+     - 0.001095
+     - 0.001191
+     - 0.01284
+     - 0.0136
+     - 0.01144
+     - 0.01141
    * - op_cm_ac_a_mc
-     - 13.58 mV worst of 30
-     - 18.12 mV worst of 30
+     - 15.66 worst of 30
+     - 16.46 worst of 30
      -
      -
      -
      -
    * - op_cm_ac_b_mc
-     - 20.37 mV worst of 30
-     - 11.72 mV worst of 30
+     - 11.47 worst of 30
+     - 12.78 worst of 30
      -
      -
      -
      -
    * - op_cm_offset_a_mc
-     - 13.58 mV worst of 30
-     - 18.12 mV worst of 30
+     - 15.66 worst of 30
+     - 16.46 worst of 30
      -
      -
      -
@@ -2431,12 +2441,19 @@ script that is not kept; the figures are the runs' own.
      - 1.946
      - 1.947
    * - op_idd_offset_a_mc
-     - 0.9772 mA worst of 30
-     - 0.9774 mA worst of 30
+     - 0.9773 worst of 30
+     - 0.9775 worst of 30
      -
      -
      -
      -
+
+The pair bench of ``signoff/glemira_integrator.toml`` reads a common-mode
+loop margin of 79.1, 79.9 and 78.3 deg at tt, ss_cold and ff_hot on the LVS
+reference (``signoff sim signoff/glemira_integrator.toml pair --schematic``
+at 321d5d1) against 60.4, 56.4 and 61.3 deg with the extracted pair
+(``signoff run`` at 9ac5ba2). The drawn pair's wiring capacitance lowers the
+CMFB loop's second pole, and no operating point of either run falls back.
 
 6.4 Design failures
 -------------------
