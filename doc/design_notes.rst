@@ -2452,8 +2452,9 @@ The pair bench of ``signoff/glemira_integrator.toml`` reads a common-mode
 loop margin of 79.1, 79.9 and 78.3 deg at tt, ss_cold and ff_hot on the LVS
 reference (``signoff sim signoff/glemira_integrator.toml pair --schematic``
 at 321d5d1) against 60.4, 56.4 and 61.3 deg with the extracted pair
-(``signoff run`` at 9ac5ba2). The drawn pair's wiring capacitance lowers the
-CMFB loop's second pole, and no operating point of either run falls back.
+(``signoff run`` at 9ac5ba2). The difference comes with the drawn pair's
+parasitics, whose share by node was not isolated, and no operating point of
+either run falls back.
 
 6.4 Design failures
 -------------------
