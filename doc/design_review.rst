@@ -359,7 +359,9 @@ pair. Its two faults are below.
      - Not fixed yet. The argument of design notes 2.13.7 held for
        the proportional loop alone and is marked there as not holding with
        the trim. The startup bench now prints the overshoot and the Gc
-       tail's least V_SD. Three attempts at a gated trim first stage are
+       tail's least V_SD: 246 to 344 mV and 0.10 V at ss_cold, with
+       recovery in 11.8 to 18.0 us (``signoff run`` at 9ac5ba2), figures
+       that differ from the review's own runs above. Three attempts at a gated trim first stage are
        recorded in design notes 2.13.10, none kept. Listed in
        ``signoff/pending`` (cmfb_kick_overshoot).
      - reviewer's runs; ``benches/startup.sp`` (recovery figure)
