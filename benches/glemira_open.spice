@@ -5,8 +5,8 @@
 * spice/glemira_biquad.spice and benches/fixture.spice
 
 .subckt glemira_biquad_open in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a
-+ vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss fb1_i fb1_q ctl1_i ctl1_q fb2_i fb2_q ctl2_i ctl2_q
-+ gq=1.848 pad1=10 pad2=10 gnd1=10
++ vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd vss fb1_i fb1_q ctl1_i ctl1_q fb2_i fb2_q ctl2_i ctl2_q gq=2.07
++ pad1=10 pad2=10 gnd1=10
 
 * ------------------------------------------------------------------ integrator pairs
 xint1 n1_i_p n1_i_n n1_q_p n1_q_n s1_i_p s1_i_n s1_q_p s1_q_n fb1_i fb1_q ctl1_i ctl1_q vcm vbp_a vbp_b vbm_a
@@ -16,18 +16,21 @@ xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q ct
 
 * ------------------------------------------------------------------ node 1
 * Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
-xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
-xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
-xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
-xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 tail=0.6
+* Gm2 and Gm4 run 1.12 units to widen the band that the extra Gq of section 2
+* narrows. Gm1 at 1.07 units holds the gain at the tones of the IM3 row near
+* 0 dB; with Gm1 = Gm2 they sat 1.4 dB up at 85 C.
+xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
+xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
+xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 tail=0.6
+xgm2_q out_q_n out_q_p s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 tail=0.6
 xgq_i  n1_i_n  n1_i_p  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 xgq_q  n1_q_n  n1_q_p  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units={gq}
 
 * ------------------------------------------------------------------ node 2
 * Gm4's input pair is twice as wide and long (pw=pl=2): in section 2 its offset
 * is the next largest share of the output offset after Gc's.
-xgm4_i n1_i_p  n1_i_n  s2_i_p s2_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
-xgm4_q n1_q_p  n1_q_n  s2_q_p s2_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1 pw=2 pl=2
+xgm4_i n1_i_p  n1_i_n  s2_i_p s2_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 pw=2 pl=2
+xgm4_q n1_q_p  n1_q_n  s2_q_p s2_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 pw=2 pl=2
 
 * ------------------------------------------------------------------ padding MIM
 * Brings every node to the C_T of the most heavily loaded one.
@@ -73,12 +76,16 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 
 * ------------------------------------------------------------------ sections
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
+* Gq of section 2 is 1.065 units against the prototype's 0.857 (0.765 x 1.12).
+* The summing-node lag puts a negative conductance of about epsilon Gu on each
+* node, which raised the upper band edge onto the IM3 tones and products at
+* 85 C; the extra 0.21 units take most of it out.
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc
 + vnc_a vnc_b rb rbn vdd vss fb_n1_1_i fb_n1_1_q ctl_n1_1_i ctl_n1_1_q fb_n2_1_i fb_n2_1_q ctl_n2_1_i
-+ ctl_n2_1_q glemira_biquad_open gq=1.848 pad1=2.98 pad2=5.38 gnd1=13.95
++ ctl_n2_1_q glemira_biquad_open gq=2.07 pad1=2.98 pad2=5.4 gnd1=13.95
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss fb_n1_2_i fb_n1_2_q ctl_n1_2_i ctl_n1_2_q fb_n2_2_i fb_n2_2_q ctl_n2_2_i
-+ ctl_n2_2_q glemira_biquad_open gq=0.765 pad1=3.72 pad2=5 gnd1=13.95
++ ctl_n2_2_q glemira_biquad_open gq=1.065 pad1=3.84 pad2=5.23 gnd1=13.95
 
 * ------------------------------------------------------------------ grounded MIM, section 1 output
 * As at node 1 of each section; the last node has the output load instead.

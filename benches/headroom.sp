@@ -19,10 +19,10 @@ xcasc sum_p sum_n node_p node_n cmfb vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd 0 gl
 xcmfb node_p node_n vcm cmfb vbp_a vdd 0 glemira_cmfb
 xgc vcm vcm sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
 xgcx vcm vcm sum_n sum_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
-xgm1 vcm vcm sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xgm2 vcm vcm sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xgq node_n node_p sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xgm4 node_p node_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
+xgm1 vcm vcm sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xgm2 vcm vcm sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xgq node_n node_p sum_p sum_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xgm4 node_p node_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
 
 .control
 set num_threads=1

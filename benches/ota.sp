@@ -20,14 +20,15 @@ ehold hold 0 xb.xsum 0 1
 
 * ------------------------------------------------------------------ sizes, as in the filter
 * Gc is the main transconductor less a small cancelling one, as in
-* glemira_integrator; unit is Gm4, fed is Gm1 and Gm2.
+* glemira_integrator; unit is the unit transconductor, fed is Gm2 (Gm1 runs
+* 1.07 units), q1 and q2 are the Gq of sections 1 and 2.
 vigc gc_in inp dc 0
 xgc gc_in inn gc_p gc_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
 xgcx gc_in inn gc_n gc_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
 vgc_p gc_p hold dc 0 ac 0
 vgc_n gc_n hold dc 0
 vifed fed_in inp dc 0
-xfed fed_in inn fed_p fed_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
+xfed fed_in inn fed_p fed_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
 vfed_p fed_p hold dc 0 ac 0
 vfed_n fed_n hold dc 0
 viunit unit_in inp dc 0
@@ -35,11 +36,11 @@ xunit unit_in inn unit_p unit_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=
 vunit_p unit_p hold dc 0 ac 0
 vunit_n unit_n hold dc 0
 viq1 q1_in inp dc 0
-xq1 q1_in inn q1_p q1_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
+xq1 q1_in inn q1_p q1_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
 vq1_p q1_p hold dc 0 ac 0
 vq1_n q1_n hold dc 0
 viq2 q2_in inp dc 0
-xq2 q2_in inn q2_p q2_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
+xq2 q2_in inn q2_p q2_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.065 tail=0.45
 vq2_p q2_p hold dc 0 ac 0
 vq2_n q2_n hold dc 0
 

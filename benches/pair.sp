@@ -17,11 +17,11 @@ ehold hold 0 xb.xsum 0 1
 * Gm4 read its nodes into held outputs. Padding and wire loads as in the filter.
 xpair i_p i_n q_p q_n si_p si_n sq_p sq_n fb_i fb_q ctl_i ctl_q
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
-xf_gm1_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_gm2_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_gq_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_gq_i i_n i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_gm4_i i_p i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
+xf_gm1_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_gm2_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_gq_i vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_gq_i i_n i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_gm4_i i_p i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
 xpad_i0 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xpad_i1 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xgnd_ip i_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
@@ -30,11 +30,11 @@ cw_ip i_p 0 20f
 cw_in i_n 0 20f
 cws_ip si_p 0 15f
 cws_in si_n 0 15f
-xf_gm1_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_gm2_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_gq_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_gq_q q_n q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_gm4_q q_p q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
+xf_gm1_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_gm2_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_gq_q vcm vcm sq_p sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_gq_q q_n q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_gm4_q q_p q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
 xpad_q0 q_p q_n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xpad_q1 q_n q_p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xgnd_qp q_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95

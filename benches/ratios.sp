@@ -24,11 +24,11 @@ ehold hold 0 xb.xsum 0 1
 * ------------------------------------------------------------------ section 1 node 1
 xn1_1 n1_1_i_p n1_1_i_n n1_1_q_p n1_1_q_n n1_1_si_p n1_1_si_n n1_1_sq_p n1_1_sq_n fb_n1_1_i fb_n1_1_q fb_n1_1_i fb_n1_1_q
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
-xf_n1_1_gm1_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_1_gm2_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_1_gq_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_n1_1_gq_i n1_1_i_n n1_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_n1_1_gm4_i n1_1_i_p n1_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
+xf_n1_1_gm1_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_n1_1_gm2_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_n1_1_gq_i vcm vcm n1_1_si_p n1_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_n1_1_gq_i n1_1_i_n n1_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_n1_1_gm4_i n1_1_i_p n1_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
 xpad_n1_1_i0 n1_1_i_p n1_1_i_n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xpad_n1_1_i1 n1_1_i_n n1_1_i_p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xgnd_n1_1_ip n1_1_i_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
@@ -37,11 +37,11 @@ cw_n1_1_ip n1_1_i_p 0 20f
 cws_n1_1_ip n1_1_si_p 0 15f
 cw_n1_1_in n1_1_i_n 0 20f
 cws_n1_1_in n1_1_si_n 0 15f
-xf_n1_1_gm1_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_1_gm2_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_1_gq_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_n1_1_gq_q n1_1_q_n n1_1_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848 tail=0.45
-xr_n1_1_gm4_q n1_1_q_p n1_1_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
+xf_n1_1_gm1_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_n1_1_gm2_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_n1_1_gq_q vcm vcm n1_1_sq_p n1_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_n1_1_gq_q n1_1_q_n n1_1_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07 tail=0.45
+xr_n1_1_gm4_q n1_1_q_p n1_1_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
 xpad_n1_1_q0 n1_1_q_p n1_1_q_n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xpad_n1_1_q1 n1_1_q_n n1_1_q_p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 xgnd_n1_1_qp n1_1_q_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
@@ -54,22 +54,22 @@ cws_n1_1_qn n1_1_sq_n 0 15f
 * ------------------------------------------------------------------ section 1 node 2
 xn2_1 n2_1_i_p n2_1_i_n n2_1_q_p n2_1_q_n n2_1_si_p n2_1_si_n n2_1_sq_p n2_1_sq_n fb_n2_1_i fb_n2_1_q fb_n2_1_i fb_n2_1_q
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
-xf_n2_1_gm4_i vcm vcm n2_1_si_p n2_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xr_n2_1_gm2_i n2_1_i_n n2_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xr_n2_1_gm1_i n2_1_i_p n2_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xpad_n2_1_i0 n2_1_i_p n2_1_i_n sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
-xpad_n2_1_i1 n2_1_i_n n2_1_i_p sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
+xf_n2_1_gm4_i vcm vcm n2_1_si_p n2_1_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xr_n2_1_gm2_i n2_1_i_n n2_1_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xr_n2_1_gm1_i n2_1_i_p n2_1_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xpad_n2_1_i0 n2_1_i_p n2_1_i_n sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xpad_n2_1_i1 n2_1_i_n n2_1_i_p sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xgnd_n2_1_ip n2_1_i_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 xgnd_n2_1_in n2_1_i_n 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 cw_n2_1_ip n2_1_i_p 0 20f
 cws_n2_1_ip n2_1_si_p 0 10f
 cw_n2_1_in n2_1_i_n 0 20f
 cws_n2_1_in n2_1_si_n 0 10f
-xf_n2_1_gm4_q vcm vcm n2_1_sq_p n2_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xr_n2_1_gm2_q n2_1_q_n n2_1_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xr_n2_1_gm1_q n2_1_q_p n2_1_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xpad_n2_1_q0 n2_1_q_p n2_1_q_n sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
-xpad_n2_1_q1 n2_1_q_n n2_1_q_p sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
+xf_n2_1_gm4_q vcm vcm n2_1_sq_p n2_1_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xr_n2_1_gm2_q n2_1_q_n n2_1_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xr_n2_1_gm1_q n2_1_q_p n2_1_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xpad_n2_1_q0 n2_1_q_p n2_1_q_n sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xpad_n2_1_q1 n2_1_q_n n2_1_q_p sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xgnd_n2_1_qp n2_1_q_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 xgnd_n2_1_qn n2_1_q_n 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 cw_n2_1_qp n2_1_q_p 0 20f
@@ -80,26 +80,26 @@ cws_n2_1_qn n2_1_sq_n 0 10f
 * ------------------------------------------------------------------ section 2 node 1
 xn1_2 n1_2_i_p n1_2_i_n n1_2_q_p n1_2_q_n n1_2_si_p n1_2_si_n n1_2_sq_p n1_2_sq_n fb_n1_2_i fb_n1_2_q fb_n1_2_i fb_n1_2_q
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
-xf_n1_2_gm1_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_2_gm2_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_2_gq_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
-xr_n1_2_gq_i n1_2_i_n n1_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
-xr_n1_2_gm4_i n1_2_i_p n1_2_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_2_i0 n1_2_i_p n1_2_i_n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xpad_n1_2_i1 n1_2_i_n n1_2_i_p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xf_n1_2_gm1_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_n1_2_gm2_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_n1_2_gq_i vcm vcm n1_2_si_p n1_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.065 tail=0.45
+xr_n1_2_gq_i n1_2_i_n n1_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.065 tail=0.45
+xr_n1_2_gm4_i n1_2_i_p n1_2_i_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xpad_n1_2_i0 n1_2_i_p n1_2_i_n sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84
+xpad_n1_2_i1 n1_2_i_n n1_2_i_p sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84
 xgnd_n1_2_ip n1_2_i_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 xgnd_n1_2_in n1_2_i_n 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 cw_n1_2_ip n1_2_i_p 0 20f
 cws_n1_2_ip n1_2_si_p 0 15f
 cw_n1_2_in n1_2_i_n 0 20f
 cws_n1_2_in n1_2_si_n 0 15f
-xf_n1_2_gm1_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_2_gm2_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xf_n1_2_gq_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
-xr_n1_2_gq_q n1_2_q_n n1_2_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.765 tail=0.45
-xr_n1_2_gm4_q n1_2_q_p n1_2_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xpad_n1_2_q0 n1_2_q_p n1_2_q_n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xpad_n1_2_q1 n1_2_q_n n1_2_q_p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xf_n1_2_gm1_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xf_n1_2_gm2_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xf_n1_2_gq_q vcm vcm n1_2_sq_p n1_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.065 tail=0.45
+xr_n1_2_gq_q n1_2_q_n n1_2_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.065 tail=0.45
+xr_n1_2_gm4_q n1_2_q_p n1_2_q_n hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xpad_n1_2_q0 n1_2_q_p n1_2_q_n sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84
+xpad_n1_2_q1 n1_2_q_n n1_2_q_p sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84
 xgnd_n1_2_qp n1_2_q_p 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 xgnd_n1_2_qn n1_2_q_n 0 sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 cw_n1_2_qp n1_2_q_p 0 20f
@@ -110,18 +110,18 @@ cws_n1_2_qn n1_2_sq_n 0 15f
 * ------------------------------------------------------------------ section 2 node 2
 xn2_2 n2_2_i_p n2_2_i_n n2_2_q_p n2_2_q_n n2_2_si_p n2_2_si_n n2_2_sq_p n2_2_sq_n fb_n2_2_i fb_n2_2_q fb_n2_2_i fb_n2_2_q
 + vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_integrator
-xf_n2_2_gm4_i vcm vcm n2_2_si_p n2_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xr_n2_2_gm2_i n2_2_i_n n2_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xpad_n2_2_i0 n2_2_i_p n2_2_i_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xpad_n2_2_i1 n2_2_i_n n2_2_i_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xf_n2_2_gm4_i vcm vcm n2_2_si_p n2_2_si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xr_n2_2_gm2_i n2_2_i_n n2_2_i_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xpad_n2_2_i0 n2_2_i_p n2_2_i_n sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
+xpad_n2_2_i1 n2_2_i_n n2_2_i_p sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
 cws_n2_2_ip n2_2_si_p 0 10f
 cl_n2_2_ip n2_2_i_p 0 0.5p
 cws_n2_2_in n2_2_si_n 0 10f
 cl_n2_2_in n2_2_i_n 0 0.5p
-xf_n2_2_gm4_q vcm vcm n2_2_sq_p n2_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.45 pw=2 pl=2
-xr_n2_2_gm2_q n2_2_q_n n2_2_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xpad_n2_2_q0 n2_2_q_p n2_2_q_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xpad_n2_2_q1 n2_2_q_n n2_2_q_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xf_n2_2_gm4_q vcm vcm n2_2_sq_p n2_2_sq_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.45 pw=2 pl=2
+xr_n2_2_gm2_q n2_2_q_n n2_2_q_p hold hold vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xpad_n2_2_q0 n2_2_q_p n2_2_q_n sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
+xpad_n2_2_q1 n2_2_q_n n2_2_q_p sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
 cws_n2_2_qp n2_2_sq_p 0 10f
 cl_n2_2_qp n2_2_q_p 0 0.5p
 cws_n2_2_qn n2_2_sq_n 0 10f

@@ -330,7 +330,7 @@ def range_step(folder):
     return figures | operating_point(folder, ("a",))
 
 
-OTA_SIZES = {"gc": 4.0, "unit": 1.0, "fed": 1.0, "q1": 1.848, "q2": 0.765}
+OTA_SIZES = {"gc": 4.0, "unit": 1.0, "fed": 1.12, "q1": 2.07, "q2": 1.065}
 GU = 17.6e-6                    # range A unit transconductance, per side
 # Gc is a main transconductor less a cancelling one: its pair gm says nothing of
 # the composite's degeneration, so none is printed for it.

@@ -19,9 +19,9 @@ xcasc si_p si_n i_p i_n vcmfb vbm_a vbm_b vpc vnc_a vnc_b rb rbn vdd 0 glemira_c
 xcmfb i_p i_n vcm vcmfb vbp_a vdd 0 glemira_cmfb
 xgc vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=4.9 tail=0.6435 pw=3 cq=0.26404
 xgcx vcm vcm si_n si_p vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=0.9 tail=0.3475 pw=4 pl=4
-xgm1 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xgm2 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1 tail=0.6
-xgq i_n i_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.848
+xgm1 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.07 tail=0.6
+xgm2 vcm vcm si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=1.12 tail=0.6
+xgq i_n i_p si_p si_n vbp_a vbp_b vbn_a vbn_b vdd 0 glemira_ota units=2.07
 xci1 i_p i_n sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
 xci2 i_n i_p sky130_fd_pr__cap_mim_m3_1 w=34.16 l=34.16
 xgi_p i_p 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -270,8 +270,8 @@ def test_sizes_read_from_the_netlist():
     levels = netlist.read(ROOT / "spice")
     sizes = {item.key: item.size for item in model_decks.transconductors(levels)}
     assert set(sizes) == set(model.OTA_KEYS)
-    assert float(sizes["gq_1"]["units"]) == pytest.approx(1.848)
-    assert float(sizes["gq_2"]["units"]) == pytest.approx(0.765)
+    assert float(sizes["gq_1"]["units"]) == pytest.approx(2.07)
+    assert float(sizes["gq_2"]["units"]) == pytest.approx(1.065)
     assert float(sizes["gc_main"]["units"]) > float(sizes["gc_cancel"]["units"])
 
 
