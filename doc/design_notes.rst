@@ -1567,6 +1567,99 @@ gamma_a and gamma_b stay open. They scale every transconductance of a node
 alike, so fc_ratio, main_gain and the model's centre frequency already
 carry their effect (model bench, section 8).
 
+2.21 IM3 with typical devices at 85 C
+-------------------------------------
+
+The specification's IM3 row holds at every corner, while the locked corners
+pair 85 C with fast devices and low passives only. The project row
+im3_a_tt_hot runs the im3 bench at tt, 85 C, 1.62 and 1.98 V. It read
+-31.39 and -32.37 dBc against -35 dBc (``signoff sim signoff/glemira.toml
+im3 --corner tt --at temp=85 --at vdd=1.98,1.62`` on the tree of c46666f).
+The cause is the one of section 7.1. From 27 to 85 C the unit transconductor
+falls 6.5% and the net Gc 4.3% (``signoff sim signoff/glemira.toml ota
+--corner tt --at temp=27,85``, same tree), so at 85 C and 1.62 V the centre
+falls to 1.840 MHz and the band narrows to 0.829 MHz (ac bench at that
+point). The peak of the upper edge, raised by the negative conductance that
+the summing-node lag puts on every node, then sits on the tones, which leave
+the filter at 57.9 mV for 50 mV in.
+
+A phase lead was tried first as a diagnostic: an ideal resistor in series
+with every MIM of the drawn pair, on a copy of its extracted netlist. With
+5 and 10 kOhm the row reads -34.12 and -36.55 dBc at 85 C and 1.62 V, but a
+fixed lead is twice as large in range B, where the lag it cancels is not, so
+10 kOhm takes fc_ratio to 1.953 and gain_b to -2.42 dB. It was not pursued.
+
+The attempts below lower section 2's Q by the negative conductance instead,
+which scales with the range as every transconductor does. Each ran on a copy
+of c46666f with the change named (``signoff sim signoff/glemira.toml ac im3
+noise --corner tt --samples 0``, whose im3 bench also runs the two points of
+the row, and ``ac --corner ss_cold --samples 0`` where given). Sizes are in
+units of Gu. The circuit before read gain_b -0.08 dB and noise_a
+261.9 uVrms at tt (``signoff run`` at 9ac5ba2).
+
+.. list-table:: Attempts at im3_a_tt_hot
+   :header-rows: 1
+
+   * - Change
+     - im3_a at 85 C, 1.62 / 1.98 V (dBc)
+     - im3_a at tt (dBc)
+     - bw_a at tt (MHz)
+     - gain_b at tt / ss_cold (dB)
+     - noise_a at tt (uVrms)
+   * - 1. Gm1, Gm2 and Gm4 at 1.1, Gq 2.033 and 1.045 (attempt 2 of
+       section 7.1)
+     - -34.32 / -34.88
+     - -37.23
+     - 0.917
+     - -0.07 / not run
+     - 228.8
+   * - 2. As 1 at 1.15, Gq 2.125 and 1.2
+     - -34.52 / -34.91
+     - -36.87
+     - 0.891
+     - -0.01 / not run
+     - not run
+   * - 3. As 1 with Gm1 at 1.0
+     - -37.55 / -38.51
+     - -41.09
+     - 0.916
+     - -1.72 / not run
+     - 261.3
+   * - 4. As 1 with Gm1 at 1.05
+     - -35.89 / -36.48
+     - -38.65
+     - 0.917
+     - -0.88 / -1.38
+     - 244.4
+   * - 5. Gm2 and Gm4 at 1.12, Gm1 at 1.05, Gq 2.07 and 1.065
+     - -36.50 / -37.12
+     - -39.21
+     - 0.932
+     - -1.19 / -1.73
+     - 247.0
+   * - 6. As 5 with Gm1 at 1.07
+     - -35.89 / -36.50
+     - -38.67
+     - 0.932
+     - -0.86 / -1.36
+     - 240.5
+
+Attempts 1 and 2 lower the peak and gain about 3 dB. The lower Q narrows
+the band, which the stronger loop transconductors give back, and 2 misses
+main_bw_a_typ all the same. Gm1
+then sets the gain at the tones, which the peak had raised by 1.4 dB at
+85 C. Attempt 3 meets the row by 2.5 dB but leaves gain_b 0.28 dB from its
+limit at tt, and ss_cold reads about 0.5 dB lower than tt in attempts 4 and
+5. Attempt 6 is kept (f1e1535): it holds main_bw_a_typ by 32 kHz where
+attempt 4 holds it by 17 kHz, and gain_b at ss_cold by 0.64 dB where
+attempt 5 holds it by 0.27 dB. Gm1, Gm2 and Gm4 keep their finger counts, so
+only the added Gq finger of each section raises idd_a, from 0.948 to
+0.972 mA. That finger loads node 1 of each section, and the padding MIMs
+were reset to 2.98, 5.4, 3.84 and 5.23 um, which takes the C_T spread to
+0.007% in range A and 0.46% in range B at tt (ratios bench at f1e1535).
+The attempts ran with the old padding; the figures of the kept circuit at
+every corner come from the whole run named in section 5.
+
 3. First-cut ratios
 ===================
 
