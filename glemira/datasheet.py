@@ -95,7 +95,7 @@ CTRL_PINS = [
     ["rst_n", "input", "asynchronous reset, active low, released synchronously"],
     ["range_req", "input", "requested range, asynchronous to clk"],
     ["range_b", "output", "registered range select to glemira"],
-    ["ready", "output", "high once the range has been stable for the settle count"],
+    ["ready", "output", "high once range_b has been stable for 1280 cycles (40 us)"],
 ]
 
 CONDITIONS = [
@@ -104,7 +104,7 @@ CONDITIONS = [
     ["Temperature", "-40", "27", "85", "C"],
     ["Reference current into iref", "", "10", "", "uA"],
     ["Source resistance of each input", "", "2", "", "kOhm"],
-    ["Load capacitance of each output", "", "0.5", "", "pF"],
+    ["Load capacitance of each output", "0.5", "0.5", "0.5", "pF"],
     ["Input common mode", "", "vcm", "", ""],
     ["clk frequency of glemira_ctrl", "", "32", "", "MHz"],
 ]
@@ -324,6 +324,8 @@ class Datasheet:
             title("2.3 Operating conditions", "-"),
             "The filter is specified over the conditions below.\n",
             grid(CONDITIONS),
+            "The rows hold for the load given. The output load is part of the last node's capacitance, so "
+            "the centre frequency moves with it, and a load other than 0.5 pF was not run.\n",
             f"The testbenches run at the corners below, and the mismatch runs take {self.samples()} "
             "fixed-seed samples at tt.\n",
             grid(corners),
@@ -353,9 +355,15 @@ class Datasheet:
             title("3.1 Specification rows", "-"),
             "The rows of the specification are given below.\n",
             results_table(self.filter, [row for row in self.filter.rows if row.locked], "R1"),
+            "fc_a_typ is met only for the slice B tail voltages that the operating point and a power-up leave. "
+            "The slice B tails float in range A, and with every one of them at vss the "
+            "range A centre at tt falls below the row's 1.9 MHz (floating_tail_b in section 6).\n",
             title("3.2 Design rows", "-"),
             "The rows that the design adds for its sizing, loops, headroom and range pin are given below.\n",
             results_table(self.filter, [row for row in own if not row.name.startswith("op_")], "R1"),
+            "range_step measures range_settle and range_ready against a final value that is still moving. "
+            "After a change to range A the response near the upper band edge still drifts when ready rises, "
+            "because the slice B tails float (floating_tail_b in section 6).\n",
             title("3.3 Operating points", "-"),
             "Each testbench also reports its operating point, which is held by the rows below.\n",
             results_table(self.filter, [row for row in own if row.name.startswith("op_")], "R1"),

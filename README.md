@@ -82,6 +82,11 @@ earlier circuit at 230b72f) and the runs in section 5.
 | flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
 | flow_route, routing and antenna violations | 0 | 0 | | | met |
 
+fc_a_typ is met only for the slice B tail voltages that the operating point
+and a power-up leave. The slice B tails float in range A, and with every one
+of them at vss the range A centre at tt falls below 1.9 MHz (floating_tail_b
+in `signoff/pending`).
+
 The model rows come from the model bench of the same run, on the same
 circuit and drawn pair (section 4 describes the model). The ctrl rows come
 from the Verilator testbench around the model and the Icarus reset test,
@@ -100,11 +105,13 @@ The project's own rows, from the plan and its reviews, at the same run:
 | cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.12 / 0.36 | 0.15 / 0.42 | 0.12 / 0.36 | met |
 | gm_ratio_gc / gm_ratio_unit | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
 | range_settle with glemira_ctrl (us) | at most 5 | 14.22 | 12.08 | 21.39 | missed (pending) |
-| range_ready, ready after settling (us) | at least 0 | 10.80 | 22.14 | 18.61 | met |
+| range_ready, ready's rise after the settling that range_step measures (us) | at least 0 | 10.80 | 22.14 | 18.61 | met |
 | headroom of every leaf (mV over V_DSAT) | at least 50 | 95.9 | 75.1 | 55.6 | met |
 | op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.0 to 16.5 | | | missed (pending) |
 | op_fallbacks_*, operating points from the transient fallback | 0 | 0 | 0 | 0 | met |
 
+range_step takes range_settle and range_ready against a final value that is
+still moving, because the slice B tails float in range A (floating_tail_b).
 The same run prints figures that no row judges. The envelope after a range
 change comes within 1% of its final value in 29.2, 17.9 and 12.5 us at tt,
 ss_cold and ff_hot, inside glemira_ctrl's settle count of 40 us. The
@@ -216,10 +223,13 @@ The top cell `glemira` has the ports below.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | in_i_p, in_i_n, in_q_p, in_q_n | input | differential I and Q inputs at V_CM |
-| out_i_p, out_i_n, out_q_p, out_q_n | output | last integrator nodes, capacitive load only |
+| out_i_p, out_i_n, out_q_p, out_q_n | output | last integrator nodes, 0.5 pF load each |
 | iref | input | 10 uA reference current into the pin |
 | range_b | input | 0 selects range A, 1 selects range B, CMOS levels |
 | vcm | output | common-mode reference (0.30 of vdd), high impedance |
+
+The rows hold with 0.5 pF on each output. The load is part of the last
+node's capacitance, so the centre frequency moves with it.
 
 The control logic glemira_ctrl (`rtl/glemira_ctrl.sv`) sits in the
 baseband's 32 MHz clock domain and drives the filter's range_b pin. Its ports
@@ -231,7 +241,7 @@ are listed below.
 | rst_n | input | reset, active low, asserted asynchronously and released through two flip-flops |
 | range_req | input | requested range, asynchronous to clk |
 | range_b | output | registered range select to the filter |
-| ready | output | high once the filter has settled in the range that range_b selects |
+| ready | output | high once range_b has been stable for 1280 cycles (40.0 us) |
 
 range_req passes a two-flip-flop synchroniser. A new value is taken once both
 stages hold it, so range_b follows and ready falls on the third rising clock
@@ -240,7 +250,11 @@ request that the first stage holds for one cycle only, because it was
 withdrawn, leaves range_b and ready unchanged. ready rises 1280 cycles (40.0 us) after range_b last moved, and
 1282 cycles after rst_n rises, and a change during the count starts it again.
 The count is the longest measured range change (29.3 us for the envelope to
-come within 1% after a change to range A at tt) plus 36%. Because ready can
+come within 1% after a change to range A at tt) plus 36%. That figure is
+taken against a final value that is still moving. After a change to range A
+the response near the upper band edge still drifts when ready rises, because
+the slice B tails float in range A (floating_tail_b in `signoff/pending`).
+Because ready can
 stay high for up to three cycles after range_req moves, the baseband must
 trust ready only once range_b equals its request.
 
