@@ -468,3 +468,25 @@ range A, rbn's load with the third inverter four times stronger, and the
 supply start-up with range_b at either level. It did not check the whole
 filter, the Gm-ratio spread over corners, the wire loads of the range lines,
 the sf and fs transients, or noise, IM3 and image rejection under the clamp.
+
+7. Later findings
+=================
+
+The finding below came from a run outside the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - tt, 85 C, 1.62 V: the upper band edge peaks on the IM3 tones,
+       -31.4 dBc against -35.
+     - serious
+     - Section 2's Gq raised against the summing-node lag, Gm2 and Gm4 at
+       1.12 units, Gm1 at 1.07.
+     - im3_a_tt_hot
