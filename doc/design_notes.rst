@@ -2819,6 +2819,144 @@ and 0.427 there. Every other row holds; fc_a comes within 10% of its
 limits at x_ss_lowrc (2.537 MHz) and x_ff_highrc (1.514 MHz, 8% over 1.4),
 and noise_a at x_ff_lowv is 281.3 uVrms against 300.
 
+The circuit of section 2.21 was run at the same crossings and at two more,
+typical devices and passives at 85 C with 1.62 V (x_tt_hot_lowv) and 1.98 V
+(x_tt_hot_hiv): ``signoff sim records/crossings.toml ota headroom ac im3
+noise cmloop --corner x_ss_cold,x_ff_lowv,x_ss_lowrc,x_ff_highrc,x_tt_cold,x_tt_hot_lowv,x_tt_hot_hiv
+--samples 0`` at f1e1535.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - x_ss_cold
+     - x_tt_cold
+     - x_ff_lowv
+     - x_ss_lowrc
+     - x_ff_highrc
+     - x_tt_hot_lowv
+     - x_tt_hot_hiv
+   * - ota gm_ratio_unit (1.994 to 2.006)
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+     - 1.9998
+   * - headroom, least margin (50 mV)
+     - 93.9
+     - 97.1
+     - 51.8
+     - 94.1
+     - 54.3
+     - 49.6
+     - 88.9
+   * - fc_a (1.4 to 2.6 MHz)
+     - 2.050
+     - 2.053
+     - 1.828
+     - 2.538
+     - 1.518
+     - 1.843
+     - 1.858
+   * - fc_ratio (1.94 to 2.06)
+     - 1.997
+     - 1.994
+     - 1.977
+     - 1.997
+     - 1.977
+     - 1.981
+     - 1.987
+   * - gain_a (-2 to 2 dB)
+     - -0.42
+     - -0.45
+     - 0.06
+     - 0.09
+     - -0.48
+     - -0.04
+     - 0.04
+   * - gain_b (-2 to 2 dB)
+     - -1.05
+     - -1.10
+     - -0.64
+     - -0.57
+     - -1.18
+     - -0.73
+     - -0.61
+   * - ripple_a (dB)
+     - 1.43
+     - 1.58
+     - 3.02
+     - 1.47
+     - 4.76
+     - 2.73
+     - 2.57
+   * - im3_a (-35 dBc)
+     - -39.1
+     - -41.5
+     - -34.1
+     - -40.6
+     - -40.2
+     - -35.8
+     - -36.4
+   * - M5 least V_DS in the two-tone (mV)
+     - 97
+     - 117
+     - 103
+     - 127
+     - 111
+     - 78
+     - 168
+   * - noise_a (300 uVrms)
+     - 200.6
+     - 202.6
+     - 260.4
+     - 172.2
+     - 215.8
+     - 261.8
+     - 261.1
+   * - cm_pm_a (45 deg)
+     - 86.6
+     - 86.1
+     - 84.0
+     - 84.7
+     - 86.0
+     - 82.5
+     - 81.2
+   * - cm_pm_b (45 deg)
+     - 61.1
+     - 62.2
+     - 67.8
+     - 60.5
+     - 68.6
+     - 66.7
+     - 65.0
+   * - cm_gain_a (60 dB)
+     - 116.8
+     - 117.1
+     - 105.1
+     - 116.8
+     - 104.3
+     - 106.7
+     - 114.8
+   * - cm_cross_b (0.5)
+     - 0.428
+     - 0.394
+     - 0.339
+     - 0.440
+     - 0.327
+     - 0.354
+     - 0.355
+
+im3_a now holds at both new crossings and at every crossing but x_ff_lowv,
+where it reads -34.1 dBc (section 7.1). The cascode's saturation margin at
+x_tt_hot_lowv is 49.6 mV against the 50 mV row. ``signoff sim
+records/crossings.toml headroom --corner x_tt_hot_lowv`` on the tree of
+c46666f, before section 2.21, reads the same 49.6 mV, so the miss comes with
+the crossing and not with the change. It is not mended and stands in
+signoff/pending (crossing_headroom). Every other row holds.
+
 7.1 IM3 at x_ff_lowv
 --------------------
 
@@ -3013,6 +3151,12 @@ Attempts:
 No attempt reaches -35 dBc. The best figure that keeps main_bw_a_typ met
 is -32.42 dBc (attempt 2), and the circuit stays as at 07a9b57. The figures
 of attempts 2 and 3 come from copies of the decks, not from a commit.
+
+The circuit of section 2.21 (f1e1535), which takes section 2's Q lower and
+sets Gm1 for the tones' gain, reads -34.08 dBc here with tones of 51.2 mV,
+and -35.65 dBc at ff, 85 C and 1.98 V with nominal passives (the crossing
+run above, whose im3 bench also ran the points of im3_a_tt_hot at each
+corner).
 
 8. Real-number model
 ====================
