@@ -43,49 +43,47 @@ at 9ac5ba2 (the runs of `.ci/run` on a clean clone, 25.6 minutes in all), with
 its curves in `doc/sheet_*_9ac5ba2.png`. The tables below summarise the same
 runs.
 
-`signoff run signoff/glemira.toml` at 9ac5ba2 made every figure below, with
+`signoff run signoff/glemira.toml` at c6febac made every figure below, with
 the drawn and extracted glemira_integrator in all four positions of the
 filter (every row that is not met stands in `signoff/pending` with its
-reason). Rows limited to tt by the specification show the other corners for
-information where the run made them. The offset rows give the mean plus 3 sigma
-that the row judges, with the mean less 3 sigma beside it, and the
-image rejection rows the worst of the fixed-seed 30-sample mismatch run at
-tt. The design notes (`doc/design_notes.rst`) give the offset repair behind
-this circuit in section 2.17, the schematic comparison in section 6.3 (of the
-earlier circuit at 230b72f) and the runs in section 5.
+reason). That run of `.ci/run` on a clean clone ended SIGNOFF FAIL for one
+item only, a pending row for im3_a_tt_hot under which nothing failed, and
+bfa9961 removes that row. Rows limited to tt by the specification show the
+other corners for information where the run made them. The offset rows give
+the mean plus 3 sigma that the row judges, with the mean less 3 sigma beside
+it, and the image rejection rows the worst of the fixed-seed 30-sample
+mismatch run at tt. The design notes (`doc/design_notes.rst`) give the
+offset repair behind this circuit in section 2.17, the lower Q of section 2
+and the sizes of Gm1, Gm2 and Gm4 in section 2.21, the schematic comparison
+in section 6.3 (of the earlier circuit at 321d5d1) and the runs in section 5.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.931 | (1.683) | (2.303) | met |
-| fc_a (MHz) | 1.4 to 2.6 | 1.931 | 1.683 | 2.303 | met |
-| fc_ratio, B over A | 1.94 to 2.06 | 1.991 | 1.996 | 1.989 | met |
-| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.931 | | | met |
-| main_gain_a (dB) | -2 to 2 | 0.60 | 0.13 | 1.71 | met |
-| main_gain_b (dB) | -2 to 2 | -0.08 | -0.49 | 1.20 | met |
-| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 47.5 worst of 30 | | | met, stretch met |
-| irr_b (dB) | at least 30 (stretch 40) | 51.2 worst of 30 | | | met, stretch met |
-| offset_i_a / offset_q_a (mV) | at most 10 | 4.81 / 8.64 (mean + 3 sigma); -4.59 / -8.01 (mean - 3 sigma) | | | met |
-| offset_i_b / offset_q_b (mV) | at most 10 | 4.46 / 5.59 (mean + 3 sigma); -5.26 / -6.27 (mean - 3 sigma) | | | met |
-| im3_a (dBc) | at most -35 (stretch -45) | -36.1 | -37.2 | -36.2 | met, stretch missed |
-| noise_a, input-referred (uVrms) | at most 300 | 261.9 | 199.3 | 254.7 | met |
-| idd_a (mA) | at most 1.0 at tt | 0.948 | (0.903) | (0.979) | met |
-| idd_b (mA) | at most 2.0 at tt | 1.887 | (1.798) | (1.947) | met |
-| cm_pm_a, CM loop margin (deg) | at least 45 | 83.5 | 88.1 | 80.6 | met |
+| fc_a_typ, range A centre (MHz) | 1.9 to 2.1 at tt | 1.934 | (1.685) | (2.259) | met |
+| fc_a (MHz) | 1.4 to 2.6 | 1.934 | 1.685 | 2.259 | met |
+| fc_ratio, B over A | 1.94 to 2.06 | 1.992 | 1.996 | 1.987 | met |
+| main_bw_a_typ, range A bandwidth (MHz) | 0.9 to 1.1 at tt | 0.930 | | | met |
+| main_gain_a (dB) | -2 to 2 | -0.21 | -0.77 | 0.70 | met |
+| main_gain_b (dB) | -2 to 2 | -0.86 | -1.36 | 0.14 | met |
+| irr_a, image rejection A (dB) | at least 30 (stretch 40) | 48.6 worst of 30 | | | met, stretch met |
+| irr_b (dB) | at least 30 (stretch 40) | 52.0 worst of 30 | | | met, stretch met |
+| offset_i_a / offset_q_a (mV) | at most 10 | 4.96 / 9.05 (mean + 3 sigma); -4.66 / -8.43 (mean - 3 sigma) | | | met |
+| offset_i_b / offset_q_b (mV) | at most 10 | 4.51 / 5.76 (mean + 3 sigma); -5.28 / -6.47 (mean - 3 sigma) | | | met |
+| im3_a (dBc) | at most -35 (stretch -45) | -38.6 | -42.3 | -37.1 | met, stretch missed |
+| noise_a, input-referred (uVrms) | at most 300 | 240.2 | 188.8 | 244.8 | met |
+| idd_a (mA) | at most 1.0 at tt | 0.972 | | | met |
+| idd_b (mA) | at most 2.0 at tt | 1.935 | | | met |
+| cm_pm_a, CM loop margin (deg) | at least 45 | 83.5 | 88.2 | 80.7 | met |
 | cm_pm_b (deg) | at least 45 | 64.3 | 61.2 | 64.8 | met |
-| startup_a, CM error (mV) | at most 50 | 1.87 | 0.90 | 1.27 | met |
-| startup_b (mV) | at most 50 | 0.89 | 0.10 | 1.79 | met |
-| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.009 | 0.056 | 0.180 | met |
-| model_fc_b (%) | at most 3 | 0.009 | 0.013 | 0.141 | met |
+| startup_a, CM error (mV) | at most 50 | 1.77 | 1.41 | 1.23 | met |
+| startup_b (mV) | at most 50 | 0.88 | 0.09 | 1.77 | met |
+| model_fc_a, model against transistors, range A fc (%) | at most 3 | 0.008 | 0.060 | 0.027 | met |
+| model_fc_b (%) | at most 3 | 0.010 | 0.018 | 0.020 | met |
 | ctrl_bench, failures of the self-checking testbench | 0 | 0 | | | met |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_setup_slow / flow_setup_fast (ns) | at least 0 | 22.22 / 23.92 | | | met |
 | flow_hold_slow / flow_hold_fast (ns) | at least 0 | 0.84 / 0.10 | | | met |
 | flow_route, routing and antenna violations | 0 | 0 | | | met |
-
-fc_a_typ is met only for the slice B tail voltages that the operating point
-and a power-up leave. The slice B tails float in range A, and with every one
-of them at vss the range A centre at tt falls below 1.9 MHz (floating_tail_b
-in `signoff/pending`).
 
 The model rows come from the model bench of the same run, on the same
 circuit and drawn pair (section 4 describes the model). The ctrl rows come
@@ -96,33 +94,34 @@ The project's own rows, from the plan and its reviews, at the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| alpha_a / alpha_b (least over nodes) | at least 45 | 60.3 / 74.8 | 61.1 / 73.8 | 49.5 / 60.8 | met |
-| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.076 / 0.074 | 0.069 / 0.067 | 0.083 / 0.082 | missed (pending) |
+| alpha_a / alpha_b (least over nodes) | at least 45 | 59.0 / 72.8 | 59.6 / 71.7 | 48.5 / 59.3 | met |
+| epsilon_a / epsilon_b (largest) | at most 0.04 | 0.076 / 0.074 | 0.069 / 0.068 | 0.084 / 0.083 | missed (pending) |
 | epsilon_match, B against A (%) | at most 10 | 3.7 | 3.5 | 2.3 | met |
-| gamma_a / gamma_b (largest) | at most 0.005 | 0.038 / 0.038 | 0.029 / 0.029 | 0.058 / 0.058 | missed (pending) |
-| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.09 / 0.47 | 0.50 / 0.51 | 0.43 / 0.79 | met |
-| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 117.2 / 116.7 | 117.3 / 117.5 | 113.0 / 112.2 | met |
+| gamma_a / gamma_b (largest) | at most 0.005 | 0.039 / 0.039 | 0.030 / 0.030 | 0.061 / 0.061 | missed (pending) |
+| node_ct_a / node_ct_b, C_T spread (%) | at most 1 | 0.01 / 0.46 | 0.40 / 0.45 | 0.49 / 0.85 | met |
+| cm_gain_a / cm_gain_b, CM loop DC gain (dB) | at least 60 | 116.6 / 116.1 | 116.5 / 116.7 | 112.5 / 111.8 | met |
 | cm_cross_a / cm_cross_b, I-to-Q CM coupling | at most 0.5 | 0.12 / 0.36 | 0.15 / 0.42 | 0.12 / 0.36 | met |
 | gm_ratio_gc / gm_ratio_unit | 1.994 to 2.006 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | met |
-| range_settle with glemira_ctrl (us) | at most 5 | 14.22 | 12.08 | 21.39 | missed (pending) |
-| range_ready, ready's rise after the settling that range_step measures (us) | at least 0 | 10.80 | 22.14 | 18.61 | met |
-| headroom of every leaf (mV over V_DSAT) | at least 50 | 95.9 | 75.1 | 55.6 | met |
-| op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.0 to 16.5 | | | missed (pending) |
+| im3_a_tt_hot, im3_a at tt and 85 C, 1.62 / 1.98 V (dBc) | at most -35 | -35.8 / -36.4 | | | met |
+| range_settle with glemira_ctrl (us) | at most 5 | 14.25 | 12.10 | 19.27 | missed (pending) |
+| range_ready, ready's rise after the settling that range_step measures (us) | at least 0 | 17.84 | 24.50 | 20.73 | met |
+| headroom of every leaf (mV over V_DSAT) | at least 50 | 95.9 | 75.1 | 55.4 | met |
+| op_cm_*_mc, settled CM error under mismatch (mV) | at most 10 | 4.0 to 18.3 | | | missed (pending) |
 | op_fallbacks_*, operating points from the transient fallback | 0 | 0 | 0 | 0 | met |
 
 range_step takes range_settle and range_ready against a final value that is
 still moving, because the slice B tails float in range A (floating_tail_b).
 The same run prints figures that no row judges. The envelope after a range
-change comes within 1% of its final value in 29.2, 17.9 and 12.5 us at tt,
+change comes within 1% of its final value in 22.2, 15.5 and 3.2 us at tt,
 ss_cold and ff_hot, inside glemira_ctrl's settle count of 40 us. The
-passband ripple is 2.05, 1.53 and 3.00 dB in range A and 2.22, 1.65 and
-4.44 dB in range B. After the common-mode kick of the startup testbench the
-kicked pair's Q node overshoots vcm by 246 to 344 mV and recovers to 5 mV in
-11.8 to 18.0 us (cmfb_kick_overshoot in `signoff/pending`).
+passband ripple is 2.13, 1.85 and 2.56 dB in range A and 2.29, 1.98 and
+2.79 dB in range B. After the common-mode kick of the startup testbench the
+kicked pair's Q node overshoots vcm by 242 to 337 mV and recovers to 5 mV in
+11.7 to 17.9 us (cmfb_kick_overshoot in `signoff/pending`).
 
-`signoff run signoff/glemira_integrator.toml` at 9ac5ba2 signs off the drawn
+`signoff run signoff/glemira_integrator.toml` at bfa9961 signs off the drawn
 pair alone: DRC with no error, an LVS match, the extraction, and the pair
-bench, whose common-mode loop margin reads 60.4, 56.4 and 61.3 deg at tt,
+bench, whose common-mode loop margin reads 60.5, 56.5 and 61.4 deg at tt,
 ss_cold and ff_hot. Its rows stay open because the bench biases the pair
 with glemira_bias and loads it with glemira_ota, which are not drawn.
 
@@ -138,8 +137,8 @@ range A centre differs from 9ac5ba2's by under 0.01 MHz):
 
 ![Range A response at tt](doc/response_tt_A_dcf3524.png)
 
-Four faults are planted as patches applied to a copy, and the runs at 9ac5ba2
-caught every one of them. The I path's Gm4 of each biquad with
+Four faults are planted as patches applied to a copy, and the runs at c6febac
+(the filter) and bfa9961 (the drawn pair) caught every one of them. The I path's Gm4 of each biquad with
 its outputs swapped reads fc_a = -1.89 MHz at tt (`signoff run` at f780100) and is caught by fc_a_typ.
 One unit of the MIM array map typed as an I unit where a Q unit belongs is
 caught by LVS of the drawn pair. glemira_ctrl's settle counter one bit short
@@ -250,7 +249,8 @@ request that the first stage holds for one cycle only, because it was
 withdrawn, leaves range_b and ready unchanged. ready rises 1280 cycles (40.0 us) after range_b last moved, and
 1282 cycles after rst_n rises, and a change during the count starts it again.
 The count is the longest measured range change (29.3 us for the envelope to
-come within 1% after a change to range A at tt) plus 36%. That figure is
+come within 1% after a change to range A at tt, design notes section 9)
+plus 36%. That figure is
 taken against a final value that is still moving. After a change to range A
 the response near the upper band edge still drifts when ready rises, because
 the slice B tails float in range A (floating_tail_b in `signoff/pending`).
