@@ -1763,6 +1763,8 @@ short:
 - The drawn pair's net Gc is 3.5% under the leaf's at the same sizes
   (section 8); the cause is not isolated.
 - The kick overshoot found by the CMFB design review (2.13.7).
+- Two crossings (section 7, at f1e1535): im3_a reads -34.1 dBc at x_ff_lowv
+  (section 7.1), and the cascode's headroom 49.6 mV at x_tt_hot_lowv.
 - Not built yet: the control logic, the real-number model, their rows and
   faults.
 
@@ -1812,6 +1814,19 @@ their output is committed.
   control logic and the model: the README's results and the datasheet come
   from these runs. Both end SIGNOFF OPEN, with every failing row listed in
   ``signoff/pending``, and every planted fault caught.
+- ``signoff sim signoff/glemira.toml ac im3 noise --corner tt --samples 0``
+  and ``ac --corner ss_cold --samples 0`` on copies of c46666f with the
+  changes of section 2.21: its attempts.
+- ``signoff sim records/crossings.toml ota headroom ac im3 noise cmloop``
+  at seven crossings at f1e1535: the crossings of section 7 for the circuit
+  of section 2.21.
+- ``.ci/run`` on a clean clone of c6febac (2660 s): ``signoff run
+  signoff/glemira.toml``, the figures of the README for the circuit of
+  section 2.21. It ended SIGNOFF FAIL for one item, the pending row of
+  im3_a_tt_hot under which nothing failed, and bfa9961 removes that row;
+  every other failing row is on the pending list and the three planted
+  faults were caught. ``signoff run signoff/glemira_integrator.toml`` in the
+  same clone at bfa9961 ended SIGNOFF OPEN with its four pair rows pending.
 
 6. Layout
 =========

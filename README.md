@@ -132,10 +132,9 @@ reference (`make core` at 9ac5ba2).
 ![Drawn integrator pair](doc/layout_glemira_integrator_9ac5ba2.png)
 
 The I output's response of range A at tt with the drawn pair, from
-`make sim` at dcf3524 (the circuit of `signoff run` at f780100, whose
-range A centre differs from 9ac5ba2's by under 0.01 MHz):
+`make sim` at 5083332 (fc_a 1.934 MHz, bw_a 0.930 MHz):
 
-![Range A response at tt](doc/response_tt_A_dcf3524.png)
+![Range A response at tt](doc/response_tt_A_5083332.png)
 
 Four faults are planted as patches applied to a copy, and the runs at c6febac
 (the filter) and bfa9961 (the drawn pair) caught every one of them. The I path's Gm4 of each biquad with
