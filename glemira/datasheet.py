@@ -186,8 +186,11 @@ def corner_cells(row, corners):
     cells, samples, statistics = {corner: [] for corner in corners}, {}, {}
     for where, value, _ in row.values:
         sample, statistic = sheet.SAMPLE.match(where), sheet.STATISTIC.match(where)
+        condition = sheet.CONDITION.match(where)
         if where in cells:
             cells[where].append(number(value))
+        elif condition and condition.group(1) in cells:
+            cells[condition.group(1)].append(f"{number(value)} at {condition.group(2).replace(' ', ', ')}")
         elif sample:
             samples.setdefault(sample.group(1), []).append(value)
         elif statistic:

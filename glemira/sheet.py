@@ -20,6 +20,7 @@ TREE_STATES = ("yes", "no", "unknown")
 STATUS = re.compile(r"^(met|missed|not measured)\b\s*(.*)$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
+CONDITION = re.compile(r"^(\S+) ((?:\w+=\S+)(?: \w+=\S+)*)$")
 
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"

@@ -99,6 +99,22 @@ def test_three_sigma_bounds():
     assert datasheet.corner_cells(row, ["tt"]) == ["-8.5215 to 7.044 (mean -/+ 3 sigma, 30 samples)"]
 
 
+def test_points_of_a_corner_keep_their_conditions_in_either_order():
+    points = [("tt temp=85 vdd=1.62", -35.833, "dBc"), ("tt temp=85 vdd=1.98", -36.437, "dBc")]
+    for order in (points, points[::-1]):
+        row = sheet.Row("im3_hot", "im3.im3_a_dbc", "", "dBc", None, -35, False, False, values=list(order))
+        cell = datasheet.corner_cells(row, ["tt", "ss_cold"])
+        assert sorted(cell[0].split("; ")) == ["-35.833 at temp=85, vdd=1.62", "-36.437 at temp=85, vdd=1.98"]
+        assert cell[1] == ""
+
+
+def test_points_of_an_unknown_corner_or_garbled_place_fail():
+    for where in ("ff_lowv temp=85 vdd=1.62", "tt temp85"):
+        row = sheet.Row("im3_hot", "im3.im3_a_dbc", "", "dBc", None, -35, False, False, values=[(where, -35.8, "dBc")])
+        with pytest.raises(DatasheetError):
+            datasheet.corner_cells(row, ["tt"])
+
+
 def test_results_table_and_open_reasons(tmp_path):
     root = make_root(tmp_path)
     run = load(root)
