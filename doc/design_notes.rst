@@ -1645,8 +1645,8 @@ units of Gu. The circuit before read gain_b -0.08 dB and noise_a
      - 240.5
 
 Attempts 1 and 2 lower the peak and gain about 3 dB. The lower Q narrows
-the band, which the stronger loop transconductors give back, and 2 misses
-main_bw_a_typ all the same. Gm1
+the band, which the stronger loop transconductors give back in 1, while 2
+lowers Q further and misses main_bw_a_typ. Gm1
 then sets the gain at the tones, which the peak had raised by 1.4 dB at
 85 C. Attempt 3 meets the row by 2.5 dB but leaves gain_b 0.28 dB from its
 limit at tt, and ss_cold reads about 0.5 dB lower than tt in attempts 4 and
@@ -1827,6 +1827,13 @@ their output is committed.
   every other failing row is on the pending list and the three planted
   faults were caught. ``signoff run signoff/glemira_integrator.toml`` in the
   same clone at bfa9961 ended SIGNOFF OPEN with its four pair rows pending.
+- ``.ci/run`` on a clean clone of f36e841 (2044 s): both configurations end
+  SIGNOFF OPEN, the failing rows are those of ``signoff/pending``, every
+  planted fault is caught, and all 521 values of the filter's run equal
+  those at c6febac. Its ``make datasheet`` stopped on the places of
+  im3_a_tt_hot, which carry their temperature and supply, and the datasheet
+  reads them since the commit after it; the committed datasheet was written
+  from this run's reports by that generator.
 
 6. Layout
 =========
@@ -1837,7 +1844,7 @@ DRC and LVS through the sign-off. Every device is a kit generator cell
 (``magic::gencell``), placed and strapped by explicit coordinates. The
 extracted pair replaces all four integrator instances of the filter in every
 testbench of ``signoff/glemira.toml``. A plot of the cell, made from the GDS by
-``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_9ac5ba2.png``.
+``scripts/layout_plot.py``, is ``doc/layout_glemira_integrator_f36e841.png``.
 
 6.1 Floorplan
 -------------

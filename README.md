@@ -39,9 +39,10 @@ figure is marked extracted core, schematic or model from the deck that its
 testbench ran, and the open rows are listed with their reasons from
 `signoff/pending`. The committed datasheet is generated from
 `signoff run signoff/glemira.toml` and `signoff run signoff/glemira_integrator.toml`
-at 9ac5ba2 (the runs of `.ci/run` on a clean clone, 25.6 minutes in all), with
-its curves in `doc/sheet_*_9ac5ba2.png`. The tables below summarise the same
-runs.
+at f36e841 (the runs of `.ci/run` on a clean clone, 34 minutes in all), with
+its curves in `doc/sheet_*_f36e841.png`. Every one of the 521 values of the
+filter's run equals that of the run at c6febac, which the tables below
+quote.
 
 `signoff run signoff/glemira.toml` at c6febac made every figure below, with
 the drawn and extracted glemira_integrator in all four positions of the
@@ -125,11 +126,11 @@ bench, whose common-mode loop margin reads 60.5, 56.5 and 61.4 deg at tt,
 ss_cold and ff_hot. Its rows stay open because the bench biases the pair
 with glemira_bias and loads it with glemira_ota, which are not drawn.
 
-The drawn pair (`doc/layout_glemira_integrator_9ac5ba2.png`) measures
-393.1 x 1303.6 um (512,420 um2), passes DRC with no error and matches its LVS
-reference (`make core` at 9ac5ba2).
+The drawn pair (`doc/layout_glemira_integrator_f36e841.png`) measures
+393.1 x 1303.8 um (512,498 um2), passes DRC with no error and matches its LVS
+reference (`signoff run signoff/glemira_integrator.toml` at f36e841).
 
-![Drawn integrator pair](doc/layout_glemira_integrator_9ac5ba2.png)
+![Drawn integrator pair](doc/layout_glemira_integrator_f36e841.png)
 
 The I output's response of range A at tt with the drawn pair, from
 `make sim` at 5083332 (fc_a 1.934 MHz, bw_a 0.930 MHz):
