@@ -17,8 +17,7 @@ xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q ct
 * ------------------------------------------------------------------ node 1
 * Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
 * Gm2 and Gm4 run 1.12 units to widen the band that the extra Gq of section 2
-* narrows. Gm1 at 1.07 units holds the gain at the tones of the IM3 row near
-* 0 dB; with Gm1 = Gm2 they sat 1.4 dB up at 85 C.
+* narrows. Gm1 at 1.07 units holds the gain at the IM3 tones near 0 dB.
 xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
 xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
 xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 tail=0.6
@@ -78,8 +77,8 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 * Gq of section 2 is 1.065 units against the prototype's 0.857 (0.765 x 1.12).
 * The summing-node lag puts a negative conductance of about epsilon Gu on each
-* node, which raised the upper band edge onto the IM3 tones and products at
-* 85 C; the extra 0.21 units take most of it out.
+* node, which peaks the upper band edge, and the extra 0.21 units take most of
+* it out.
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc
 + vnc_a vnc_b rb rbn vdd vss fb_n1_1_i fb_n1_1_q ctl_n1_1_i ctl_n1_1_q fb_n2_1_i fb_n2_1_q ctl_n2_1_i
 + ctl_n2_1_q glemira_biquad_open gq=2.07 pad1=2.98 pad2=5.4 gnd1=13.95

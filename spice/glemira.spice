@@ -14,8 +14,8 @@ xbias vdd vss iref range_b vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b vpc vnc_a vnc
 * Section 1 carries the low-Q pole pair (Q 0.541), section 2 the high-Q pair (Q 1.307).
 * Gq of section 2 is 1.065 units against the prototype's 0.857 (0.765 x 1.12).
 * The summing-node lag puts a negative conductance of about epsilon Gu on each
-* node, which raised the upper band edge onto the IM3 tones and products at
-* 85 C; the extra 0.21 units take most of it out.
+* node, which peaks the upper band edge, and the extra 0.21 units take most of
+* it out.
 xsec1 in_i_p in_i_n in_q_p in_q_n mid_i_p mid_i_n mid_q_p mid_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b
 + vpc vnc_a vnc_b rb rbn vdd vss glemira_biquad gq=2.07 pad1=2.98 pad2=5.4 gnd1=13.95
 xsec2 mid_i_p mid_i_n mid_q_p mid_q_n out_i_p out_i_n out_q_p out_q_n vcm vbp_a vbp_b vbm_a vbm_b vbn_a vbn_b

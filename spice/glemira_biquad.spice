@@ -18,8 +18,7 @@ xint2 out_i_p out_i_n out_q_p out_q_n s2_i_p s2_i_n s2_q_p s2_q_n fb2_i fb2_q fb
 * ------------------------------------------------------------------ node 1
 * Gm1 and Gm2 read full-swing nodes, so their tails run at 0.6 V x Gm for IM3.
 * Gm2 and Gm4 run 1.12 units to widen the band that the extra Gq of section 2
-* narrows. Gm1 at 1.07 units holds the gain at the tones of the IM3 row near
-* 0 dB; with Gm1 = Gm2 they sat 1.4 dB up at 85 C.
+* narrows. Gm1 at 1.07 units holds the gain at the IM3 tones near 0 dB.
 xgm1_i in_i_p  in_i_n  s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
 xgm1_q in_q_p  in_q_n  s1_q_p s1_q_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.07 tail=0.6
 xgm2_i out_i_n out_i_p s1_i_p s1_i_n vbp_a vbp_b vbn_a vbn_b vdd vss glemira_ota units=1.12 tail=0.6
